@@ -4,16 +4,12 @@
 
 .subckt auric_tank vdd vss iref en sw1 sw2 sw3 b2 b1 b0 vtune outp outn
 
-* tank
+* drawn core and transformer
+xcore         tp  tn  t2  t3  vbn  sw1  sw2  sw3  b0  b1  b2  vdd  vss  core
 xtransformer  tp  t2  t3  tn  transformer
-xtswitch      tp  t2  t3  tn  sw1  sw2  sw3  vss  tswitch
 
-* core and bias
-xxcore        tp  tn  vbn  vdd  vss  xcore
+* bias and tuning
 xbias         iref  en  tp  tn  vbn  vdd  vss  bias
-
-* tuning
-xbank         tp  tn  b0  b1  b2  vdd  vss  bank
 xvaractor     tp  tn  vtune  vss  varactor
 
 * output
