@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/auric_tank.toml
 PYTHON  ?= python3
 
-.PHONY: typical blocks disabled test pytest signoff pending clean
+.PHONY: typical blocks disabled crossings test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
 typical:
@@ -18,6 +18,10 @@ blocks:
 # whole oscillator with en held low
 disabled:
 	$(SIGNOFF) sim $(CONFIG) disabled --corner tt,ff_hot --samples 0 --out build/disabled
+
+# block benches and coverage at the crossings of the ranges, outside CI
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml xcore tswitch varactor bank buffer coverage --samples 0 -j 4 --out build/crossings
 
 # what CI runs
 test: pytest signoff pending

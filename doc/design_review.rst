@@ -163,3 +163,105 @@ cases. Each was checked with the shortest simulation that could show it.
        buffer that passes there costs 0.3 mW more than the power row
        leaves (design notes, section 10). Still open, and listed.
      - coverage.out_swing_pct (band_end_output)
+
+3 Review of the first cut and of the revised plan
+=================================================
+
+The first cut on the schematic was run at review (V1 to V6, each seen in a
+simulation of the landed circuit), and the revised plan with its next work
+was read against the specification by one reviewer who hunted faults
+between the parts (V7 to V10, by reading and arithmetic). V8 to V10 belong
+to the model and the band search, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - The envelope squegs at ss_cold. Parallel mode, code 7, most varactor
+       capacitance, 120 ns from en low: 0.96 to 1.57 Vpp with a period near
+       6.5 ns, vbn between 0.57 and 0.62 V, supply current 3.6 to 6.1 mA.
+       The loop bench linearised the bias without oscillation and passed
+       with 113 degrees.
+     - serious
+     - @V1_FIX@
+     - @V1_RUN@
+   * - V2
+     - The switches halve the tank Q (3.0 to 4.2 at 4 GHz against 8 for the
+       windings). The kit's HV model puts a bulk resistance of about
+       0.002 ng/w in series with the junctions, and at 32 fingers of 20 um
+       its loss peaks near 4 GHz. The core then needs 45 mS and 4.6 mA, and
+       the power at tt is 7.90 of 8 mW.
+     - serious
+     - @V2_FIX@
+     - @V2_RUN@
+   * - V3
+     - Mode overlap is -10.4 MHz at ff_hot, where a swing of up to 2.4 Vpp
+       raises the large-signal capacitance at each band top.
+     - serious
+     - @V3_FIX@
+     - @V3_RUN@
+   * - V4
+     - The power row keeps 1.2 % of margin with no mismatch sample, and the
+       buffer's trip offset was never run under mismatch. The coverage
+       bench over 10 fixed-seed samples at tt gave 8.03 mW in sample 4,
+       with 3 of 80 band ends over 8 mW (first cut, ``signoff sim
+       signoff/auric_tank.toml coverage --corner tt --samples 10``).
+     - serious
+     - @V4_FIX@
+     - @V4_RUN@
+   * - V5
+     - A 0 V loop-break source sits inside the bias block, an ideal element
+       in the product that LVS refuses once the block is drawn.
+     - moderate
+     - @V5_FIX@
+     - @V5_RUN@
+   * - V6
+     - No ratings bench, and the band-end buffer output (65.7 % of vdd at
+       ss_hot, parallel mode, code 7) held only as a pending key.
+     - serious
+     - @V6_FIX@
+     - @V6_RUN@
+   * - V7
+     - Extraction is capacitance only, so the resistance of a drawn tank
+       path never reaches a figure. Each ohm left out overstates a
+       parallel-mode branch Q by 10 to 13 %, worst for long switch fingers.
+     - serious
+     - @V7_FIX@
+     - @V7_RUN@
+   * - V8
+     - A tank sweep of the extracted core already holds xcore and the bank.
+       Adding them again from their block benches counts them twice (about
+       9 % low in the parallel mode), and a biased pair puts its negative
+       conductance into Y11.
+     - serious
+     - Not built yet. The model must count each element once and take the
+       pair's small-signal admittance out where the sweep biases it.
+     - model.f_error_pct and a pytest that counts a known capacitance once
+       (model not built yet)
+   * - V9
+     - Code overlap is judged from the AC resonance, but at the largest
+       swing (ff_hot, codes 0 and 1) the varactor's range averaged over a
+       cycle is narrower, and nothing checks that adjacent codes still
+       overlap in oscillation.
+     - serious
+     - Not built yet. The model bench will run the transistors at both
+       tuning ends of codes 0 and 1 of every mode, as a row of the
+       project's own, and the search will use the range that holds in
+       oscillation.
+     - model bench (not built yet)
+   * - V10
+     - In frequency order the search steps from the primary (011) to the
+       secondary (101) setting, two bits at once. The pins pass 111 or 001,
+       the oscillation collapses and regrows, and a count window opened at
+       once reads low by more than the code overlap.
+     - serious
+     - Not built yet. The search must step one bit at a time through legal
+       settings and wait for the worst start-up time before it counts, and
+       its bench oscillator must stop after every change.
+     - search.failures (search not built yet)
