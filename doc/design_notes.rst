@@ -115,8 +115,18 @@ a bulk resistance of 0.002 ng/w (about 100 ohm here) in series with the
 junctions, even with rfmode = 0, so the loss grows with the finger
 count. The same device at ng = 8 gave 3.0 mS and 374 fF, at ng = 4
 1.9 mS and 424 fF. Fewer fingers lower the loss but reveal the junction
-capacitance that the bulk resistance hid. This trade has not been
-worked through yet, and the switches keep 32 and 16 fingers.
+capacitance that the bulk resistance hid.
+
+The drawn switch extracts as one device per finger at ng = 1, whose
+bulk resistance is 0.002/w each, so the ng form understated the tank
+capacitance (101 to 242 fF differential against a real 148 to 338 fF per
+mode) and overstated its loss. The fix writes each switch as the
+extraction gives it, one kit line with m = finger count and the
+per-finger diffusion geometry, and resizes the three switches at l =
+0.6 um (tswitch_trade.rst). Their Q with the tank tuned to 4 GHz is now
+5.13 to 5.29 at tt. The bench's own Q at 4 GHz stays at 3.10 to 4.49,
+because it also falls with the switch capacitance, and no width reached
+5 on that figure.
 
 7 Envelope pulsing in the replica loop
 ======================================
