@@ -299,7 +299,22 @@ secondary  +102            +615            +63             1.66 to 1.91
 parallel   +178            +458            +210            0.94 to 1.07
 =========  ==============  ==============  ==============  ==============
 
-The bank, the varactor and the coverage figures were sized against the
-previous schematic, whose capacitance was understated. The coverage and
-tuning benches must be run again with these switches, and the parallel
-band top, which sets f_max, gains the most capacitance.
+The bank and the varactor were sized against the previous schematic,
+whose capacitance was understated. The coverage bench at tt (``signoff
+sim signoff/auric_tank.toml coverage --corner tt``, on this branch and on
+a copy of commit a7e2b2a) gave the band ends below, code 7 with most
+varactor capacitance against code 0 with least.
+
+=========  =======================  =======================
+Mode       Previous (GHz)           These switches (GHz)
+=========  =======================  =======================
+series     1.912 to 2.621           1.904 to 2.578
+primary    2.522 to 3.387           2.369 to 3.161
+secondary  3.027 to 4.080           2.949 to 3.928
+parallel   3.934 to 5.361           3.753 to 4.875
+=========  =======================  =======================
+
+The f_max row (at least 5 GHz) now fails at tt by 125 MHz, so the bank
+and varactor must give back capacitance at the top of the parallel band.
+The mode overlaps stay at 176 MHz or more at tt. The other corners have
+not been run with these switches.
