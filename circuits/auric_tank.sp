@@ -16,10 +16,13 @@ xvaractor     tp  tn  vtune  vss  varactor
 xbuffer       tp  tn  outp  outn  en  vdd  vss  buffer
 
 * estimated wiring
-* The tank runs on TopMetal1 and TopMetal2 between blocks about 100 um apart.
+* The tank leaves the core on TopMetal2, 5 um wide and about 150 um to the
+* varactor, buffer and bias. At 13 aF/um2 to TopMetal1 (the process
+* specification, section 2.17, taken as the worst plane below) and about
+* 40 aF/um of fringe a side, that is about 22 fF a node, rounded up to 30 fF.
 * Plain capacitors stand for these parasitics, which are not kit devices.
-cwtp    tp   vss  100f
-cwtn    tn   vss  100f
+cwtp    tp   vss  30f
+cwtn    tn   vss  30f
 cwtank  tp   tn   10f
 cwt2    t2   vss  20f
 cwt3    t3   vss  20f

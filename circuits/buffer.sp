@@ -13,7 +13,7 @@ Xenn     enb    en     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Positive side
 * ----------------------------------------------------------------------------
-Xcc_p    gate_p inp               cap_cmim     w=7u    l=7u           ; 75 fF, about 3x the gate node so the tank swing reaches it
+Xcc_p    gate_p inp               cap_cmim     w=10u   l=10u          ; 150 fF, about 6x the gate node for the small swing at the band bottoms
 Xrfb_p   gate_p fb_p   vss        rppd         w=0.5u  l=20u  b=1     ; 21 kohm, bias settles in under 5 ns and the high-pass stays below 0.5 GHz
 Xsn_p    fb_p   en     mid_p  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   ; feedback switch, passes mid-rail at every corner
 Xsp_p    fb_p   enb    mid_p  vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
@@ -26,7 +26,7 @@ Xn2_p    outp   mid_p  vss    vss sg13_lv_nmos w=6u    l=0.13u ng=6
 * ----------------------------------------------------------------------------
 * Negative side
 * ----------------------------------------------------------------------------
-Xcc_n    gate_n inn               cap_cmim     w=7u    l=7u
+Xcc_n    gate_n inn               cap_cmim     w=10u   l=10u
 Xrfb_n   gate_n fb_n   vss        rppd         w=0.5u  l=20u  b=1
 Xsn_n    fb_n   en     mid_n  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xsp_n    fb_n   enb    mid_n  vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
