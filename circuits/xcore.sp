@@ -8,8 +8,8 @@
 .subckt xcore tp tn vbn vdd vss
 
 * pmos pair
-xmp1   tp   tn   vdd  vdd  sg13_lv_pmos  w=170u   l=0.13u  ng=85   ; common-mode headroom at 1.08 V, narrowed for the band top
-xmp2   tn   tp   vdd  vdd  sg13_lv_pmos  w=170u   l=0.13u  ng=85   ; as xmp1
+xmp1   tp   tn   vdd  vdd  sg13_lv_pmos  w=168u   l=0.13u  ng=84   ; common-mode headroom at 1.08 V, narrowed for the band top
+xmp2   tn   tp   vdd  vdd  sg13_lv_pmos  w=168u   l=0.13u  ng=84   ; as xmp1
 
 * nmos pair
 xmn1   tp   gn1  vss  vss  sg13_lv_nmos  w=104u   l=0.13u  ng=52   ; 2.3 mA mean, moderate inversion
