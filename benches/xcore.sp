@@ -27,7 +27,7 @@ xswitches t1 t2 t3 t4 sw1 sw2 sw3 0 tswitch
 * ----------------------------------------------------------------------------
 iref  vddb iref dc 50u
 rref  vddb iref 1meg
-xbias iref vddb t1 t4 vbn vddb 0 bias
+xbias iref vddb t1 t4 vbn vbn vddb 0 bias
 
 * ----------------------------------------------------------------------------
 * Core and drive

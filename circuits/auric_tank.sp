@@ -9,7 +9,7 @@ xcore         tp  tn  t2  t3  vbn  sw1  sw2  sw3  b0  b1  b2  vdd  vss  core
 xtransformer  tp  t2  t3  tn  transformer
 
 * bias and tuning
-xbias         iref  en  tp  tn  vbn  vdd  vss  bias
+xbias         iref  en  tp  tn  vbn  vbn  vdd  vss  bias
 xvaractor     tp  tn  vtune  vss  varactor
 
 * output

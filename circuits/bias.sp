@@ -2,13 +2,13 @@
 * bias.sp  Replica bias that holds the core's mean current
 * ============================================================================
 * The replica is one eighth of a core NMOS, split in two halves coupled from
-* tp and tn. Its gate is fed from vbn, so the loop sets the mean replica
-* current, swing included, to the iref copy. The replica caps are half the
+* tp and tn. Its gates are fed from vfb, which the top level joins to vbn, so
+* the loop sets the mean replica current, swing included, to the iref copy. The replica caps are half the
 * scaled value, so the replica sees half the core's gate swing and the core's
 * mean current rises somewhat with swing. With the full scaled swing the
 * envelope pulsed hard at ss_cold.
 
-.subckt bias iref en tp tn vbn vdd vss
+.subckt bias iref en tp tn vbn vfb vdd vss
 
 * enable inverter
 xmie    enb  en    vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
@@ -46,11 +46,6 @@ xmdi2   ende endb  vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
 xpdi2   ende endb  vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
 xpbst1  bst  enb   vdd  vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=4   ; on while enabled
 xpbst2  vbn  ende  bst  vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=4   ; on until the delayed en arrives
-
-* loop break
-* A 0 V source closes the replica loop. The loop bench drives it and injects
-* beside it to measure the loop gain.
-vloop   vbn  vfb   dc 0
 
 * vbn filter and clamp
 xcvbn   vbn  vss             cap_cmim      w=4.2u   l=4.2u          ; 27 fF, vbn is loaded mainly by the core gates through their feeds
