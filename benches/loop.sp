@@ -21,6 +21,7 @@
 
 .include $ROOT/circuits/transformer.sp
 .csparam vddc = {vdd}
+.csparam t_step = {step_ns*1n}
 
 .param sw1_on  = 0
 .param sw2_on  = 1
@@ -29,7 +30,7 @@
 .param vtune_v = {vdd/2}
 .param kick_a  = 0.5m
 .param step_a  = 2.5u
-.param step_ns = 20
+.param step_ns = 28
 
 * ----------------------------------------------------------------------------
 * Sources, as in the fixture
@@ -209,8 +210,9 @@ end
 * Large signal, iref step in steady oscillation
 * ============================================================================
 * Each case starts enabled from its operating point and the kick sets it
-* running. The loop period is taken as 8 ns, above the 6.5 ns envelope
-* pulsing period of the first cut. A case passes the settling test when the
+* running. The loop period is taken as 7 ns, above the 6.5 ns envelope
+* pulsing period of the first cut, and the step comes four loop periods
+* after the kick. A case passes the settling test when the
 * per-period mean core current moves by less than 20 % of the step response
 * over the loop period before the step, and stays within 10 % of it from its
 * final value (the mean over the last loop period) throughout that last
@@ -225,8 +227,7 @@ end
 * shows none.
 let vtune_most  = vddc - 0.15
 let vtune_least = 0.15
-let t_step = 20e-9
-let t_loop = 8e-9
+let t_loop = 7e-9
 let t_end  = t_step + 4*t_loop
 let t_pre  = t_step - t_loop
 
@@ -249,9 +250,13 @@ while case lt cases
   alterparam vtune_v = $&vt
   reset
 
-  tran 5p $&t_end 0 5p
+  * The averages run on a 0.25 ps grid. On the solver's own 5 ps points a
+  * period's ends fall between samples, which put a beat of about 1 % on the
+  * per-period mean.
+  tran 0.25p $&t_end 0 5p
   let vd = v(tp) - v(tn)
   let icore = vsense#branch
+  linearize vd icore
   let pm_case = 0
   let os_pct = 0
 

@@ -1,0 +1,189 @@
+==============================
+Auric-tank replica loop notes
+==============================
+
+The replica bias holds the core's mean current. A PMOS mirror feeds vbn
+from a copy of iref, and a replica of one sixteenth of the core NMOS pair,
+split in two halves that are AC-coupled from tp and tn and fed from vfb,
+sinks it. The core NMOS gates are fed from vbn, so vbn falls as the swing
+grows. The loop runs from the tank envelope through the replica and vbn
+back to the core gates.
+
+Every bench run below was made with ``signoff sim signoff/auric_tank.toml
+loop --corner CORNER --samples 0 --out /tmp/loop-final-CORNER``. Trials
+outside the bench were plain ngspice decks built from the same circuits
+and fixture at ss_cold, and were not kept.
+
+1 Bias ports
+============
+
+The loop break has left the bias block. The ports are listed below.
+
+==========  ======================================================
+Port        Function
+==========  ======================================================
+iref        reference current input (50 uA)
+en          enable, active high
+tp, tn      tank nodes, sensed through the replica coupling caps
+vbn         mirror output, drives the core NMOS gate feeds
+vfb         replica gate feed
+vdd, vss    supply
+==========  ======================================================
+
+The top level joins vbn and vfb (``xbias iref en tp tn vbn vbn vdd vss
+bias``). The xcore block bench joins them in the same way.
+
+2 Loop testbench
+================
+
+The loop bench builds its own netlist of core, transformer, bias,
+varactor and buffer, with the wire capacitors of the top level and the
+sources of the fixture. A 0 V source between vbn and vfb opens the loop
+for the AC part and closes it for the transient part. The core pair is
+fed through its own sense source, so that its supply current is measured
+alone. Both parts print pm_deg, and the bias_stability row judges both.
+
+The AC part keeps the Middlebrook double injection at the DC point (every
+mode, codes 0 and 7, mid tuning). It holds no swing, so it sees only the
+replica's own diode loop and not the envelope path.
+
+The transient part runs every mode at both band ends (code 7 with vtune =
+vdd - 0.15 V, code 0 with vtune = 0.15 V). Each case starts enabled from
+its operating point with the fixture's kick, and iref steps by 2.5 uA (5 %)
+with a 100 ps edge at 28 ns, through the 1 Mohm source resistance. The
+core supply current is averaged over each carrier period between rising
+zero crossings of tp - tn, on a 0.25 ps grid, for four loop periods of
+7 ns after the step. The overshoot is converted to a phase margin with
+the second-order relation. A case with a limit cycle, or one that has not
+settled before the step or after four loop periods, prints 0 deg.
+
+Note that the averages must not be taken on the solver's own 5 ps points.
+A first version did so and put a beat of about 1 % of the core current on
+the per-period mean. At tt it then reported the series mode at code 7 as
+28.7 % off its final value after four loop periods, where the 0.25 ps grid
+gives 0.4 % overshoot and 72.4 deg.
+
+The bench takes 231 s of CPU at ss_cold, 241 s at tt, 188 s at ss_hot and
+232 s at ff_hot (ngspice on one thread, timed around ``signoff sim``).
+
+3 Loop margin of the first cut
+==============================
+
+The bias sizes are those of the first cut. The step margins of every case
+at ss_cold and tt are listed below.
+
+=========  ====  ==================  ==================  ================
+Mode       Code  ss_cold OS (%)      ss_cold PM (deg)    tt PM (deg)
+=========  ====  ==================  ==================  ================
+series     0     4.3                 65.6                66.6
+series     7     1.2                 70.5                72.4
+primary    0     5.4                 64.1                66.4
+primary    7     17.3                50.8                69.9
+secondary  0     3.5                 66.6                69.4
+secondary  7     limit cycle         0                   53.9
+parallel   0     6.0                 63.4                67.9
+parallel   7     limit cycle         0                   49.1
+=========  ====  ==================  ==================  ================
+
+At ss_cold the secondary and parallel modes at code 7 do not settle after
+the kick. Over the 7 ns before the step their per-period mean core current
+moves by 670 uA and 2113 uA, against step responses of 167 uA and 232 uA.
+The AC part gives 114.7 deg at 157 MHz at the same corner. The figures at
+every corner are summarised below.
+
+=======  ===========  =============  ========================================================
+Corner   AC PM (deg)  Step PM (deg)  Worst case
+=======  ===========  =============  ========================================================
+tt       114.4        49.1           parallel, code 7 (19 % overshoot)
+ss_cold  114.7        0              secondary and parallel, code 7 (limit cycle)
+ss_hot   114.9        0              every mode at code 7 (41 to 44 % overshoot, not settled)
+ff_hot   113.2        69.7           parallel, code 7 (1.6 % overshoot)
+=======  ===========  =============  ========================================================
+
+At ss_hot every mode at code 7 still rings when the step arrives. Its
+per-period mean moves by 36 to 99 uA over the 7 ns before the step,
+against step responses of 173 to 193 uA.
+
+The same circuit gives 7.90 mW in the power row at tt (coverage bench,
+parallel mode at code 0), and the startup bench at ss_cold prints no
+settled swing in the parallel mode (t_start_ns = 1000).
+
+4 Cause of the envelope pulsing
+===============================
+
+In the parallel mode at code 7 and ss_cold, started enabled with the
+fixture's kick, the fixture run shows the envelope pulsing between 0.96 and
+1.54 Vpp with a period near 6.2 ns, while vbn moves between 0.56 and
+0.61 V. With vbn held instead by an ideal source, in a copy of the loop
+bench's netlist with a 5 mA kick, the oscillator settles at 1.93 to 1.99 Vpp for vbn from
+0.565 to 0.60 V (core current 4.2 to 4.8 mA), and it dies at 0.54 V. The
+core is then in class C with hard excitation. The loop asks for about
+1.3 Vpp at vbn near 0.58 V, which lies between the voltage-limited branch
+and the collapsed one, where the envelope with a frozen bias is unstable.
+The loop must therefore be faster than the envelope's own growth there.
+Its speed is set by vbn, which drives about 2 pF of core gate capacitance
+through the 500 ohm feeds from the replica's source resistance.
+
+5 Sizing trials
+===============
+
+The trials below were run at ss_cold in the parallel mode at code 7 (the
+envelope in Vpp over the last 18 ns of a 40 ns run, or of a 60 ns run
+for the vbn capacitor and feed trials), with the power of the
+parallel mode at code 0 at tt, taken as in the coverage bench. The step
+margins were taken with the transient part of the loop bench on the
+secondary and parallel modes at code 7. Settled means that the swing
+stays within 0.02 V.
+
+=================================================  =========  =========  ==================
+Change from the first cut                          Envelope   P tt (mW)  Step OS sec/par
+=================================================  =========  =========  ==================
+none                                               1.04-1.54  7.90       limit cycle
+vbn cap 1.4 pF                                     0.56-1.72  -          -
+vbn cap 6 pF                                       0.28-1.79  -          -
+replica feeds 30 kohm                              1.01-1.59  -          -
+replica feeds 2 kohm                               settled    -          not settled
+replica caps 22 fF                                 1.33-1.38  8.20       not settled
+replica caps 18 fF                                 settled    8.53       -
+replica caps 18 fF, mirror 237 uA                  0.86-1.63  7.96       -
+replica caps 9 fF, mirror 200 uA                   settled    8.72       -
+replica caps 53 fF, mirror 325 uA                  0.82-1.57  7.49       -
+replica caps 53 fF, mirror 375 uA                  settled    8.07       not settled
+replica and mirror x2, caps 53 fF                  1.18-1.30  8.13       -
+replica and mirror x2, 50 uA copy, caps 48 fF      settled    8.27       13 % / not settled
+replica x2, mirror 437 uA, 50 uA copy, caps 48 fF  0.60-1.38  7.06       -
+core gate feeds 250 ohm (diagnostic)               0.84-1.49  7.98       -
+core gate feeds 1 kohm (diagnostic)                1.09-1.58  7.82       -
+=================================================  =========  =========  ==================
+
+A dash marks a figure that was not taken.
+
+A larger vbn capacitor made the pulsing deeper and slower, as expected
+for an envelope that is unstable with a frozen bias. Less swing
+sensitivity moves the operating point towards the voltage-limited
+branch and settles the envelope, but the core current rises with swing,
+most at tt, so the power row is lost. A lower mirror current brings the
+pulsing back. A stronger replica (more current, the same density) speeds
+vbn, and the best trial settled the secondary mode with 13 % overshoot
+(55 deg) while the parallel mode still rang after 21 ns, at 8.27 mW. None
+of the trials met both the 45 deg and the 8 mW rows, so the bias keeps
+the sizes of the first cut.
+
+6 Dependencies
+==============
+
+The loop margin at ss_cold and ss_hot depends on the following, none of
+which the bias alone sets:
+
+- the core NMOS gate capacitance and its feed resistance, which load vbn
+  and set the loop's speed,
+- the tank Q, which sets how fast the envelope grows on its unstable
+  branch and how much current reaches the voltage-limited branch,
+- the core current density at ss_cold, which sets how deep in class C
+  the core runs.
+
+A higher tank Q and smaller core devices both help, because the envelope
+then grows more slowly and vbn drives less capacitance. A lower core
+current at the same device size makes it worse. The transient part of the
+loop bench must be rerun at ss_cold and ss_hot after each of these
+changes.
