@@ -79,8 +79,8 @@ xvaractor     tp  tn  vtune  0  varactor
 xbuffer       tp  tn  outp  outn  en  vdd  0  buffer
 
 * estimated wiring, as in auric_tank
-cwtp     tp       0        100f
-cwtn     tn       0        100f
+cwtp     tp       0        30f
+cwtn     tn       0        30f
 cwtank   tp       tn       10f
 cwt2     t2       0        20f
 cwt3     t3       0        20f
