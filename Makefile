@@ -4,8 +4,10 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/auric_tank.toml
 PYTHON  ?= python3
+KLAYOUT ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typical blocks disabled test pytest signoff pending clean
+.PHONY: typical blocks disabled layout test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
 typical:
@@ -18,6 +20,12 @@ blocks:
 # whole oscillator with en held low
 disabled:
 	$(SIGNOFF) sim $(CONFIG) disabled --corner tt,ff_hot --samples 0 --out build/disabled
+
+# drawn core and its picture
+layout:
+	mkdir -p build
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/snapshot.py
 
 # what CI runs
 test: pytest signoff pending
