@@ -38,7 +38,8 @@ COLUMNS   = 14       # pair units in a full row, even
 STRIPE    = 5.0      # target pitch of the source and drain straps
 GAP       = 0.6      # space between straps of different nets
 RISER     = 4        # a Metal3 riser on every fourth pair unit
-SPINE     = 6.0      # switch spine and tank bus width
+SPINE     = 8.0      # switch spine width
+BUS       = 6.0      # tank bus width
 PAD       = 6.0      # height of the TopMetal2 port pads
 CAP_GAP   = 1.0      # Metal5 gap between bank units
 LANE      = 1.0      # pitch of the vertical Metal2 lanes
@@ -355,9 +356,9 @@ for name in ("s1", "s3", "s2"):
 bus_bottom = Y_BANK - 1.0
 for sign in (-1, 1):
     cx = sign * XB
-    box("tm1", cx - SPINE / 2, bus_bottom, cx + SPINE / 2, Y_SW + 0.1)
-    box("tm2", cx - SPINE / 2, bus_bottom, cx + SPINE / 2, Y_SW + 0.1)
-    vias("tv2", cx - SPINE / 2, bus_bottom, cx + SPINE / 2, Y_SW + 0.1)
+    box("tm1", cx - BUS / 2, bus_bottom, cx + BUS / 2, Y_SW + 0.1)
+    box("tm2", cx - BUS / 2, bus_bottom, cx + BUS / 2, Y_SW + 0.1)
+    vias("tv2", cx - BUS / 2, bus_bottom, cx + BUS / 2, Y_SW + 0.1)
 
 # ----------------------------------------------------------------------------
 # Cross-coupled pairs
@@ -399,12 +400,12 @@ def pair_rows(kind, units, wf, y0, rows, gate_nets, supply):
         m4_net = "A" if len(m3_rows) % 2 == 0 else "B"
         sign = -1 if m4_net == "A" else 1
         y1, y2 = yb + 0.1, yb + wf - 0.1
-        x1, x2 = (-XB - SPINE / 2, grid_x1) if sign < 0 else (grid_x0, XB + SPINE / 2)
+        x1, x2 = (-XB - BUS / 2, grid_x1) if sign < 0 else (grid_x0, XB + BUS / 2)
         box("m4", x1, y1, x2, y2)
         cx = sign * XB
-        box("m5", cx - SPINE / 2, y1, cx + SPINE / 2, y2)
-        vias("v4", cx - SPINE / 2, y1, cx + SPINE / 2, y2)
-        vias("tv1", cx - SPINE / 2, y1, cx + SPINE / 2, y2, ex=0.42, ey=0.1)
+        box("m5", cx - BUS / 2, y1, cx + BUS / 2, y2)
+        vias("v4", cx - BUS / 2, y1, cx + BUS / 2, y2)
+        vias("tv1", cx - BUS / 2, y1, cx + BUS / 2, y2, ex=0.42, ey=0.1)
         ga = (yb + wf + 1.25, yb + wf + 1.65)
         gb = (yb + wf + 2.25, yb + wf + 2.65)
         box("m2", grid_x0, ga[0], grid_x1, ga[1])
