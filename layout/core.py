@@ -376,7 +376,7 @@ m3_rows = []
 
 
 def drain_stripes(yb, wf):
-    s = min(0.75, snap((wf - 0.2 - GAP) / 2))
+    s = min(0.45, snap((wf - 0.2 - GAP) / 2))
     return {"A": (yb + 0.1, yb + 0.1 + s), "B": (yb + wf - 0.1 - s, yb + wf - 0.1)}
 
 
@@ -399,15 +399,15 @@ def pair_rows(kind, units, wf, y0, rows, gate_nets, supply):
         # Metal4 takes one tank net a row, so tp and tn never run side by side
         m4_net = "A" if len(m3_rows) % 2 == 0 else "B"
         sign = -1 if m4_net == "A" else 1
-        y1, y2 = yb + 0.1, yb + wf - 0.1
+        y1, y2 = (yb + 0.1, yb + wf / 2) if sign < 0 else (yb + wf / 2, yb + wf - 0.1)
         x1, x2 = (-XB - BUS / 2, grid_x1) if sign < 0 else (grid_x0, XB + BUS / 2)
         box("m4", x1, y1, x2, y2)
         cx = sign * XB
         box("m5", cx - BUS / 2, y1, cx + BUS / 2, y2)
         vias("v4", cx - BUS / 2, y1, cx + BUS / 2, y2)
         vias("tv1", cx - BUS / 2, y1, cx + BUS / 2, y2, ex=0.42, ey=0.1)
-        ga = (yb + wf + 1.25, yb + wf + 1.65)
-        gb = (yb + wf + 2.25, yb + wf + 2.65)
+        ga = (yb + wf + 1.25, yb + wf + 1.55)
+        gb = (yb + wf + 2.35, yb + wf + 2.65)
         box("m2", grid_x0, ga[0], grid_x1, ga[1])
         box("m2", grid_x0, gb[0], grid_x1, gb[1])
         if kind == "pmos":
@@ -465,15 +465,16 @@ for c, net in col_net.items():
     if (c - 1) % RISER != (0 if net == "A" else 1):
         continue
     d = col_x[c] + unit_active / 2
-    box("m3", d - 0.4, y_low, d + 0.4, y_high)
+    box("m3", d - 0.25, y_low, d + 0.25, y_high)
     for kind, yb, wf, ga, gb, m4_net in m3_rows:
         stripe = drain_stripes(yb, wf)[net]
-        vias("v2", d - 0.4, stripe[0], d + 0.4, stripe[1])
+        vias("v2", d - 0.25, stripe[0], d + 0.25, stripe[1])
         if m4_net == net:
-            vias("v3", d - 0.4, yb + 0.1, d + 0.4, yb + wf - 0.1)
+            half = (yb + 0.1, yb + wf / 2) if net == "A" else (yb + wf / 2, yb + wf - 0.1)
+            vias("v3", d - 0.25, half[0], d + 0.25, half[1])
         if kind == "pmos":
             line = gb if net == "A" else ga
-            vias("v2", d - 0.4, line[0], d + 0.4, line[1])
+            vias("v2", d - 0.25, line[0], d + 0.25, line[1])
 
 # pmos supply to the vdd lane, nmos ring to the vss lane
 yv = pmos_bases[0] - 1.6
