@@ -7,7 +7,8 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 # Sizes, as in circuits/xcore.sp, tswitch.sp and bank.sp
 # ----------------------------------------------------------------------------
-# w is the total width of one schematic device (w times m), um.
+# w, l, ng and m as written in the schematic. A device is drawn as one cell
+# of ng times m fingers.
 PAIR_P    = dict(w=200.0, l=0.13, ng=100, m=1)     # xmp1, xmp2
 PAIR_N    = dict(w=104.0, l=0.13, ng=52,  m=1)     # xmn1, xmn2
 COUPLE    = dict(w=24.0,  l=24.0)                  # xcc1, xcc2
@@ -146,6 +147,10 @@ def place(name, params, x, y, rotation=0):
 
 
 def mos(kind, w, l, ng, x, y):
+    # The kit's cells leave out the contacts of such a finger.
+    wf = w / ng
+    if wf < 0.3 - 1e-9 and abs(wf * 100 - round(wf * 100)) > 1e-6:
+        raise ValueError(f"{kind} finger of {wf:.4f} um draws no contacts")
     cell, trans = place(kind, {"w": um(w), "l": um(l), "ng": str(ng)}, x, y)
     columns = shapes(cell, "m1", trans)
     gates = shapes(cell, "poly", trans)
@@ -206,6 +211,7 @@ def strapped(kind, spec, x, y, left="D"):
     plan = strap_plan(spec)
     dev = mos(kind, plan["w"], spec["l"], plan["ng"], x, y)
     cols, wf, cw = dev["columns"], dev["wf"], plan["cw"]
+    assert abs(dev["pitch"] - plan["pitch"]) < 1e-6, "finger pitch differs from the plan"
     el, er = x + plan["edge_l"], x + plan["edge_r"]
 
     n = max(2, 2 * int(wf / (2 * STRIPE) + 0.5))
@@ -273,12 +279,11 @@ bank_h = sum(bits) * unit_pitch
 
 Y_STRIP = 0.0
 Y_BANK = 26.0
-Y_FEED = Y_BANK + bank_h + 6.0
-Y_CC = Y_FEED + 2.0
+Y_CC = Y_BANK + bank_h + 8.0
 Y_NMOS = Y_CC + COUPLE["l"] + 4.0
 Y_PMOS = Y_NMOS + rows_n * row_n + 3.0
 Y_SW = Y_PMOS + rows_p * row_p + 5.0
-Y_TOP = Y_SW + SWITCH["s1"]["w"] / SWITCH["s1"]["ng"] + 1.8 + PAD
+Y_TOP = Y_SW + snap(SWITCH["s1"]["w"] / SWITCH["s1"]["ng"]) + 1.8 + PAD
 
 # vertical Metal2 lanes under the bank columns
 left_lanes = ["vdd", "a0", "g0", "a1", "g1", "a2", "g2"]
@@ -337,18 +342,18 @@ for name in ("s1", "s3", "s2"):
         low, high = high, low
     stack("m1", "m2", low[0], low[1] - 0.05, low[2], low[3] + 0.05)
     gx1, gy1, gx2, gy2 = sw[name]["gate"]
-    ya, yb = gate_y[name]
+    ya, yg = gate_y[name]
     px = (low[0] + low[2]) / 2
-    box("m2", px - 0.2, low[1], px + 0.2, yb)
+    box("m2", px - 0.2, low[1], px + 0.2, yg)
     if name == "s3":
         # s3 reaches its gate on Metal3 over the s1 gate strap
-        box("m3", px - 0.2, ya, gx2, yb)
-        vias("v2", px - 0.2, ya, px + 0.2, yb)
+        box("m3", px - 0.2, ya, gx2, yg)
+        vias("v2", px - 0.2, ya, px + 0.2, yg)
         box("m3", gx1, gy1, gx2, gy2)
         vias("v2", gx1, gy1, gx2, gy2)
         box("m3", (gx1 + gx2) / 2 - 0.2, ya, (gx1 + gx2) / 2 + 0.2, gy2)
     else:
-        box("m2", min(px - 0.2, gx1), ya, max(px + 0.2, gx2), yb)
+        box("m2", min(px - 0.2, gx1), ya, max(px + 0.2, gx2), yg)
     stack("m1", "m2", high[0], high[1] - 0.05, high[2], high[3] + 0.05)
     label("m2", feed_pin[name], (high[0] + high[2]) / 2, (high[1] + high[3]) / 2)
 
@@ -366,7 +371,7 @@ for sign in (-1, 1):
 # Units of UNIT_NG fingers alternate A, B along a row, so tp and tn mirror
 # about the centre line. Every column keeps its net in every row, and a dummy
 # closes each row end.
-unit_active = UNIT_NG * (0.16 + 2 * 0.11 + PAIR_P["l"]) + 0.3
+unit_active = UNIT_NG * (0.16 + 2 * 0.11 + max(PAIR_P["l"], PAIR_N["l"])) + 0.3
 unit_pitch_x = snap(unit_active + 0.6)
 grid_x0 = -(COLUMNS + 2) * unit_pitch_x / 2
 grid_x1 = -grid_x0
@@ -380,7 +385,7 @@ def drain_stripes(yb, wf):
     return {"A": (yb + 0.1, yb + 0.1 + s), "B": (yb + wf - 0.1 - s, yb + wf - 0.1)}
 
 
-def pair_rows(kind, units, wf, y0, rows, gate_nets, supply):
+def pair_rows(kind, units, wf, y0, rows):
     row_h = wf + 4.7
     total = 2 * units
     tap_kind = "ntap1" if kind == "pmos" else "ptap1"
@@ -439,7 +444,7 @@ def pair_rows(kind, units, wf, y0, rows, gate_nets, supply):
             vias("v1", cx - 0.15, line[0], cx + 0.15, line[1], ex=0.055, ey=0.05)
         m3_rows.append((kind, yb, wf, ga, gb, m4_net))
 
-    # side taps, one metre of substrate per row
+    # side taps
     ytop = y0 + rows * row_h
     for xa in (grid_x0 - 1.6, grid_x1 + 0.6):
         tap(tap_kind, xa, y0 - 0.2, xa + 1.0, ytop - 0.6)
@@ -448,8 +453,8 @@ def pair_rows(kind, units, wf, y0, rows, gate_nets, supply):
     return bases, ytop
 
 
-pmos_bases, pmos_top = pair_rows("pmos", units_p, wf_p, Y_PMOS, rows_p, ("tn", "tp"), "vdd")
-nmos_bases, nmos_top = pair_rows("nmos", units_n, wf_n, Y_NMOS, rows_n, ("gn1", "gn2"), "vss")
+pmos_bases, pmos_top = pair_rows("pmos", units_p, wf_p, Y_PMOS, rows_p)
+nmos_bases, nmos_top = pair_rows("nmos", units_n, wf_n, Y_NMOS, rows_n)
 
 # substrate ring of the nmos pair, top and bottom
 tap("ptap1", grid_x0 - 1.6, nmos_top + 0.2, grid_x1 + 1.6, nmos_top + 1.2)
@@ -457,10 +462,10 @@ tap("ptap1", grid_x0 - 1.6, Y_NMOS - 1.6, grid_x1 + 1.6, Y_NMOS - 0.6)
 for xa in (grid_x0 - 1.6, grid_x1 + 0.6):
     box("m1", xa + 0.08, Y_NMOS - 1.0, xa + 0.92, nmos_top + 0.6)
 
-# Metal3 columns, one net per column through both arrays
+# Metal3 risers through both arrays, on every RISER-th unit, with A and B
+# mirrored about the centre line
 y_low = nmos_bases[0]
 y_high = pmos_bases[-1] + wf_p + 2.7
-# Risers sit on every RISER-th unit, A and B mirrored about the centre line.
 for c, net in col_net.items():
     if (c - 1) % RISER != (0 if net == "A" else 1):
         continue
@@ -490,7 +495,7 @@ lane_jog("vss", ys, ys + 0.8, grid_x1 + 0.9)
 # xcc2 (tp to gn2) sits on the tp side, xcc1 (tn to gn1) on the tn side.
 cc_y = Y_CC
 gn_x = {"gn2": grid_x0 - 2.8, "gn1": grid_x1 + 2.2}
-for sign, cap_net, gate_net in ((-1, "tp", "gn2"), (1, "tn", "gn1")):
+for sign, gate_net in ((-1, "gn2"), (1, "gn1")):
     mx1 = 1.5 if sign > 0 else -1.5 - COUPLE["w"]
     place("cmim", {"w": um(COUPLE["w"]), "l": um(COUPLE["l"])}, mx1, cc_y)
     mx2 = mx1 + COUPLE["w"]
@@ -532,9 +537,7 @@ label("m3", "vbn", vbn_x1 + 0.5, (vbn_y[0] + vbn_y[1]) / 2)
 # ----------------------------------------------------------------------------
 # Units stack under the tank buses, bit 0 at the top, and every bit's switch
 # sits between its two groups.
-group_top = Y_BANK + bank_h
-bank_sw = []
-y = group_top
+y = Y_BANK + bank_h
 for bit, count in enumerate(bits):
     y_hi = y
     y_lo = y - count * unit_pitch
@@ -550,16 +553,15 @@ for bit, count in enumerate(bits):
     ng, w = fingers(spec)
     wf = snap(w / ng)
     plan = strap_plan(spec)
-    ys_ = snap((y_hi + y_lo) / 2 - wf / 2)
-    dev = strapped("nmos", spec, -(plan["left"] + plan["right"]) / 2, ys_, "D")
-    bank_sw.append(dev)
+    y_sw = snap((y_hi + y_lo) / 2 - wf / 2)
+    dev = strapped("nmos", spec, -(plan["left"] + plan["right"]) / 2, y_sw, "D")
     for side, sign in (("L", -1), ("R", 1)):
         s = dev["spines"][side]
         stack("m4", "m5", *s)
         edge = sign * (XB - UNIT["w"] / 2 - 0.6)
         box("m5", min(s[0], edge), s[1], max(s[2], edge), s[3])
     # substrate strip under the switch, tied to the vss lane
-    sy = ys_ - 2.6
+    sy = y_sw - 2.6
     tap("ptap1", dev["x1"], sy, dev["x2"], sy + 1.0)
     stack("m1", "m3", dev["x2"] - 1.0, sy + 0.1, dev["x2"] - 0.1, sy + 0.9)
     lane_jog("vss", sy + 0.1, sy + 0.9, dev["x2"] - 1.0)
@@ -632,7 +634,7 @@ for i, (kind, spec, s_net, g_net, d_net) in enumerate(devices):
     vias("v1", gx - 0.18, gy - 0.005, gx + 0.18, gy + 0.355, ex=0.085, ey=0.05)
     rise(g_net, gx, gy)
     if kind == "pmos":
-        box("psd", x - 0.18, Y_STRIP - 0.3, x + 0.81 + 0.18, Y_STRIP + w + 0.3)
+        box("psd", s[0] - 0.25, Y_STRIP - 0.3, dd[2] + 0.25, Y_STRIP + w + 0.3)
 
 # wells and taps of the strip
 nx1, nx2 = x0 - 1.5, x0 + n_nmos * slot - 0.6
@@ -647,8 +649,10 @@ box("nwell", px1, Y_STRIP - 2.8, px2, Y_STRIP + 2.4)
 
 # resistor row over the channel
 ry = track[nets[-1]] + 2.0
-x = -28.0
-for spec, n1, n2 in resistors:
+widths = [pcell("rppd", {"w": um(spec["w"]), "l": um(spec["l"]), "b": str(spec["b"])}).bbox().width() / 1000
+          for spec, _, _ in resistors]
+x = -(sum(widths) + 1.5 * (len(widths) - 1)) / 2 + 0.2
+for (spec, n1, n2), width in zip(resistors, widths):
     rpins = resistor(spec, x, ry)
     for pin, net in zip(sorted(rpins), (n1, n2)):
         stack("m1", "m4", pin[0], pin[1] - 0.05, pin[2], pin[3] + 0.05)
@@ -656,7 +660,6 @@ for spec, n1, n2 in resistors:
         box("m4", cx - 0.1, track[net] - 0.145, cx + 0.1, pin[1])
         vias("v3", cx - 0.1, track[net] - 0.125, cx + 0.1, track[net] + 0.125, ex=0.005, ey=0.03)
         pins[net].append(cx)
-    width = spec["b"] * (spec["w"] + 0.18) + spec["w"] + 0.5
     x += snap(width + 1.5)
 
 # tracks, extended to the lanes
@@ -673,7 +676,6 @@ for net in nets:
         label("m3", net, min(xs) - 0.1, track[net])
 
 # the vss lane ends on the switch ring
-yr = ring_b + 0.5
 box("m2", LX["vss"] - 0.1, max(lane_y["vss"]), LX["vss"] + 0.1, ring_b + 1.0)
 vias("v1", LX["vss"] - 0.1, ring_b + 0.1, LX["vss"] + 0.1, ring_b + 0.9, ex=0.005, ey=0.05)
 label("m3", "vdd", LX["vdd"], track["vdd"])
