@@ -213,3 +213,19 @@ the asymmetry of the unbalanced modes, in 14.1 to 19.6 ns, against 10.4
 to 12.4 ns in the same deck with the source at 44 uA rms, an earlier
 sizing that gave 0.73 to 0.81 mV rms. A start-up time from such a
 run depends on numerical noise, which is why the bench keeps the source.
+
+12 Top of the band with the core drawn
+======================================
+
+With the core drawn and extracted, the coverage bench at tt gave an
+f_max of 4.53 GHz against 5.36 GHz with the schematic core, so the row
+f_max_drawn (5.0 GHz) fails. A hand run of the extracted first drawing
+with its wiring capacitors removed gave 5.07 GHz, so the devices alone
+cost about 0.3 GHz and the wiring the rest. Magic writes each switch
+finger as its own device, and the kit's HV bulk resistance of
+0.002 ng/w is then 100 ohm per finger in place of 100 ohm for the whole
+device, which exposes the junction capacitance that section 6 found
+hidden at 32 fingers. Writing the switches in the schematic as m
+fingers of ng = 1 makes the schematic see the same. The wiring adds
+about 210 fF of differential capacitance in parallel mode (layout notes,
+section 3), against about 30 fF of room. No fix has been chosen yet.
