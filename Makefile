@@ -4,8 +4,10 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/auric_tank.toml
 PYTHON  ?= python3
+KLAYOUT ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typical blocks disabled crossings test pytest signoff pending clean
+.PHONY: typical blocks disabled crossings layout test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
 typical:
@@ -22,6 +24,12 @@ disabled:
 # block benches and coverage at the crossings of the ranges, outside CI
 crossings:
 	$(SIGNOFF) sim benches/crossings.toml xcore tswitch varactor bank buffer coverage --samples 0 -j 4 --out build/crossings
+
+# drawn core and its picture
+layout:
+	mkdir -p build
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/snapshot.py
 
 # what CI runs
 test: pytest signoff pending
