@@ -32,6 +32,14 @@ while mode lt 4
 
   let end = 0
   while end lt 2
+    let run_case = 1
+    if $?top_only
+      let run_case = (mode = 3) * (end = 1)
+    end
+    if run_case = 0
+      let end = end + 1
+      continue
+    end
     if end = 0
       alterparam code = 7
       let vt = vtune_most
@@ -75,15 +83,17 @@ while mode lt 4
 end
 
 * band edges and overlaps
-let fmin = f_low[0]
 let fmax = f_high[3]
-echo "f_min_ghz = $&fmin"
 echo "f_max_ghz = $&fmax"
-let pair = 0
-while pair lt 3
-  let overlap = (f_high[pair] - f_low[pair+1])*1000
-  echo "mode_overlap_mhz = $&overlap"
-  let pair = pair + 1
+if $?top_only = 0
+  let fmin = f_low[0]
+  echo "f_min_ghz = $&fmin"
+  let pair = 0
+  while pair lt 3
+    let overlap = (f_high[pair] - f_low[pair+1])*1000
+    echo "mode_overlap_mhz = $&overlap"
+    let pair = pair + 1
+  end
 end
 .endc
 .end
