@@ -9,17 +9,17 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 # w, l, ng and m as written in the schematic. A device is drawn as one cell
 # of ng times m fingers.
-PAIR_P    = dict(w=200.0, l=0.13, ng=100, m=1)     # xmp1, xmp2
+PAIR_P    = dict(w=168.0, l=0.13, ng=84,  m=1)     # xmp1, xmp2
 PAIR_N    = dict(w=104.0, l=0.13, ng=52,  m=1)     # xmn1, xmn2
 COUPLE    = dict(w=24.0,  l=24.0)                  # xcc1, xcc2
 FEED      = dict(w=2.0,   l=3.5,  b=0)             # xrf1, xrf2
 
-SWITCH    = {"s1": dict(w=640.0, l=0.45, ng=32, m=1),
-             "s2": dict(w=640.0, l=0.45, ng=32, m=1),
-             "s3": dict(w=320.0, l=0.45, ng=16, m=1)}
+SWITCH    = {"s1": dict(w=10.0,  l=0.6,  ng=1,  m=68),
+             "s2": dict(w=10.0,  l=0.6,  ng=1,  m=36),
+             "s3": dict(w=10.0,  l=0.6,  ng=1,  m=44)}
 GATE_FEED = dict(w=0.5,   l=40.0, b=0)             # xrg1 to xrg3
 
-UNIT      = dict(w=11.5,  l=11.5)                  # bank unit capacitor
+UNIT      = dict(w=10.9,  l=10.9)                  # bank unit capacitor
 BANK_SW   = [dict(w=40.0,  l=0.13, ng=16, m=1),    # xsw0
              dict(w=80.0,  l=0.13, ng=32, m=1),    # xsw1
              dict(w=160.0, l=0.13, ng=64, m=1)]    # xsw2
