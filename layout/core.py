@@ -40,7 +40,7 @@ STRIPE    = 5.0      # target pitch of the source and drain straps
 GAP       = 0.6      # space between straps of different nets
 RISER     = 4        # a Metal3 riser on every fourth pair unit
 SPINE     = 8.0      # switch spine width
-BUS       = 6.0      # tank bus width
+BUS       = 3.0      # tank bus width, TopMetal2 only
 PAD       = 6.0      # height of the TopMetal2 port pads
 CAP_GAP   = 1.0      # Metal5 gap between bank units
 LANE      = 1.0      # pitch of the vertical Metal2 lanes
@@ -256,7 +256,7 @@ def strapped(kind, spec, x, y, left="D"):
 ORDER = (("s1", "D"), ("s3", "S"), ("s2", "D"))
 plans = {name: strap_plan(SWITCH[name]) for name, _ in ORDER}
 row_width = sum(p["right"] - p["left"] for p in plans.values()) - 2 * SPINE
-XB = snap(row_width / 2 - SPINE / 2)     # tank bus centres at -XB and +XB
+XB = snap(row_width / 2 - SPINE / 2)     # outer spine centres at -XB and +XB
 
 # ----------------------------------------------------------------------------
 # Vertical plan, bottom up
@@ -273,6 +273,15 @@ rows_p = -(-2 * units_p // COLUMNS)
 row_n = wf_n + 4.7
 row_p = wf_p + 4.7
 
+unit_active = UNIT_NG * (0.16 + 2 * 0.11 + max(PAIR_P["l"], PAIR_N["l"])) + 0.3
+unit_pitch_x = snap(unit_active + 0.6)
+grid_x0 = -(COLUMNS + 2) * unit_pitch_x / 2
+grid_x1 = -grid_x0
+
+# inner tank buses at -XI and +XI, just clear of the pairs and the bank switches
+bank_half = max((p["right"] - p["left"]) / 2 for p in map(strap_plan, BANK_SW))
+XI = snap(max(grid_x1 + 5.0, bank_half + 1.0 + UNIT["w"] / 2 + 0.6))
+
 bits = [1, 2, 4]
 unit_pitch = UNIT["l"] + 1.2 + CAP_GAP
 bank_h = sum(bits) * unit_pitch
@@ -288,8 +297,8 @@ Y_TOP = Y_SW + snap(SWITCH["s1"]["w"] / SWITCH["s1"]["ng"]) + 1.8 + PAD
 # vertical Metal2 lanes under the bank columns
 left_lanes = ["vdd", "a0", "g0", "a1", "g1", "a2", "g2"]
 right_lanes = ["vss", "bp0", "bp1", "bp2"]
-LX = {net: -XB + 4.5 - k * LANE for k, net in enumerate(left_lanes)}
-LX.update({net: XB - 4.5 + k * LANE for k, net in enumerate(right_lanes)})
+LX = {net: -XI - 3.0 - k * LANE for k, net in enumerate(left_lanes)}
+LX.update({net: XI + 3.0 + k * LANE for k, net in enumerate(right_lanes)})
 lane_y = {}
 
 
@@ -357,13 +366,24 @@ for name in ("s1", "s3", "s2"):
     stack("m1", "m2", high[0], high[1] - 0.05, high[2], high[3] + 0.05)
     label("m2", feed_pin[name], (high[0] + high[2]) / 2, (high[1] + high[3]) / 2)
 
-# tank buses down to the bank
+# tank buses, from the outer spines in to the blocks and down to the bank
 bus_bottom = Y_BANK - 1.0
+link = (Y_SW - 5.5, Y_SW - 2.5)
 for sign in (-1, 1):
-    cx = sign * XB
-    box("tm1", cx - BUS / 2, bus_bottom, cx + BUS / 2, Y_SW + 0.1)
-    box("tm2", cx - BUS / 2, bus_bottom, cx + BUS / 2, Y_SW + 0.1)
-    vias("tv2", cx - BUS / 2, bus_bottom, cx + BUS / 2, Y_SW + 0.1)
+    cx = sign * XI
+    box("tm2", cx - BUS / 2, bus_bottom, cx + BUS / 2, link[1])
+    box("tm2", cx, link[0], sign * XB, link[1])
+    box("tm2", sign * XB - SPINE / 2, link[0], sign * XB + SPINE / 2, Y_SW + 1.0)
+
+
+def climb(cx, y1, y2):
+    # Metal4 strap end up to the TopMetal2 bus
+    box("m5", cx - BUS / 2, y1, cx + BUS / 2, y2)
+    vias("v4", cx - BUS / 2, y1, cx + BUS / 2, y2)
+    vias("tv1", cx - BUS / 2, y1, cx + BUS / 2, y2, ex=0.42, ey=0.1)
+    ym = (y1 + y2) / 2
+    box("tm1", cx - BUS / 2, ym - 1.1, cx + BUS / 2, ym + 1.1)
+    vias("tv2", cx - BUS / 2, ym - 1.1, cx + BUS / 2, ym + 1.1)
 
 # ----------------------------------------------------------------------------
 # Cross-coupled pairs
@@ -371,10 +391,6 @@ for sign in (-1, 1):
 # Units of UNIT_NG fingers alternate A, B along a row, so tp and tn mirror
 # about the centre line. Every column keeps its net in every row, and a dummy
 # closes each row end.
-unit_active = UNIT_NG * (0.16 + 2 * 0.11 + max(PAIR_P["l"], PAIR_N["l"])) + 0.3
-unit_pitch_x = snap(unit_active + 0.6)
-grid_x0 = -(COLUMNS + 2) * unit_pitch_x / 2
-grid_x1 = -grid_x0
 col_x = [grid_x0 + c * unit_pitch_x for c in range(COLUMNS + 2)]
 col_net = {}
 m3_rows = []
@@ -405,12 +421,9 @@ def pair_rows(kind, units, wf, y0, rows):
         m4_net = "A" if len(m3_rows) % 2 == 0 else "B"
         sign = -1 if m4_net == "A" else 1
         y1, y2 = (yb + 0.1, yb + wf / 2) if sign < 0 else (yb + wf / 2, yb + wf - 0.1)
-        x1, x2 = (-XB - BUS / 2, grid_x1) if sign < 0 else (grid_x0, XB + BUS / 2)
+        x1, x2 = (-XI - BUS / 2, grid_x1) if sign < 0 else (grid_x0, XI + BUS / 2)
         box("m4", x1, y1, x2, y2)
-        cx = sign * XB
-        box("m5", cx - BUS / 2, y1, cx + BUS / 2, y2)
-        vias("v4", cx - BUS / 2, y1, cx + BUS / 2, y2)
-        vias("tv1", cx - BUS / 2, y1, cx + BUS / 2, y2, ex=0.42, ey=0.1)
+        climb(sign * XI, y1, y2)
         ga = (yb + wf + 1.25, yb + wf + 1.55)
         gb = (yb + wf + 2.35, yb + wf + 2.65)
         box("m2", grid_x0, ga[0], grid_x1, ga[1])
@@ -501,8 +514,10 @@ for sign, gate_net in ((-1, "gn2"), (1, "gn1")):
     mx2 = mx1 + COUPLE["w"]
     outer = mx2 if sign > 0 else mx1
     # top plate to its tank bus
-    tx1, tx2 = sorted((outer - sign * 2.0, sign * XB))
-    box("tm1", tx1, cc_y + 2.0, tx2, cc_y + COUPLE["l"] - 2.0)
+    tx1, tx2 = sorted((outer - sign * 2.0, sign * (XI + BUS / 2)))
+    yc = cc_y + COUPLE["l"] / 2
+    box("tm1", tx1, yc - 1.5, tx2, yc + 1.5)
+    vias("tv2", sign * XI - BUS / 2, yc - 1.5, sign * XI + BUS / 2, yc + 1.5)
     # bottom plate tab to the gate column
     gx = gn_x[gate_net]
     tab = sorted((outer + sign * 0.6, gx + (0.6 if sign > 0 else 0.0)))
@@ -542,10 +557,11 @@ for bit, count in enumerate(bits):
     y_hi = y
     y_lo = y - count * unit_pitch
     for sign in (-1, 1):
-        cx = sign * XB
+        cx = sign * XI
         for k in range(count):
             my = y_hi - (k + 1) * unit_pitch + 0.6 + CAP_GAP / 2
             place("cmim", {"w": um(UNIT["w"]), "l": um(UNIT["l"])}, cx - UNIT["w"] / 2, my)
+            vias("tv2", cx - BUS / 2, my + 0.41, cx + BUS / 2, my + UNIT["l"] - 0.41)
         # one Metal5 plate for the group
         box("m5", cx - UNIT["w"] / 2 - 0.6, y_lo + CAP_GAP / 2,
             cx + UNIT["w"] / 2 + 0.6, y_hi - CAP_GAP / 2)
@@ -558,7 +574,7 @@ for bit, count in enumerate(bits):
     for side, sign in (("L", -1), ("R", 1)):
         s = dev["spines"][side]
         stack("m4", "m5", *s)
-        edge = sign * (XB - UNIT["w"] / 2 - 0.6)
+        edge = sign * (XI - UNIT["w"] / 2 - 0.6)
         box("m5", min(s[0], edge), s[1], max(s[2], edge), s[3])
     # substrate strip under the switch, tied to the vss lane
     sy = y_sw - 2.6
