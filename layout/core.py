@@ -38,8 +38,10 @@ UNIT_NG   = 4        # fingers of one interdigitated pair unit
 COLUMNS   = 14       # pair units in a full row, even
 STRIPE    = 5.0      # target pitch of the source and drain straps
 GAP       = 0.6      # space between straps of different nets
+SW_GAP    = 2.0      # space between the drain and source straps of a tank switch
 RISER     = 4        # a Metal3 riser on every fourth pair unit
 SPINE     = 8.0      # switch spine width
+TOP_W     = 2.0      # TopMetal1 and TopMetal2 width on the switch straps
 BUS       = 3.0      # tank bus width, TopMetal2 only
 PAD       = 6.0      # height of the TopMetal2 port pads
 CAP_GAP   = 1.0      # Metal5 gap between bank units
@@ -207,7 +209,7 @@ def strap_plan(spec):
                 left=edge_l - 0.45 - SPINE, right=edge_r + 0.45 + SPINE)
 
 
-def strapped(kind, spec, x, y, left="D"):
+def strapped(kind, spec, x, y, left="D", tops=False):
     plan = strap_plan(spec)
     dev = mos(kind, plan["w"], spec["l"], plan["ng"], x, y)
     cols, wf, cw = dev["columns"], dev["wf"], plan["cw"]
@@ -215,11 +217,12 @@ def strapped(kind, spec, x, y, left="D"):
     el, er = x + plan["edge_l"], x + plan["edge_r"]
 
     n = max(2, 2 * int(wf / (2 * STRIPE) + 0.5))
-    sw = snap((wf - 0.2 - (n - 1) * GAP) / n)
+    gap = SW_GAP if tops else GAP
+    sw = snap((wf - 0.2 - (n - 1) * gap) / n)
     spines = {"L": (x + plan["left"], y + 0.1, el - 0.45, y + wf - 0.1),
               "R": (er + 0.45, y + 0.1, x + plan["right"], y + wf - 0.1)}
     for k in range(n):
-        y1 = y + 0.1 + k * (sw + GAP)
+        y1 = y + 0.1 + k * (sw + gap)
         net = "D" if k % 2 == 0 else "S"
         if net == left:
             x1, x2 = spines["L"][0], er
@@ -230,6 +233,19 @@ def strapped(kind, spec, x, y, left="D"):
         vx1, vx2 = max(x1, spines["L"][2] + 0.3), min(x2, spines["R"][0] - 0.3)
         vias("v2", vx1, y1, vx2, y1 + sw)
         vias("v3", vx1, y1, vx2, y1 + sw)
+        if tops:
+            # The long switch rows need the top metals along every strap for
+            # their resistance. These stop short of the other net's spine and
+            # stay narrow, because across the strap gap they couple t2 to t3.
+            tx1, tx2 = (x1, er + 0.45 - 2.1) if net == left else (el - 0.45 + 2.1, x2)
+            ty1 = y1 + (sw - TOP_W) / 2
+            box("m5", x1, y1, x2, y1 + sw)
+            vias("v4", vx1, y1, vx2, y1 + sw)
+            box("tm1", tx1, ty1, tx2, ty1 + TOP_W)
+            box("tm2", tx1, ty1, tx2, ty1 + TOP_W)
+            ux1, ux2 = max(tx1, vx1), min(tx2, vx2)
+            vias("tv1", ux1, ty1, ux2, ty1 + TOP_W)
+            vias("tv2", ux1, ty1, ux2, ty1 + TOP_W)
         for i, c in enumerate(cols):
             if (i % 2 == 1) == (net == "D"):
                 landing(c, y1, y1 + sw)
@@ -317,7 +333,7 @@ def lane_jog(net, y1, y2, x_to):
 edge = -row_width / 2
 sw = {}
 for name, left in ORDER:
-    sw[name] = strapped("nmosHV", SWITCH[name], edge - plans[name]["left"], Y_SW, left)
+    sw[name] = strapped("nmosHV", SWITCH[name], edge - plans[name]["left"], Y_SW, left, tops=True)
     edge = sw[name]["spines"]["R"][0]
 wf_s = sw["s1"]["wf"]
 ports = [("tp", sw["s1"]["spines"]["L"]), ("t3", sw["s1"]["spines"]["R"]),
@@ -417,13 +433,16 @@ def pair_rows(kind, units, wf, y0, rows):
         stripes = drain_stripes(yb, wf)
         for y1, y2 in stripes.values():
             box("m2", grid_x0, y1, grid_x1, y2)
-        # Metal4 takes one tank net a row, so tp and tn never run side by side
-        m4_net = "A" if len(m3_rows) % 2 == 0 else "B"
-        sign = -1 if m4_net == "A" else 1
-        y1, y2 = (yb + 0.1, yb + wf / 2) if sign < 0 else (yb + wf / 2, yb + wf - 0.1)
-        x1, x2 = (-XI - BUS / 2, grid_x1) if sign < 0 else (grid_x0, XI + BUS / 2)
-        box("m4", x1, y1, x2, y2)
-        climb(sign * XI, y1, y2)
+        # Metal4 straps on the two lowest pmos rows only, tp then tn, because
+        # every further strap adds about 5 fF to the tank and the risers
+        # already join the rows.
+        m4_net = {0: "A", 1: "B"}.get(len(m3_rows))
+        if m4_net:
+            sign = -1 if m4_net == "A" else 1
+            y1, y2 = (yb + 0.1, yb + wf / 2) if sign < 0 else (yb + wf / 2, yb + wf - 0.1)
+            x1, x2 = (-XI - BUS / 2, grid_x1) if sign < 0 else (grid_x0, XI + BUS / 2)
+            box("m4", x1, y1, x2, y2)
+            climb(sign * XI, y1, y2)
         ga = (yb + wf + 1.25, yb + wf + 1.55)
         gb = (yb + wf + 2.35, yb + wf + 2.65)
         box("m2", grid_x0, ga[0], grid_x1, ga[1])
