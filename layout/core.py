@@ -434,7 +434,7 @@ def pair_rows(kind, units, wf, y0, rows):
         for y1, y2 in stripes.values():
             box("m2", grid_x0, y1, grid_x1, y2)
         # Metal4 straps on the two lowest pmos rows only, tp then tn, because
-        # every further strap adds about 5 fF to the tank and the risers
+        # every further strap adds about 3 fF to the tank and the risers
         # already join the rows.
         m4_net = {0: "A", 1: "B"}.get(len(m3_rows))
         if m4_net:
