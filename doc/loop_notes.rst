@@ -187,3 +187,52 @@ then grows more slowly and vbn drives less capacitance. A lower core
 current at the same device size makes it worse. The transient part of the
 loop bench must be rerun at ss_cold and ss_hot after each of these
 changes.
+
+7 Trials on the present tank
+============================
+
+The trials below were run on the present tank (PMOS pair at 168 um, new
+tank switches, smaller bank unit and varactor). Each was a plain ngspice
+deck made from the loop bench's ss_cold deck with the AC part skipped and
+one to three cases kept, so its figures are those of the bench's transient
+part for those cases. Other corners changed only the model sections,
+temperature and supplies. The baseline bench run was ``signoff sim
+signoff/auric_tank.toml loop --corner ss_cold --samples 0 --out
+/tmp/env-loop2-base-sc`` (226 s of CPU).
+
+=================================  =======  ================  ===========================  ========
+Change from the present bias       Corner   Case (code 7)     Result                       Core mA
+=================================  =======  ================  ===========================  ========
+none                               ss_cold  secondary         351 uA ripple, 0 deg         4.22
+none                               ss_hot   secondary         rings near 100 MHz, 0 deg    -
+none                               tt       secondary         12.4 % OS, 56.0 deg          5.34
+vbn RC, 200 ohm and 4 pF           ss_cold  secondary         2482 uA ripple, 0 deg        4.17
+core coupling caps 600 fF          ss_cold  secondary         1456 uA ripple, 0 deg        3.75
+replica feeds 4 kohm               ss_cold  secondary         95 uA ripple, 0 deg          4.35
+replica feeds 2 kohm               ss_cold  secondary         6.1 % OS, 63.3 deg           4.81
+replica feeds 2 kohm               ss_cold  primary          1.1 % OS, 70.6 deg           4.80
+replica feeds 2 kohm               ss_cold  parallel          3.6 % OS, 66.5 deg           4.31
+replica feeds 2 kohm               ss_hot   primary           22.6 % OS, 45.7 deg          4.65
+replica feeds 2 kohm               ss_hot   secondary         75 uA ripple, 0 deg          4.32
+replica feeds 2 kohm               ss_hot   parallel          46 uA ripple, 0 deg          4.27
+replica feeds 2 kohm               tt       secondary         0.5 % OS, 72.2 deg           6.32
+feeds 2 kohm, mirror 225 uA        ss_cold  secondary         2898 uA ripple, 0 deg        4.28
+feeds 2 kohm, mirror 225 uA        ss_hot   secondary         no oscillation               -
+feeds 2 kohm, mirror 225 uA        tt       secondary         16.3 % OS, 51.8 deg          5.22
+feeds 2 kohm, vbn cap 490 fF       ss_hot   secondary         108 uA ripple, 0 deg         4.34
+feeds 2 kohm, mirror 325 uA        ss_hot   secondary         21.4 % OS, 46.8 deg          4.94
+feeds 2 kohm, mirror 325 uA        tt       secondary         0.3 % OS, 72.8 deg           6.75
+=================================  =======  ================  ===========================  ========
+
+A dash marks a figure that was not taken.
+
+With vbn held by an ideal source at its running value (0.562 V) the
+secondary mode at ss_cold collapses, because the core then draws only
+0.67 mA at DC. It runs at 1.77 Vpp and 5.6 mA with vbn at 0.60 V, so the
+stable branch needs more core current at ss_cold than the loop gives at
+tt. Shorter replica feeds lower the replica's swing sensitivity, which
+settles every code 7 case at ss_cold, but the core current at tt rises
+from 5.34 to 6.32 mA. A lower mirror current takes the gain back at the
+slow corners, and ss_hot then needs more current, not less. No bias
+change tried meets the ss_hot margin and the tt power row together, so
+the bias keeps its present sizes.
