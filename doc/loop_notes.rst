@@ -210,7 +210,7 @@ vbn RC, 200 ohm and 4 pF           ss_cold  secondary         2482 uA ripple, 0 
 core coupling caps 600 fF          ss_cold  secondary         1456 uA ripple, 0 deg        3.75
 replica feeds 4 kohm               ss_cold  secondary         95 uA ripple, 0 deg          4.35
 replica feeds 2 kohm               ss_cold  secondary         6.1 % OS, 63.3 deg           4.81
-replica feeds 2 kohm               ss_cold  primary          1.1 % OS, 70.6 deg           4.80
+replica feeds 2 kohm               ss_cold  primary           1.1 % OS, 70.6 deg           4.80
 replica feeds 2 kohm               ss_cold  parallel          3.6 % OS, 66.5 deg           4.31
 replica feeds 2 kohm               ss_hot   primary           22.6 % OS, 45.7 deg          4.65
 replica feeds 2 kohm               ss_hot   secondary         75 uA ripple, 0 deg          4.32
