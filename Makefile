@@ -32,13 +32,14 @@ layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/snapshot.py
 
 # what CI runs
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests/python
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/auric_core.toml
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -34,49 +34,52 @@ while mode lt 4
   while end lt 2
     let run_case = 1
     if $?top_only
-      let run_case = (mode = 3) * (end = 1)
+      let run_case = 0
+      if mode = 3
+        if end = 1
+          let run_case = 1
+        end
+      end
     end
-    if run_case = 0
-      let end = end + 1
-      continue
-    end
-    if end = 0
-      alterparam code = 7
-      let vt = vtune_most
-    else
-      alterparam code = 0
-      let vt = vtune_least
-    end
-    alterparam vtune_v = $&vt
-    reset
+    if run_case = 1
+      if end = 0
+        alterparam code = 7
+        let vt = vtune_most
+      else
+        alterparam code = 0
+        let vt = vtune_least
+      end
+      alterparam vtune_v = $&vt
+      reset
 
-    tran 5p 15n 0 5p
-    let vd = v(xdut.tp) - v(xdut.tn)
-    meas tran t_first when vd=0 rise=1 td=8n
-    meas tran t_last  when vd=0 rise=11 td=8n
-    meas tran vd_max  max vd from=11n to=15n
-    meas tran vd_min  min vd from=11n to=15n
-    meas tran i_avg   avg vsupply#branch from=9n to=15n
-    meas tran outp_max max outp from=11n to=15n
-    meas tran outp_min min outp from=11n to=15n
-    meas tran outn_max max outn from=11n to=15n
-    meas tran outn_min min outn from=11n to=15n
-    let f_ghz = 10/(t_last - t_first)/1e9
-    let swing = (vd_max - vd_min)*1000
-    let power = -i_avg*vddc*1000
-    echo "f_ghz = $&f_ghz"
-    echo "swing_mvpp = $&swing"
-    echo "p_mw = $&power"
-    let pct_p = (outp_max - outp_min)/vddc*100
-    let pct_n = (outn_max - outn_min)/vddc*100
-    echo "out_swing_pct = $&pct_p"
-    echo "out_swing_pct = $&pct_n"
-    if end = 0
-      let f_low[mode] = f_ghz
-    else
-      let f_high[mode] = f_ghz
+      tran 5p 15n 0 5p
+      let vd = v(xdut.tp) - v(xdut.tn)
+      meas tran t_first when vd=0 rise=1 td=8n
+      meas tran t_last  when vd=0 rise=11 td=8n
+      meas tran vd_max  max vd from=11n to=15n
+      meas tran vd_min  min vd from=11n to=15n
+      meas tran i_avg   avg vsupply#branch from=9n to=15n
+      meas tran outp_max max outp from=11n to=15n
+      meas tran outp_min min outp from=11n to=15n
+      meas tran outn_max max outn from=11n to=15n
+      meas tran outn_min min outn from=11n to=15n
+      let f_ghz = 10/(t_last - t_first)/1e9
+      let swing = (vd_max - vd_min)*1000
+      let power = -i_avg*vddc*1000
+      echo "f_ghz = $&f_ghz"
+      echo "swing_mvpp = $&swing"
+      echo "p_mw = $&power"
+      let pct_p = (outp_max - outp_min)/vddc*100
+      let pct_n = (outn_max - outn_min)/vddc*100
+      echo "out_swing_pct = $&pct_p"
+      echo "out_swing_pct = $&pct_n"
+      if end = 0
+        let f_low[mode] = f_ghz
+      else
+        let f_high[mode] = f_ghz
+      end
+      destroy all
     end
-    destroy all
     let end = end + 1
   end
   let mode = mode + 1
