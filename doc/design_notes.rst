@@ -123,7 +123,7 @@ capacitance (101 to 242 fF differential against a real 148 to 338 fF per
 mode) and overstated its loss. The fix writes each switch as the
 extraction gives it, one kit line with m = finger count and the
 per-finger diffusion geometry, and resizes the three switches at l =
-0.6 um (tswitch_trade.rst). Their Q with the tank tuned to 4 GHz is now
+0.6 um (Transformer switch geometry, sections 5 and 6). Their Q with the tank tuned to 4 GHz is now
 5.13 to 5.29 at tt. The bench's own Q at 4 GHz stays at 3.10 to 4.49,
 because it also falls with the switch capacitance, and no width reached
 5 on that figure.
@@ -224,18 +224,200 @@ to 12.4 ns in the same deck with the source at 44 uA rms, an earlier
 sizing that gave 0.73 to 0.81 mV rms. A start-up time from such a
 run depends on numerical noise, which is why the bench keeps the source.
 
-12 Top of the band with the core drawn
+12 Band top after the per-finger switches
+=========================================
+
+With the switches in their per-finger form the coverage bench at tt gave
+an f_max of 4.875 GHz, because the real switch capacitance adds 31 to
+178 fF differential per mode (Transformer switch geometry, section 8).
+The mode overlaps grew to 175 MHz or more at tt, which left room to give
+capacitance back. The trials below were run with ``signoff sim
+signoff/auric_tank.toml coverage`` on scratch copies of the project
+(f_max at tt and ff_hot, least mode overlap, least band-bottom swing and
+buffer output at ss_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 11 11 11 21
+
+   * - Change
+     - f_max tt (GHz)
+     - f_max ff_hot (GHz)
+     - overlap (MHz)
+     - ss_hot band bottom
+   * - core pair and replica scaled to 0.75 at 3.9 mA
+     - 5.11
+     - not run
+     - not read
+     - three modes do not start
+   * - switches at 480, 320 and 320 um
+     - 5.03
+     - not run
+     - not read
+     - 214 mVpp, 31 % of vdd
+   * - wiring estimate 30 fF a node, varactor 260 cells on 9 pF
+     - 5.01
+     - not run
+     - 224 at tt
+     - 616 mVpp, 84 %
+   * - as above with the PMOS pair at 170 um
+     - 5.11
+     - not run
+     - 273 at tt
+     - 588 mVpp, 71 %
+   * - as above with a 180 fF bank unit and 234 varactor cells
+     - 5.18
+     - 5.09
+     - 33 at ff_hot
+     - 775 mVpp, 89 %
+   * - as above with 150 fF buffer coupling caps (kept)
+     - 5.18
+     - not run
+     - 204 at tt
+     - 766 mVpp, 100 %
+
+The first cut's 100 fF per tank node of estimated wiring was replaced by
+30 fF, computed from the process specification (section 2.17) for a
+TopMetal2 run from the core edge to the varactor, buffer and bias. The
+wiring inside the core is extracted once the core is drawn. The kept
+sizes give an f_max of at least 5.09 GHz and a mode overlap of at least
+33 MHz over the four corners on the schematic. A lower replica current
+(263 uA) brought the power at tt to 7.50 mW but cut the secondary band
+bottom at ss_hot to 547 mVpp and its buffer output to 82 %, so the
+288 uA replica stays.
+
+13 Top of the band with the core drawn
 ======================================
 
-With the core drawn and extracted, the coverage bench at tt gave an
-f_max of 4.53 GHz against 5.36 GHz with the schematic core, so the row
-f_max_drawn (5.0 GHz) fails. A hand run of the extracted first drawing
-with its wiring capacitors removed gave 5.07 GHz, so the devices alone
-cost about 0.3 GHz and the wiring the rest. Magic writes each switch
-finger as its own device, and the kit's HV bulk resistance of
-0.002 ng/w is then 100 ohm per finger in place of 100 ohm for the whole
-device, which exposes the junction capacitance that section 6 found
-hidden at 32 fingers. Writing the switches in the schematic as m
-fingers of ng = 1 makes the schematic see the same. The wiring adds
-about 210 fF of differential capacitance in parallel mode (layout notes,
-section 3), against about 30 fF of room. No fix has been chosen yet.
+Magic writes every switch and pair finger as its own device with its
+own diffusion areas, which the schematic now copies for the switches.
+The first drawing extracted 316 fF and 306 fF of wiring on tp and tn,
+about 210 fF differential in the parallel mode. The second drawing cut
+that to 266 fF and 215 fF (about 188 fF differential) by moving the tank
+buses in beside the pair and shortening the bank lanes (Auric-tank core
+layout, section 3). The drawn core's coverage deck at tt then gave an
+f_max of 4.745 GHz against 5.18 GHz on the schematic, so the row
+f_max_drawn stays open. Most of the remaining wiring sits inside the
+pair and switch cells, and the next levers are a folded switch row, so
+that tp and tn meet over the pair, and fewer pair rows on the tank
+metals.
+
+One top-of-band transient of the extracted core took about 150 s of CPU
+(``signoff sim signoff/auric_core.toml coverage --corner tt``), against
+about 8 s on the schematic, because the extracted netlist holds about
+600 single-finger devices. The drawn core's configuration therefore runs
+that one case only, and the models configuration still simulates the
+core's schematic.
+
+14 Envelope loop in steady oscillation
+======================================
+
+The loop bench now also steps iref by 5 % in steady oscillation at both
+band ends of every mode and reads the phase margin from the overshoot of
+the per-period core current (Auric-tank replica loop notes, section 2).
+On the first cut it gave 0 deg at ss_cold (a limit cycle in the
+secondary and parallel modes at code 7) and at ss_hot, where the AC part
+had given 113 deg. With the present tank it gives the figures below
+(``signoff sim signoff/auric_tank.toml loop --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 52
+
+   * - Corner
+     - AC (deg)
+     - step (deg)
+     - worst case
+   * - tt
+     - 115.0
+     - 55.8
+     - secondary, code 7, 12.5 % overshoot
+   * - ss_cold
+     - 115.3
+     - 0
+     - secondary, code 7, 351 uA of ripple before the step
+   * - ss_hot
+     - 115.5
+     - 0
+     - primary, secondary and parallel at code 7, 40 to 48 uA of ripple
+   * - ff_hot
+     - 113.7
+     - 69.8
+     - secondary, code 0, 1.6 % overshoot
+
+The core runs in class C at the slow corners. With vbn held by an ideal
+source the swing is bistable, and the replica can move vbn only as fast
+as it drives the core gates through their feeds. Two rounds of trials on
+the replica feeds, its sensitivity, the mirror current and RC networks
+on vbn are recorded in the replica loop notes (sections 5 and 7). Replica
+feeds of about 2 kohm settled every code 7 case at ss_cold (63 to 71 deg
+in single-case decks) but raised the core current at tt from 5.34 to
+6.32 mA, about 1.2 mW over the power row. A current that rises at slow
+process and low supply, or more core gain per milliamp at the band
+bottoms, is needed and not yet tried. The startup row is still met at
+ss_cold (at most 15.0 ns), but its secondary-mode envelope ripples by
+36 %.
+
+15 Crossings of the ranges
+==========================
+
+The block benches and the coverage bench were run once at the crossings
+below (``make crossings`` with the coverage bench added,
+``signoff sim benches/crossings.toml BENCH --samples 0``), outside the
+sign-off run. The table gives the figures that bear on the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 13 13 13 13 14 14
+
+   * - Crossing
+     - f_max (GHz)
+     - f_min (GHz)
+     - mode overlap (MHz)
+     - swing (mVpp)
+     - buffer output (%)
+     - xcore gm (mS)
+   * - ss, 1.32 V, -40 C, wcs
+     - 5.242
+     - 2.052
+     - 271
+     - 1900
+     - 108.4
+     - 38.4
+   * - ff, 1.08 V, 85 C, bcs
+     - 5.105
+     - 2.044
+     - 72
+     - 1197
+     - 104.5
+     - 33.1
+   * - ff, 1.32 V, -40 C, bcs
+     - 5.129
+     - 2.124
+     - 69
+     - 2210
+     - 104.9
+     - 41.9
+   * - ff, 1.32 V, 85 C, wcs
+     - 5.059
+     - 1.941
+     - 170
+     - 1447
+     - 102.9
+     - 38.6
+   * - ss, 1.08 V, 85 C, bcs
+     - 5.223
+     - 2.061
+     - 198
+     - 904
+     - 102.5
+     - 28.4
+
+Every row that the coverage bench feeds holds at each crossing. The
+power at ss, 1.32 V and -40 C reaches 8.81 mW, which no row judges,
+because the power row holds at typical only. The buffer bench's fixed
+600 mVpp drive gives only 44.5 % at 6 GHz at ss, 85 C with bcs
+passives, but the tank swing there is at least 904 mVpp, and the buffer
+output in the whole oscillator is 102.5 %. The tank switches keep a
+q_tank of 3.9 to 7.3 in the modes read and the varactor a least Q of 22.6 across the
+crossings.

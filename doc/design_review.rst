@@ -48,10 +48,10 @@ named, and its key stands in the pending list (signoff/pending).
      - Ron and Coff of the HV switches cannot both hold at vhv = 3.0 V
        with the source at the tank common mode.
      - serious
-     - Budgets restated in circuit at ss_hot. S1 and S2 stay at 640 um,
-       because 960 um cost mode overlap (design notes, section 8). The
-       kit's HV model also puts a bulk resistance in series with the
-       junctions (design notes, section 6).
+     - Budgets restated in circuit at ss_hot. The switches are now
+       written per finger at l = 0.6 um (S1 680, S2 360, S3 440 um), with
+       Ron of 5.05, 9.54 and 7.81 ohm at ss_hot, so the Ron budget is not
+       met for S2 (design notes, sections 6 and 12).
      - tswitch block bench at the tank common mode
    * - R5
      - The mean current of a tail-less core grows with swing, so power
@@ -189,8 +189,15 @@ to the model and the band search, which are not built yet.
        The loop bench linearised the bias without oscillation and passed
        with 113 degrees.
      - serious
-     - @V1_FIX@
-     - @V1_RUN@
+     - Held, and still open. The loop bench now steps iref in steady
+       oscillation at both band ends of every mode and reads the margin
+       from the overshoot of the per-period core current, a case that
+       does not settle counting as 0 deg. It gives 0 deg at ss_cold and
+       ss_hot with the present tank. Replica trials that settle the slow
+       corners cost about 1.2 mW at tt (design notes, section 14).
+       Listed.
+     - loop.pm_deg (bias_stability) at every corner,
+       startup.envelope_ripple_pct
    * - V2
      - The switches halve the tank Q (3.0 to 4.2 at 4 GHz against 8 for the
        windings). The kit's HV model puts a bulk resistance of about
@@ -198,14 +205,23 @@ to the model and the band search, which are not built yet.
        its loss peaks near 4 GHz. The core then needs 45 mS and 4.6 mA, and
        the power at tt is 7.90 of 8 mW.
      - serious
-     - @V2_FIX@
-     - @V2_RUN@
+     - Held in part. The switches extract as one device per finger, which
+       shows the junction capacitance the ng form hid, so they are
+       written that way and resized at l = 0.6 um for the gate rating.
+       The Q with the tank tuned by a lossless capacitor is 5.13 to 5.29
+       at tt, but the bench's differential Q at 4 GHz stays at 3.10 to
+       4.49 (design notes, sections 6 and 12). The core current was not
+       lowered, because the band bottoms at ss_hot need it. Listed.
+     - tswitch block bench, coverage.p_mw, power_mismatch
    * - V3
      - Mode overlap is -10.4 MHz at ff_hot, where a swing of up to 2.4 Vpp
        raises the large-signal capacitance at each band top.
      - serious
-     - @V3_FIX@
-     - @V3_RUN@
+     - Fixed on the schematic by a smaller bank unit and varactor with a
+       narrower PMOS pair, which raise each mode's capacitance ratio: at
+       least 33 MHz at ff_hot and 69 MHz at the crossings (design notes,
+       sections 12 and 15).
+     - coverage.mode_overlap_mhz at every corner, crossings
    * - V4
      - The power row keeps 1.2 % of margin with no mismatch sample, and the
        buffer's trip offset was never run under mismatch. The coverage
@@ -213,27 +229,42 @@ to the model and the band search, which are not built yet.
        with 3 of 80 band ends over 8 mW (first cut, ``signoff sim
        signoff/auric_tank.toml coverage --corner tt --samples 10``).
      - serious
-     - @V4_FIX@
-     - @V4_RUN@
+     - The locked rows power_mismatch and function_mismatch run 10
+       samples at tt. Both are met (at most 7.96 mW, at least 103 % of
+       vdd), but the power keeps only 0.5 % of margin against the 5 %
+       aimed at. Listed (power_margin).
+     - coverage.p_mw and function.out_swing_pct over 10 samples
    * - V5
      - A 0 V loop-break source sits inside the bias block, an ideal element
        in the product that LVS refuses once the block is drawn.
      - moderate
-     - @V5_FIX@
-     - @V5_RUN@
+     - Fixed. bias has separate ports for the mirror output and the
+       replica feed, which the top level joins, and the loop bench breaks
+       the loop between them.
+     - no V source in circuits/, loop bench
    * - V6
      - No ratings bench, and the band-end buffer output (65.7 % of vdd at
        ss_hot, parallel mode, code 7) held only as a pending key.
      - serious
-     - @V6_FIX@
-     - @V6_RUN@
+     - Fixed. The ratings bench runs every switch setting at code 0 and
+       least varactor capacitance, and the rows lv_rating (1.65 V,
+       process specification sections 2.1 and 2.2) and hv_gate_rating
+       (3.3 V, section 2.4) hold it at every corner: 1.57 V and 2.89 V at
+       ff_hot. The row band_end_output holds the buffer output at both
+       band ends of every mode, at least 100 % at ss_hot with 150 fF
+       buffer coupling caps.
+     - ratings.v_lv_max_v, ratings.v_hv_gate_max_v,
+       coverage.out_swing_pct
    * - V7
      - Extraction is capacitance only, so the resistance of a drawn tank
        path never reaches a figure. Each ohm left out overstates a
        parallel-mode branch Q by 10 to 13 %, worst for long switch fingers.
      - serious
-     - @V7_FIX@
-     - @V7_RUN@
+     - Computed by hand from the drawn switches: 0.34, 0.46 and 0.41 ohm
+       per path for S1, S2 and S3, over the 0.3 ohm aim, most of it in
+       the finger contacts and Via1 (Auric-tank core layout, strap
+       resistance). Listed (strap_resistance).
+     - hand calculation in the layout notes
    * - V8
      - A tank sweep of the extracted core already holds xcore and the bank.
        Adding them again from their block benches counts them twice (about
