@@ -10,8 +10,11 @@ replica bias holds the core's mean current at a scaled copy of the reference
 current while it oscillates, and an AC-coupled inverter buffer drives the
 divider.
 
-This release is the first cut on schematic: every block is transistors with
-estimated wire loads, and no block is drawn yet.
+Every block is transistors. The core (cross-coupled pair, tank switches
+and bank in one cell) is drawn with klayout.db and passes DRC and LVS, and
+its own configuration simulates the top of the band with it extracted. The
+oscillator's rows are still judged with the core's schematic, because the
+extracted core simulates far slower (signoff/pending lists why).
 
 ## 1 Block diagram
 
@@ -43,61 +46,73 @@ by the static switch pins as below.
 
 ## 2 Results
 
-The table below gives each row of the specification as the whole sign-off
-run (`signoff run signoff/auric_tank.toml`, 2026-12-23) measured it on the
-schematic, every block as transistors with estimated wire loads. The worst
-figure is over the four corners (tt, ss_cold, ss_hot, ff_hot), and the
-mismatch row is over 10 fixed-seed samples at tt.
+The table below gives each row as the whole sign-off run (`make test`,
+clean clone, 2026-12-23) measured it. Rows of signoff/auric_tank.toml come
+from the schematic, every block as transistors with estimated wire loads
+outside the core. The worst figure is over the four corners (tt, ss_cold,
+ss_hot, ff_hot), and the mismatch rows over 10 fixed-seed samples at tt.
 
-| Row | Limit | Worst | At | Range | Status |
+| Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| f_min (GHz) | at most 2.8 | 1.918 | ff_hot | 1.794 to 1.918 | met |
-| f_max (GHz) | at least 5.0 | 5.243 | ff_hot | 5.243 to 5.463 | met |
-| mode_overlap (MHz) | at least 30 | -10.4 | ff_hot | -10.4 to 491 | missed at ff_hot (98 MHz least at tt) |
-| code_overlap (MHz) | at least 30 | 60.7 | ss_hot | 60.7 to 250 | met |
-| swing (mVpp) | at least 400 | 604 | ss_hot | 604 to 2376 | met |
-| startup (ns) | at most 30 | no settled swing | ss_cold | 6.8 to 27.4 where settled | missed at ss_cold (12.3 ns worst at tt) |
-| startup_mismatch (ns) | at most 30 | 12.4 | tt, sample 2 | 10.0 to 12.4 | met |
-| power (mW, tt) | at most 8 | 7.90 | tt | 6.45 to 7.90 | met |
-| function_typical (% of vdd) | at least 90 | 105.8 | tt | 105.8 to 107.7 | met |
-| function (% of vdd) | at least 90 | 97.7 | ss_hot | 97.7 to 116.4 | met |
-| bias_stability (deg) | at least 45 | 113.2 | ff_hot | 113.2 to 114.9 | met |
+| f_min (GHz) | at most 2.8 | 2.055 | ss_cold | schematic | met |
+| f_max (GHz) | at least 5.0 | 5.088 | ff_hot | schematic | met |
+| f_max_drawn (GHz) | at least 5.0 | 4.745 | tt | extracted core | missed, listed |
+| mode_overlap (MHz) | at least 30 | 34.3 | ff_hot | schematic | met |
+| code_overlap (MHz) | at least 30 | 59.1 | ss_hot | schematic | met |
+| swing (mVpp) | at least 400 | 762 | ss_hot | schematic | met |
+| startup (ns) | at most 30 | 27.1 | ss_hot | schematic | met |
+| startup_mismatch (ns) | at most 30 | 12.6 | tt, sample 10 | schematic | met |
+| power (mW, tt) | at most 8 | 7.82 | tt | schematic | met |
+| power_mismatch (mW) | at most 8 | 7.96 | tt, sample 4 | schematic | met |
+| function_typical (% of vdd) | at least 90 | 107.3 | tt | schematic | met |
+| function (% of vdd) | at least 90 | 103.4 | ff_hot | schematic | met |
+| function_mismatch (% of vdd) | at least 90 | 107.0 | tt, sample 7 | schematic | met |
+| bias_stability (deg) | at least 45 | 0 | ss_cold, ss_hot | schematic | missed, listed |
+| band_end_output (% of vdd) | at least 90 | 99.9 | ss_hot | schematic | met |
+| lv_rating (V) | at most 1.65 | 1.57 | ff_hot | schematic | met |
+| hv_gate_rating (V) | at most 3.3 | 2.89 | ff_hot | schematic | met |
 | model_agreement, phase_noise | | | | | the model is not built yet |
+| search rows | | | | | the band search is not built yet |
 
-The main job at tt (`make typical`) gives the bands below, from the
-coverage bench (code 7 with most varactor capacitance, and code 0 with
-least) and the function bench (code 4 at mid-tuning).
-
-| Mode | Band (GHz) | Tank swing at the band ends (mVpp) | Code 4, mid-tuning (GHz) | Tank swing there (mVpp) |
-|---|---|---|---|---|
-| series | 1.91 to 2.62 | 1842 and 2211 | 2.14 | 2020 |
-| primary | 2.52 to 3.39 | 1637 and 2074 | 2.80 | 1837 |
-| secondary | 3.03 to 4.08 | 1434 and 1983 | 3.36 | 1665 |
-| parallel | 3.93 to 5.36 | 1404 and 1924 | 4.38 | 1607 |
+The last three rows above the model are the project's own: the buffer
+output at both band ends of every mode, and the device voltages against
+the ratings of the SG13G2 Process Specification (sections 2.1, 2.2 and
+2.4). The f_max_drawn figure comes from `signoff sim
+signoff/auric_core.toml coverage --corner tt` on the drawn core.
 
 ## 3 Block figures
 
-The block benches size the first cut. Their figures below come from
-`make blocks` (2026-12-23), which runs each block bench at tt and ss_hot.
+The block benches size the blocks. Their figures below come from one run
+of each block bench at tt and ss_hot on the schematic (`signoff sim
+signoff/auric_tank.toml xcore tswitch varactor bank buffer --corner
+tt,ss_hot`, 2026-12-23). q_tank is the switched tank's Q once a lossless
+capacitor tunes it to 4 GHz.
 
 | Block | Figure | tt | ss_hot |
 |---|---|---|---|
-| xcore | gm_n + gm_p at the operating point (mS) | 44.8 | 37.4 |
-| xcore | gm seen across the tank through the coupling caps (mS) | 36.7 | 30.6 |
-| xcore | differential capacitance (fF) | 341 | 345 |
-| xcore | core current at the operating point (mA) | 4.59 | 3.86 |
-| tswitch | differential Leq at 4 GHz, series / primary / secondary / parallel (nH) | 4.40 / 2.55 / 1.66 / 0.94 | 4.32 / 2.52 / 1.65 / 0.94 |
-| tswitch | differential Q at 4 GHz, same order | 3.2 / 3.0 / 3.4 / 4.2 | 2.5 / 2.5 / 2.7 / 3.4 |
-| tswitch | heavy tank node in the primary mode, C (fF) and G (mS) at 4 GHz | 387 and 8.9 | 391 and 9.4 |
-| varactor | capacitance from vtune 0.15 V to vdd - 0.15 V (fF) | 301 to 493 | 296 to 483 |
-| varactor | least Q at 4 GHz across vtune | 26.6 | 26.5 |
-| bank | capacitance at code 0 and code 7 (fF) | 77 and 700 | 79 and 769 |
-| bank | Q with every bit on, at 2 GHz | 48.7 | 31.8 |
-| buffer | output swing at 600 mVpp differential, 4 / 6 GHz (% of vdd) | 99.0 / 73.6 | 55.1 / 32.2 |
-| buffer | power at 5 GHz (mW) and input capacitance (fF) | 0.95 and 27.6 | 0.33 and 22.8 |
+| xcore | gm_n + gm_p at the operating point (mS) | 43.1 | 35.9 |
+| xcore | gm seen across the tank through the coupling caps (mS) | 35.1 | 29.2 |
+| xcore | differential capacitance (fF) | 301 | 306 |
+| xcore | core current at the operating point (mA) | 4.55 | 3.81 |
+| tswitch | differential Leq at 4 GHz, series / primary / secondary / parallel (nH) | 4.96 / 3.38 / 1.91 / 1.07 | 4.91 / 3.40 / 1.94 / 1.07 |
+| tswitch | differential Q at 4 GHz, same order | 3.7 / 3.1 / 3.8 / 4.5 | 2.8 / 2.4 / 3.0 / 3.5 |
+| tswitch | q_tank at 4 GHz, same order | 5.2 / 5.2 / 5.1 / 5.3 | 3.9 / 4.1 / 4.0 / 4.0 |
+| tswitch | differential capacitance of the switches, same order (fF) | 132 / 358 / 344 / 361 | 142 / 380 / 376 / 401 |
+| varactor | capacitance from vtune 0.15 V to vdd - 0.15 V (fF) | 245 to 410 | 240 to 398 |
+| varactor | least Q at 4 GHz across vtune | 25.3 | 25.4 |
+| bank | capacitance at code 0 and code 7 (fF) | 76 and 630 | 78 and 692 |
+| bank | Q with every bit on, at 2 GHz | 54.1 | 35.4 |
+| buffer | output swing at 600 mVpp differential, 4 / 6 GHz (% of vdd) | 101.6 / 87.0 | 24.2 / 13.2 |
+| buffer | power at 5 GHz (mW) and input capacitance (fF) | 0.95 and 33.3 | 0.27 and 26.1 |
 
-With en low the whole oscillator draws 5.9 uA at tt and 7.9 uA at ff_hot,
-with both outputs below 10 uV (`make disabled`).
+The buffer bench judges its outputs 4 to 7 ns after en rises, which is
+short for the self-bias behind the 150 fF coupling caps at ss_hot, so its
+ss_hot figures read low. In the whole oscillator the buffer output is at
+least 99.9 % of vdd at every band end (band_end_output).
+
+With en low the first cut drew 5.9 uA at tt and 7.9 uA at ff_hot, with
+both outputs below 10 uV (`make disabled`); the present circuit has not
+been run with en low.
 
 ## 4 Running
 
@@ -120,10 +135,12 @@ pending list. This is what CI calls:
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed stands in signoff/pending with its reason.
 
-One coverage run at ss_cold (eight 15 ns transients) took 71 s of CPU on
-one thread (`signoff sim signoff/auric_tank.toml coverage --corner ss_cold
---samples 0`). The whole sign-off run took 39 CPU minutes (38.6 user,
-0.5 system) and 6.0 minutes on this machine's 8 cores.
+The whole CI run (`bash .ci/run` on a clean clone, both configurations)
+took 15.2 minutes of wall time on this machine's 8 cores and 84 minutes
+of CPU (82.7 user, 0.9 system).
+One loop bench run at ss_cold takes about 230 s of CPU on one thread, the
+longest single run on the schematic, and one top-of-band transient of the
+extracted core about 150 s.
 
 ## 5 Files
 
@@ -135,5 +152,6 @@ one thread (`signoff sim signoff/auric_tank.toml coverage --corner ss_cold
 | tests/python/ | pytest tests of the Python package |
 | tests/cases/ | decks the tests simulate |
 | tests/faults/ | planted faults, applied to a copy by the sign-off run |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| layout/ | the drawing script of the core and its picture |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes, design review, switch trade, loop and layout notes |
