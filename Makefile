@@ -7,7 +7,7 @@ PYTHON  ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typical blocks disabled crossings layout test pytest signoff pending clean
+.PHONY: typical blocks disabled crossings layout pex test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
 typical:
@@ -31,8 +31,14 @@ layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/core.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/snapshot.py
 
+# extracted core with its parallel fingers merged, for every simulation
+pex: layout
+	mkdir -p build/pex
+	$(SIGNOFF) extract signoff/auric_core.toml core -D pex=
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/pex/core.spice
+
 # what CI runs
-test: pytest layout signoff pending
+test: pytest pex signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests/python

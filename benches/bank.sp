@@ -19,6 +19,8 @@ vb2  b2  0 dc 0
 vp tp 0 dc 0.6 ac 0.5 0   sin(0.6 0 2.7g)
 vn tn 0 dc 0.6 ac 0.5 180 sin(0.6 0 2.7g)
 
+* The core is drawn, so its parts' schematics are included here.
+.include $ROOT/circuits/bank.sp
 xbank tp tn b0 b1 b2 vdd 0 bank
 
 .option method=gear reltol=1e-4

@@ -15,11 +15,11 @@
 .control
 set num_threads=1
 save xdut.tp xdut.tn xdut.t2 xdut.t3 xdut.vbn vdd vtune
-save xdut.xcore.xtswitch.g1 xdut.xcore.xtswitch.g2 xdut.xcore.xtswitch.g3
-save xdut.xcore.xxcore.gn1 xdut.xcore.xxcore.gn2
-save xdut.xcore.xbank.a0 xdut.xcore.xbank.b0p xdut.xcore.xbank.g0
-save xdut.xcore.xbank.a1 xdut.xcore.xbank.b1p xdut.xcore.xbank.g1
-save xdut.xcore.xbank.a2 xdut.xcore.xbank.b2p xdut.xcore.xbank.g2
+save xdut.xcore.xtswitch_g1 xdut.xcore.xtswitch_g2 xdut.xcore.xtswitch_g3
+save xdut.xcore.xxcore_gn1 xdut.xcore.xxcore_gn2
+save xdut.xcore.xbank_a0 xdut.xcore.xbank_b0p xdut.xcore.xbank_g0
+save xdut.xcore.xbank_a1 xdut.xcore.xbank_b1p xdut.xcore.xbank_g1
+save xdut.xcore.xbank_a2 xdut.xcore.xbank_b2p xdut.xcore.xbank_g2
 save xdut.xvaractor.gp xdut.xvaractor.gn
 save xdut.xbias.grepp xdut.xbias.grepn
 save xdut.xbuffer.gate_p xdut.xbuffer.mid_p xdut.xbuffer.gate_n xdut.xbuffer.mid_n
@@ -57,27 +57,27 @@ while setting lt 8
   let lv[2]  = vecmax(win*abs(tn - vd))
   let lv[3]  = vecmax(win*abs(tp))
   let lv[4]  = vecmax(win*abs(tn))
-  let lv[5]  = vecmax(win*abs(v(xdut.xcore.xxcore.gn1)))
-  let lv[6]  = vecmax(win*abs(v(xdut.xcore.xxcore.gn2)))
-  let lv[7]  = vecmax(win*abs(v(xdut.xcore.xxcore.gn1) - tp))
-  let lv[8]  = vecmax(win*abs(v(xdut.xcore.xxcore.gn2) - tn))
+  let lv[5]  = vecmax(win*abs(v(xdut.xcore.xxcore_gn1)))
+  let lv[6]  = vecmax(win*abs(v(xdut.xcore.xxcore_gn2)))
+  let lv[7]  = vecmax(win*abs(v(xdut.xcore.xxcore_gn1) - tp))
+  let lv[8]  = vecmax(win*abs(v(xdut.xcore.xxcore_gn2) - tn))
 
   * bank switches and plate pull-downs
-  let lv[9]  = vecmax(win*abs(v(xdut.xcore.xbank.g0) - v(xdut.xcore.xbank.a0)))
-  let lv[10] = vecmax(win*abs(v(xdut.xcore.xbank.g0) - v(xdut.xcore.xbank.b0p)))
-  let lv[11] = vecmax(win*abs(v(xdut.xcore.xbank.a0) - v(xdut.xcore.xbank.b0p)))
-  let lv[12] = vecmax(win*abs(v(xdut.xcore.xbank.a0)))
-  let lv[13] = vecmax(win*abs(v(xdut.xcore.xbank.b0p)))
-  let lv[14] = vecmax(win*abs(v(xdut.xcore.xbank.g1) - v(xdut.xcore.xbank.a1)))
-  let lv[15] = vecmax(win*abs(v(xdut.xcore.xbank.g1) - v(xdut.xcore.xbank.b1p)))
-  let lv[16] = vecmax(win*abs(v(xdut.xcore.xbank.a1) - v(xdut.xcore.xbank.b1p)))
-  let lv[17] = vecmax(win*abs(v(xdut.xcore.xbank.a1)))
-  let lv[18] = vecmax(win*abs(v(xdut.xcore.xbank.b1p)))
-  let lv[19] = vecmax(win*abs(v(xdut.xcore.xbank.g2) - v(xdut.xcore.xbank.a2)))
-  let lv[20] = vecmax(win*abs(v(xdut.xcore.xbank.g2) - v(xdut.xcore.xbank.b2p)))
-  let lv[21] = vecmax(win*abs(v(xdut.xcore.xbank.a2) - v(xdut.xcore.xbank.b2p)))
-  let lv[22] = vecmax(win*abs(v(xdut.xcore.xbank.a2)))
-  let lv[23] = vecmax(win*abs(v(xdut.xcore.xbank.b2p)))
+  let lv[9]  = vecmax(win*abs(v(xdut.xcore.xbank_g0) - v(xdut.xcore.xbank_a0)))
+  let lv[10] = vecmax(win*abs(v(xdut.xcore.xbank_g0) - v(xdut.xcore.xbank_b0p)))
+  let lv[11] = vecmax(win*abs(v(xdut.xcore.xbank_a0) - v(xdut.xcore.xbank_b0p)))
+  let lv[12] = vecmax(win*abs(v(xdut.xcore.xbank_a0)))
+  let lv[13] = vecmax(win*abs(v(xdut.xcore.xbank_b0p)))
+  let lv[14] = vecmax(win*abs(v(xdut.xcore.xbank_g1) - v(xdut.xcore.xbank_a1)))
+  let lv[15] = vecmax(win*abs(v(xdut.xcore.xbank_g1) - v(xdut.xcore.xbank_b1p)))
+  let lv[16] = vecmax(win*abs(v(xdut.xcore.xbank_a1) - v(xdut.xcore.xbank_b1p)))
+  let lv[17] = vecmax(win*abs(v(xdut.xcore.xbank_a1)))
+  let lv[18] = vecmax(win*abs(v(xdut.xcore.xbank_b1p)))
+  let lv[19] = vecmax(win*abs(v(xdut.xcore.xbank_g2) - v(xdut.xcore.xbank_a2)))
+  let lv[20] = vecmax(win*abs(v(xdut.xcore.xbank_g2) - v(xdut.xcore.xbank_b2p)))
+  let lv[21] = vecmax(win*abs(v(xdut.xcore.xbank_a2) - v(xdut.xcore.xbank_b2p)))
+  let lv[22] = vecmax(win*abs(v(xdut.xcore.xbank_a2)))
+  let lv[23] = vecmax(win*abs(v(xdut.xcore.xbank_b2p)))
 
   * varactor gates to their channel on vtune
   let lv[24] = vecmax(win*abs(v(xdut.xvaractor.gp) - v(vtune)))
@@ -105,12 +105,12 @@ while setting lt 8
 * sg13_hv gate to channel
 * ----------------------------------------------------------------------------
   let hv = vector(6)
-  let hv[0] = vecmax(win*abs(v(xdut.xcore.xtswitch.g1) - tp))
-  let hv[1] = vecmax(win*abs(v(xdut.xcore.xtswitch.g1) - v(xdut.t3)))
-  let hv[2] = vecmax(win*abs(v(xdut.xcore.xtswitch.g2) - v(xdut.t2)))
-  let hv[3] = vecmax(win*abs(v(xdut.xcore.xtswitch.g2) - tn))
-  let hv[4] = vecmax(win*abs(v(xdut.xcore.xtswitch.g3) - v(xdut.t2)))
-  let hv[5] = vecmax(win*abs(v(xdut.xcore.xtswitch.g3) - v(xdut.t3)))
+  let hv[0] = vecmax(win*abs(v(xdut.xcore.xtswitch_g1) - tp))
+  let hv[1] = vecmax(win*abs(v(xdut.xcore.xtswitch_g1) - v(xdut.t3)))
+  let hv[2] = vecmax(win*abs(v(xdut.xcore.xtswitch_g2) - v(xdut.t2)))
+  let hv[3] = vecmax(win*abs(v(xdut.xcore.xtswitch_g2) - tn))
+  let hv[4] = vecmax(win*abs(v(xdut.xcore.xtswitch_g3) - v(xdut.t2)))
+  let hv[5] = vecmax(win*abs(v(xdut.xcore.xtswitch_g3) - v(xdut.t3)))
 
   let lv_max = vecmax(lv)
   let hv_max = vecmax(hv)

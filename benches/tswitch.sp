@@ -7,6 +7,9 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/circuits/transformer.sp
 
+* The core is drawn, so its parts' schematics are included here.
+.include $ROOT/circuits/tswitch.sp
+
 .csparam vhvc = {vhv}
 vsw1 sw1 0 dc 0
 vsw2 sw2 0 dc 0

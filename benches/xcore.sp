@@ -15,6 +15,10 @@ vbench vddb  0 dc {vdd}
 * ----------------------------------------------------------------------------
 .include $ROOT/circuits/transformer.sp
 
+* The core is drawn, so its parts' schematics are included here.
+.include $ROOT/circuits/tswitch.sp
+.include $ROOT/circuits/xcore.sp
+
 vsw1 sw1 0 dc 0
 vsw2 sw2 0 dc {vhv}
 vsw3 sw3 0 dc {vhv}
