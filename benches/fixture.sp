@@ -14,19 +14,21 @@
 .param vtune_v = {vdd/2}
 .param en_ns   = 0
 .param kick_a  = 0.5m
+.param vdd_ns  = 0
+.param vhv_ns  = 0
 
-* supplies
-vsupply  vsupply  0        {vdd}
+* supplies; vdd_ns > 0 ramps vdd from zero over that time
+vsupply  vsupply  0        pwl(0 {vdd_ns > 0 ? 0 : vdd} {max(vdd_ns,0.1)*1n} {vdd})
 rsupply  vsupply  vdd      0.1
 vhvsrc   vhvsrc   0        {vhv}
 
-* static pins, 1 kohm source impedance
+* static pins, 1 kohm source impedance; vhv_ns > 0 raises them at that time
 rsw1     sw1src   sw1      1k
 rsw2     sw2src   sw2      1k
 rsw3     sw3src   sw3      1k
-vsw1     sw1src   0        {sw1_on*vhv}
-vsw2     sw2src   0        {sw2_on*vhv}
-vsw3     sw3src   0        {sw3_on*vhv}
+vsw1     sw1src   0        pwl(0 {vhv_ns > 0 ? 0 : sw1_on*vhv} {max(vhv_ns,0.1)*1n} {vhv_ns > 0 ? 0 : sw1_on*vhv} {max(vhv_ns,0.1)*1n+2n} {sw1_on*vhv})
+vsw2     sw2src   0        pwl(0 {vhv_ns > 0 ? 0 : sw2_on*vhv} {max(vhv_ns,0.1)*1n} {vhv_ns > 0 ? 0 : sw2_on*vhv} {max(vhv_ns,0.1)*1n+2n} {sw2_on*vhv})
+vsw3     sw3src   0        pwl(0 {vhv_ns > 0 ? 0 : sw3_on*vhv} {max(vhv_ns,0.1)*1n} {vhv_ns > 0 ? 0 : sw3_on*vhv} {max(vhv_ns,0.1)*1n+2n} {sw3_on*vhv})
 rb0      b0src    b0       1k
 rb1      b1src    b1       1k
 rb2      b2src    b2       1k

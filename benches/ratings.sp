@@ -129,5 +129,55 @@ while setting lt 8
   destroy all
   let setting = setting + 1
 end
+
+* ----------------------------------------------------------------------------
+* Power-up in the documented order
+* ----------------------------------------------------------------------------
+* vdd ramps over 10 ns with en low, en rises at 12 ns and the switch pins
+* rise to vhv from 15 ns, in each mode setting. The switch gates are held
+* from the start of the run, since the stress of a late vhv is the point.
+alterparam vdd_ns = 10
+alterparam en_ns = 12
+alterparam vhv_ns = 15
+let mode = 0
+while mode lt 4
+  if mode = 0
+    alterparam sw1_on = 0
+    alterparam sw2_on = 0
+    alterparam sw3_on = 1
+  end
+  if mode = 1
+    alterparam sw1_on = 0
+    alterparam sw2_on = 1
+    alterparam sw3_on = 1
+  end
+  if mode = 2
+    alterparam sw1_on = 1
+    alterparam sw2_on = 0
+    alterparam sw3_on = 1
+  end
+  if mode = 3
+    alterparam sw1_on = 1
+    alterparam sw2_on = 1
+    alterparam sw3_on = 0
+  end
+  reset
+  tran 5p 35n 0 10p
+  let tp = v(xdut.tp)
+  let tn = v(xdut.tn)
+  let hv = vector(6)
+  let hv[0] = vecmax(abs(v(xdut.xcore.xtswitch_g1) - tp))
+  let hv[1] = vecmax(abs(v(xdut.xcore.xtswitch_g1) - v(xdut.t3)))
+  let hv[2] = vecmax(abs(v(xdut.xcore.xtswitch_g2) - v(xdut.t2)))
+  let hv[3] = vecmax(abs(v(xdut.xcore.xtswitch_g2) - tn))
+  let hv[4] = vecmax(abs(v(xdut.xcore.xtswitch_g3) - v(xdut.t2)))
+  let hv[5] = vecmax(abs(v(xdut.xcore.xtswitch_g3) - v(xdut.t3)))
+  let hv_max = vecmax(hv)
+  let swing = vecmax(tp - tn) - vecmin(tp - tn)
+  echo "power-up, mode setting $&mode: tank $&swing Vpp at most"
+  echo "v_hv_gate_max_v = $&hv_max"
+  destroy all
+  let mode = mode + 1
+end
 .endc
 .end
