@@ -421,3 +421,59 @@ passives, but the tank swing there is at least 904 mVpp, and the buffer
 output in the whole oscillator is 102.5 %. The tank switches keep a
 q_tank of 3.9 to 7.3 in the modes read and the varactor a least Q of 22.6 across the
 crossings.
+
+16 Core simulated extracted
+===========================
+
+Both configurations now simulate the core as extracted from its layout.
+Magic writes each drawn finger as its own device (604 of them), and one
+top-of-band transient of that netlist took about 150 s. ``make pex``
+therefore extracts the core with ``signoff extract`` and writes each set
+of fingers that share their nets, model, w and l once, with m equal to the
+finger count and the mean of their diffusion areas and perimeters
+(layout/merge_fingers.py, 36 instances). The junctions, the HV model's
+per-finger bulk resistance and the kit's mismatch, which scales as
+1/sqrt(m w l), stay those of the drawn fingers, and the capacitors pass
+through unchanged. Sign-off matches the merged netlist against the
+schematic before it simulates it. The top-of-band case of the drawn core
+(``signoff sim signoff/auric_core.toml coverage --corner tt``) gave
+4.7448 GHz from both netlists, in 23 s of wall time from the merged one.
+
+The drawn core misses the top of the band. The coverage bench at tt with
+the core extracted (``signoff sim signoff/auric_tank.toml coverage
+--corner tt --samples 0``) gave the band ends below. The power row holds
+at 7.44 mW, and the buffer output at both band ends is 105.6 % or more.
+
+The band ends are listed below in GHz.
+
+=========  =========  =========
+Mode       Bottom     Top
+=========  =========  =========
+series     1.977      2.547
+primary    2.434      3.079
+secondary  3.030      3.844
+parallel   3.840      4.745
+=========  =========  =========
+
+f_max misses by 255 MHz, and the secondary and parallel modes overlap by
+4.1 MHz against 30 MHz. In the parallel mode tp with t3 and tn with t2
+are one node each, and the extraction adds 85 fF between them (43 fF
+inside the pair, 41 fF across the S3 straps) and about 227 fF and 189 fF
+from each to the other nets, about 188 fF differential in all. Both
+misses are listed in signoff/pending.
+
+The planted circuit fault of the first cut took the first NMOS coupling
+cap from the same tank side. That cap is now drawn, so a patch to its
+schematic no longer changes what is simulated and only fails LVS. The
+circuit fault is now in the bias, which is still a schematic: the
+reference copy's enable switch driven from enb, so that the mirror
+carries no current while enabled. With it, the function bench at tt
+found no oscillation (``signoff sim signoff/auric_tank.toml function
+--corner tt``, on a patched copy).
+
+The ratings bench also powers the oscillator up in each mode setting in
+the order that the datasheet gives (vdd over 10 ns with en low, en at
+12 ns, the switch pins to vhv from 15 ns). At ff_hot the largest gate to
+channel voltage of a switch during power-up was 1.86 V, against 2.88 V in
+steady oscillation (``signoff sim signoff/auric_tank.toml ratings
+--corner ff_hot --samples 0``).
