@@ -6,18 +6,21 @@
 * coupling capacitors
 * The bottom plate faces the tank, where its substrate parasitic is one more
 * fixed tank capacitance, and the top plate faces the high-impedance gate.
-XCP gp tp cap_cmim w=77.4u l=77.4u   ; 9 pF, about 10x Cv so that little of the ratio is lost
+XCP gp tp cap_cmim w=77.4u l=77.4u   ; 9 pF, about 18x the most Cv, 6 pF costs 2.6 fF more least C at equal range
 XCN gn tn cap_cmim w=77.4u l=77.4u   ; as XCP
 
 * varactors, source, drain and well on vtune
 * The kit RF model charges its gate resistance RGO once per instance, not per
-* finger, so each side is 234 single-finger cells (m) with their own gate
-* contact. The cells of one side share a mismatch draw on purpose.
-XMP vtune gp vtune vtune sg13_lv_pmos w=1u l=0.17u ng=1 m=234 rfmode=1   ; l=0.17u keeps Q above 20 through threshold
-XMN vtune gn vtune vtune sg13_lv_pmos w=1u l=0.17u ng=1 m=234 rfmode=1   ; 234 cells give one bank step plus the code overlap
+* finger, so each side is written as single-finger cells (m) with their own
+* gate contact. The cells of one side share a mismatch draw on purpose.
+* Overlap and fringe, the bulk of the least capacitance, go with the cell
+* width, and the range goes with the gate area, so long cells give the same
+* range for less least capacitance, at a lower Q near threshold.
+XMP vtune gp vtune vtune sg13_lv_pmos w=2u l=0.35u ng=1 m=39 rfmode=1   ; l=0.35u halves the least C per fF of range, Q near 5 at threshold, 2 um as good as wider
+XMN vtune gn vtune vtune sg13_lv_pmos w=2u l=0.35u ng=1 m=39 rfmode=1   ; 39 cells give one bank step plus about 40 MHz of code overlap
 
 * gate bias from vss
-XRP gp vss vss rppd w=0.5u l=19u b=3  ; 40 kohm, bias-path Q near 300 at 4 GHz
-XRN gn vss vss rppd w=0.5u l=19u b=3  ; 40 kohm, bias-path Q near 300 at 4 GHz
+XRP gp vss vss rppd w=0.5u l=19u b=3  ; 40 kohm, a sixth of the loss at least vtune, 80 kohm adds 1.7 fF
+XRN gn vss vss rppd w=0.5u l=19u b=3  ; as XRP
 
 .ends varactor
