@@ -6,7 +6,8 @@
 * the loop sets the mean replica current, swing included, to the iref copy. The replica caps are half the
 * scaled value, so the replica sees half the core's gate swing and the core's
 * mean current rises somewhat with swing. With the full scaled swing the
-* envelope pulsed hard at ss_cold.
+* envelope pulsed hard at ss_cold. At the slow corners a boost adds current
+* into vbn, so the loop holds the replica higher where the core is weakest.
 
 .subckt bias iref en tp tn vbn vfb vdd vss
 
@@ -19,16 +20,29 @@ xmref   iref iref  vss  vss  sg13_lv_nmos  w=4u     l=1u     ng=2   ; 50 uA diod
 xmcopy  mcd  iref  vss  vss  sg13_lv_nmos  w=8u     l=1u     ng=4   ; 100 uA
 xmcen   pg   en    mcd  vss  sg13_lv_nmos  w=4u     l=0.13u  ng=2   ; opens the copy when disabled
 
-* pmos mirror, x2.9 into the replica
+* pmos mirror, x3.1 into the replica
 xpdio   pg   pg    vdd  vdd  sg13_lv_pmos  w=32u    l=0.5u   ng=8   ; 100 uA diode, low overdrive for headroom at 1.08 V
-xpsrc   vbn  pg    vdd  vdd  sg13_lv_pmos  w=92u    l=0.5u   ng=23  ; 288 uA into the replica, saturated down to 0.3 V
+xpsrc   vbn  pg    vdd  vdd  sg13_lv_pmos  w=100u   l=0.5u   ng=25  ; 313 uA into the replica, saturated down to 0.3 V
 xpoff   pg   en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; holds the mirror off when disabled
+
+* slow-corner boost
+* The sense NMOS sits on pg, one PMOS Vsg below vdd, so what it can sink
+* falls with supply and slow process as the core's headroom does. The part
+* of the threshold current it cannot sink goes x7.5 into vbn: about 110 uA
+* at ss_hot and 145 uA at ss_cold, under 1 uA at tt and a few uA at ff_hot.
+xpthr   thr  pg    vdd  vdd  sg13_lv_pmos  w=8u     l=0.5u   ng=2   ; 25 uA threshold
+xmsw    thr  en    sen  vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   ; opens the sense when disabled
+xmsen   sen  pg    vss  vss  sg13_lv_nmos  w=1.6u   l=1u     ng=1   ; can sink 1.5 x the threshold at tt, 0.3 to 0.5 x at ss
+xmex    thr  thr   vss  vss  sg13_lv_nmos  w=2u     l=1u     ng=1   ; takes the shortfall, off at tt
+xmbo    pb   thr   vss  vss  sg13_lv_nmos  w=5u     l=1u     ng=1   ; shortfall x2.5
+xpbd    pb   pb    vdd  vdd  sg13_lv_pmos  w=8u     l=0.5u   ng=2   ; diode for xpbo
+xpbo    vbn  pb    vdd  vdd  sg13_lv_pmos  w=24u    l=0.5u   ng=6   ; x3 into vbn, saturated down to 0.4 V
 
 * replica, one eighth of xmn1 in xcore, split across the two tank nodes
 * Each half senses one node. In the primary and secondary modes the tank
 * is unbalanced and its common mode carries the fundamental, so a replica on
 * one node alone pulsed the envelope; the two halves cancel that part.
-xmrepp  vbn  grepp vss  vss  sg13_lv_nmos  w=6.5u   l=0.13u  ng=3   ; 144 uA, one sixteenth of xmn1
+xmrepp  vbn  grepp vss  vss  sg13_lv_nmos  w=6.5u   l=0.13u  ng=3   ; 156 uA, one sixteenth of xmn1
 xmrepn  vbn  grepn vss  vss  sg13_lv_nmos  w=6.5u   l=0.13u  ng=3   ; as xmrepp
 xcrepp  tp   grepp           cap_cmim      w=4.2u   l=4.2u          ; 27 fF, half of one sixteenth of the core coupling cap
 xcrepn  tn   grepn           cap_cmim      w=4.2u   l=4.2u          ; as xcrepp

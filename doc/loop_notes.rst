@@ -236,3 +236,118 @@ from 5.34 to 6.32 mA. A lower mirror current takes the gain back at the
 slow corners, and ss_hot then needs more current, not less. No bias
 change tried meets the ss_hot margin and the tt power row together, so
 the bias keeps its present sizes.
+
+8 Third round
+=============
+
+The third round was run with the core extracted, as every simulation
+now runs it. The extraction lowered the core current, so the
+present bias missed the row at tt as well as at the slow corners. The
+bench figures of the present bias are listed below.
+
+=======  =============  =========================================================================
+Corner   Step PM (deg)  Worst cases
+=======  =============  =========================================================================
+ss_cold  0              primary, secondary and parallel at code 7 (103 to 2875 uA ripple)
+ss_hot   0              primary and parallel at code 7 (49 and 47 uA ripple)
+tt       31.3           secondary, code 7 (39.8 % overshoot, core 4.94 mA)
+=======  =============  =========================================================================
+
+The figures came from ``signoff sim signoff/auric_tank.toml loop
+--corner CORNER --samples 0 --out /tmp/bias3-loop-CORNER``. The failing
+cases ran at 3.77 to 3.87 mA of core current at ss_cold and 3.89 to
+3.91 mA at ss_hot, where the series and secondary modes at code 7 also
+gave only 31.4 and 28.5 deg. The startup bench with the same bias gave 16.5 ns at
+ss_cold and 43.0 ns at ss_hot (``signoff sim signoff/auric_tank.toml
+startup --corner CORNER --samples 0 --out
+/tmp/bias3-startup-base-CORNER``), and the coverage bench gave 7.44 mW
+at tt (``signoff sim signoff/auric_tank.toml coverage --corner tt
+--samples 0 --out /tmp/bias3-cov-tt``).
+
+A larger mirror alone showed what the slow corners need. With the mirror
+at 413 uA every code 7 case settled at ss_cold (66.5 deg or more) and at
+ss_hot (55.3 deg or more), with 4.6 to 5.4 mA in the core. At tt the
+same mirror would spend far more than the power row allows, so the
+extra current must come only where the core is weak.
+
+The chosen change adds a slow-corner boost beside the mirror. An NMOS
+with its gate on pg, which sits one PMOS Vsg below vdd, is compared with
+a 25 uA copy of the mirror current. Its gate voltage therefore carries
+the supply and both threshold voltages, as the core's headroom does. At
+tt it can sink 1.5 times the threshold and the boost is off, while at
+the slow corners it can sink only 0.3 to 0.5 times. The shortfall is
+mirrored by 7.5 into vbn. In a plain DC deck of the reference, mirror
+and boost with vbn held at 0.6 V (not kept), the boost gave the currents
+below.
+
+=======  ==========
+Corner   Boost (uA)
+=======  ==========
+tt       0.75
+ss_cold  143
+ss_hot   109
+ff_hot   3.3
+=======  ==========
+
+With the boost alone the slow corners were met and tt stayed at about
+39 deg, so the mirror was also raised from 288 to 313 uA. The trials
+are listed below. Bench means the whole loop bench at that corner.
+Screen means a plain ngspice deck made from the loop bench's deck, with
+the AC part skipped and only the code 7 cases named kept (not kept),
+whose figures match the bench's for the same cases.
+
+==============================  ======================  =======  =======  =======  =========  =============
+Change from the present bias    Run                     ss_cold  ss_hot   tt       P tt (mW)  Start-up (ns)
+==============================  ======================  =======  =======  =======  =========  =============
+none                            bench                   0        0        31.3     7.44       16.5 / 43.0
+mirror 350 uA                   screen, pri, sec, par   39.1     -        -        -          -
+mirror 413 uA                   screen, every mode      66.5     55.3     -        -          -
+mirror 475 uA                   screen, every mode      68.2     69.2     -        -          -
+boost                           bench                   63.9     57.0     38.7     7.49       -
+boost, replica feeds 6 kohm     screen, sec             -        -        39.6     -          -
+boost, replica feeds 4 kohm     screen, sec             -        -        45.8     -          -
+boost, mirror 300 uA            screen, pri, sec, par   -        -        46.7     -          -
+boost, mirror 313 uA (kept)     bench                   63.3     62.8     53.9     7.83       13.1 / 17.2
+boost, mirror 338 uA            screen, pri, sec        -        -        65.6     -          -
+==============================  ======================  =======  =======  =======  =========  =============
+
+The margins are in degrees, and a dash marks a figure that was not
+taken. The screens at ss_cold ran the primary, secondary and parallel
+modes at code 7, and those at ss_hot every mode at code 7. Start-up is
+given at ss_cold and ss_hot. At tt the margin follows the core current
+closely, whether the current is raised through the mirror or through
+shorter replica feeds. The tt secondary mode at code 7 gave 38.7 deg at
+4.95 mA, 46.7 deg at 5.14 mA, 53.9 deg at 5.33 mA and 65.6 deg at
+5.68 mA.
+
+The kept circuit meets the bias_stability row at every corner. Its
+bench figures are listed below.
+
+=======  =============  ============================  ==============
+Corner   Step PM (deg)  Worst case                    Core (mA)
+=======  =============  ============================  ==============
+tt       53.9           secondary, code 7, 14.3 % OS  4.23 to 5.33
+ss_cold  63.3           primary, code 0, 6.0 % OS     3.22 to 5.31
+ss_hot   62.8           secondary, code 7, 6.4 % OS   4.27 to 5.50
+ff_hot   68.7           primary, code 0, 2.2 % OS     5.69 to 6.48
+=======  =============  ============================  ==============
+
+These came from ``signoff sim signoff/auric_tank.toml loop --corner
+CORNER --samples 0 --out /tmp/bias3-loop-final-CORNER``, which took
+296 s of CPU at ss_cold, 223 s at ss_hot, 284 s at tt and 276 s at
+ff_hot. The AC part gives 114.9 to 117.6 deg. The power row gives
+7.83 mW at tt (``signoff sim signoff/auric_tank.toml coverage --corner
+tt --samples 0 --out /tmp/bias3-cov-tt-b1m25``, secondary mode at code
+0), and the power_mismatch row 7.92 mW (the same with ``--samples 10
+--out /tmp/bias3-covmm-tt-b1m25``, sample 10). The startup row gives
+13.1 ns at ss_cold and 17.2 ns at ss_hot (``signoff sim
+signoff/auric_tank.toml startup --corner CORNER --samples 0 --out
+/tmp/bias3-startup-final-CORNER``). The ratings bench at ff_hot gives
+1.46 V on the lv devices and 2.89 V on the switch gates, and the
+disabled bench at ff_hot gives 8.25 uA of supply current against
+7.86 uA before. The startup bench at tt and ff_hot, the other benches
+and the mismatch samples of the loop and startup rows were not run.
+
+The power_mismatch row keeps only 0.08 mW of margin. A 300 uA mirror
+would save about 0.2 mW (estimated from its core current on the tt
+screen, not run on the coverage bench) but gives only 46.7 deg there.
