@@ -352,9 +352,11 @@ the replica feeds, its sensitivity, the mirror current and RC networks
 on vbn are recorded in the replica loop notes (sections 5 and 7). Replica
 feeds of about 2 kohm settled every code 7 case at ss_cold (63 to 71 deg
 in single-case decks) but raised the core current at tt from 5.34 to
-6.32 mA, about 1.2 mW over the power row. A current that rises at slow
-process and low supply, or more core gain per milliamp at the band
-bottoms, is needed and not yet tried. The startup row is still met at
+6.32 mA, about 1.2 mW over the power row. A third round, with the core
+extracted, added a boost that feeds vbn only where the reference mirror's
+headroom shows slow process or low supply, and raised the mirror from 288
+to 313 uA. It meets the row at every corner (Auric-tank replica loop
+notes, section 8). The startup row is still met at
 ss_cold (at most 15.0 ns), but its secondary-mode envelope ripples by
 36 %.
 
