@@ -6,8 +6,8 @@ The drawn core holds the cross-coupled pairs, the three transformer
 switches and the capacitor bank with its control (circuits/core.sp).
 layout/core.py draws it with klayout.db and the kit's PCells from the
 size table at its head, and ``make layout`` writes build/core.gds and
-doc/core_layout.png. The cell is 188.8 um wide and 215.8 um tall
-(40,737 um\ :sup:`2`, figure core.area_um2 of the run in section 2). The
+doc/core_layout.png. The cell is 172.8 um wide and 215.8 um tall
+(37,284 um\ :sup:`2`, figure core.area_um2 of the run in section 2). The
 switch row sets the width, because S1 alone is 68 fingers of 0.98 um
 pitch.
 
@@ -32,7 +32,7 @@ blocks are stacked as listed below, from the top edge down.
      - Placement
    * - Tank ports
      - TopMetal2 pads tp, t3, t2, tn on the top edge, each over its
-       switch spine.
+       switch spine (4 um wide, 6 um tall).
    * - Transformer switches
      - S1, S3 and S2 in one row, each a single nmosHV cell of 10 um
        fingers at l = 0.6 um. S1 and S3 share the t3 spine and S3 and S2
@@ -42,10 +42,13 @@ blocks are stacked as listed below, from the top edge down.
    * - PMOS pair
      - 4-finger units alternating xmp1, xmp2 along rows of 14 (3 rows),
        in one NWell with an ntap strip under every row and at both row
-       ends. A tied dummy closes each row.
+       ends. A tied dummy closes each row. Each unit's gate bar is tied
+       inside the unit to the other half's drain stripe, so the PMOS rows
+       carry no gate lines.
    * - NMOS pair
      - The same unit grid in substrate (2 rows), inside a ptap ring, with
-       a ptap strip under every row.
+       a ptap strip under every row and two Metal2 gate lines above it out
+       to the gn columns.
    * - Coupling capacitors
      - xcc2 (tp to gn2) on the tp side and xcc1 (tn to gn1) on the tn
        side, with the rppd gate feeds beside them and vbn on Metal3 below.
@@ -58,24 +61,42 @@ blocks are stacked as listed below, from the top edge down.
        plate feeds and the vmid divider above. Metal2 lanes just outside
        the inner buses carry a, bp, g, vdd and vss up to the blocks.
 
-The outer spines of tp and tn sit at x = -86.2 um and +86.2 um, at the
+The outer spines of tp and tn sit at x = -80.2 um and +80.2 um, at the
 ends of the switch row. A 3 um TopMetal2 link under the row brings each
-net in to its inner bus, a 3 um TopMetal2 line at x = -31.9 um (tp) and
-+31.9 um (tn), just clear of the pair grid and the widest bank switch.
+net in to its inner bus, a 3 um TopMetal2 line at x = -28.5 um (tp) and
++28.5 um (tn), 5 um clear of the pair grid and clear of the widest bank
+switch.
 The inner bus lands by TopVia2 on the TopMetal1 plates of the bank
 units and on a 3 um TopMetal1 tab from each coupling capacitor.
 
-In the pairs, Metal2 drain straps run along each row and Metal3 risers
-on every fourth unit join the rows. Only the two lowest PMOS rows carry a
-Metal4 strap (tp on the first, tn on the second), which climbs to
-TopMetal2 at the inner bus. The other rows reach the tank through the
-risers.
+In the pairs, 0.21 um Metal2 drain stripes run along each row at the two
+ends of the fingers (tp at the bottom, tn at the top), from the first to
+the last active unit, so they no longer cross the dummies. Metal3 risers
+join the rows: tp on units 2 and 8 of each row (counted from 0 at the
+left) and tn on the mirror units 11 and 5, so a tp riser stands three
+units from the nearest tn riser. Each riser runs only from its net's
+lowest stripe to its highest.
+Only the two lowest PMOS rows carry a Metal4 strap (tp on the first, tn
+on the second), which ends at its net's far riser and climbs to TopMetal2
+at the inner bus. The other rows reach the tank through the risers.
 
-Switch drains and sources use one strap each, on Metal2 to Metal5 with
-a 2 um TopMetal1 and TopMetal2 line along its middle. The straps leave on
-opposite sides into 8 um spines stacked up to TopMetal2, so no strap
-crosses the other net. The gap between the drain and source straps is
-2.0 um, because across it the S3 straps couple t2 to t3.
+In the PMOS rows each unit's gate bar reaches the other half's stripe
+inside the unit, over the unit's first source column: on Metal2 up to the
+top stripe (xmp1 units, gate tn) or on Metal3 down to the bottom stripe
+(xmp2 units, gate tp). The PMOS gates are tank nets, so the Metal2 gate
+lines of the previous drawing (0.8 um apart, tp beside tn, along every
+row) are gone. Every unit's gate bar is 0.45 um of poly, with its
+contacts and Metal1 0.32 um above the active.
+
+S1 and S2 drains and sources use one strap each, 3.9 um of Metal2 to
+Metal5 with a 2 um TopMetal1 and TopMetal2 line along its middle, 2.0 um
+apart. S3 is off in the parallel mode and in the series mode its path is
+in series with 10.7 ohm of winding, so its straps are Metal2 and Metal3
+only, 2.4 um wide and 5.0 um apart, because across that gap they couple
+t2 to t3. The straps leave on opposite sides into 4 um spines stacked up
+to TopMetal2, so no strap crosses the other net. The switch gate bars are
+poly and Metal1 only, with no Metal2 along the lowest strap, and each
+gate feed lands on the near end of its bar.
 
 Every port is labelled on its metal with datatype 25 in the top cell,
 as listed below.
@@ -122,7 +143,7 @@ from the worktree root after ``make layout``.
      - 0 errors in the kit's KLayout deck (each deck part on one thread)
    * - LVS
      - same run
-     - match, core.area_um2 = 40737
+     - match, core.area_um2 = 37284
    * - Extraction
      - ``signoff extract signoff/auric_core.toml core``
      - build/extracted/core.spice
@@ -139,11 +160,11 @@ The wall times of these runs are listed below.
    * - Step
      - Wall time
    * - DRC
-     - 7 s
+     - 9 s
    * - LVS
-     - 3 s
+     - 4 s
    * - Faults (one patch, rebuilt and matched)
-     - 8 s
+     - 12 s
    * - Extraction (signoff extract)
      - 3 s
 
@@ -156,69 +177,105 @@ resistors appear as small floating nets that carry only capacitance.
 ============================
 
 The extraction (parasitics = "c") gives the wiring capacitance on the
-tank nets listed below. The earlier drawing is the previous committed
-script at its own sizes (20 um switch fingers at l = 0.45 um, 200 um
-PMOS pair, 11.5 um bank unit), extracted in a scratch copy. The device
-columns and gate poly of the kit's cells are part of these figures.
+tank nets listed below, from build/pex/core.spice after ``make pex``.
+The earlier drawing is the script before the previous one at its own
+sizes (20 um switch fingers at l = 0.45 um, 200 um PMOS pair, 11.5 um
+bank unit), extracted in a scratch copy. The previous drawing is commit
+066f67b at the present sizes. The device columns and gate poly of the
+kit's cells are part of these figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 34 22 22 22
 
    * - Net or pair
      - Earlier drawing
+     - Previous drawing
      - Present drawing
    * - tp, total
      - 316 fF
      - 266 fF
+     - 220 fF
    * - tn, total
      - 306 fF
      - 215 fF
+     - 178 fF
    * - t2, total
      - 158 fF
      - 134 fF
+     - 105 fF
    * - t3, total
      - 157 fF
      - 168 fF
+     - 146 fF
    * - tp to tn
      - 57 fF
      - 43 fF
+     - 22 fF
    * - t2 to t3 (across S3)
      - 41 fF
      - 41 fF
+     - 27 fF
    * - tp to t3 (across S1)
      - 74 fF
+     - 61 fF
      - 61 fF
    * - tn to t2 (across S2)
      - 74 fF
      - 38 fF
+     - 37 fF
    * - tp to vdd, tn to vdd
      - 68 fF, 59 fF
      - 53 fF, 47 fF
+     - 43 fF, 40 fF
    * - tp to vss, tn to vss
      - 74 fF, 75 fF
      - 58 fF, 57 fF
+     - 53 fF, 52 fF
    * - t3 to vss, t2 to vss
      - 18 fF, 13 fF
      - 29 fF, 15 fF
+     - 22 fF, 13 fF
    * - tp, t3 to the S1 gate
      - 20 fF, 16 fF
      - 32 fF, 22 fF
+     - 25 fF, 22 fF
    * - t2, t3 to the S3 gate
      - 11 fF, 8 fF
      - 24 fF, 15 fF
+     - 15 fF, 13 fF
    * - tn, t2 to the S2 gate
      - 17 fF, 19 fF
      - 13 fF, 17 fF
+     - 12 fF, 13 fF
 
-In the parallel mode (tp with t3, tn with t2) these add 188 fF
-differential, against 209 fF for the earlier drawing, counting the two
-sides' capacitance to other nets in series. The aims of 80 fF a tank node
-and 20 fF from tp to tn are not met. Most of what is left sits in the
-pair and switch cells themselves (drain columns beside vdd, vss and gate
-poly), and the switch figures grew with the longer gates.
+In the parallel mode S1 and S2 are on, so tp and t3 are one node (A) and
+tn and t2 the other (B), with S3 off across them. Counting the two sides'
+capacitance to other nets in series, C_diff = C_AB + C_A C_B / (C_A +
+C_B), the wiring adds 137 fF differential, against 188 fF for the
+previous drawing and 209 fF for the earlier one. In the present drawing
+C_AB is 49 fF (tp to tn 22, t2 to t3 27), C_A 194 fF (vss 75, vdd 43,
+S1 gate 47, S3 gate 16, the rest coupling-capacitor gates and bank plates)
+and C_B 160 fF (vss 65, vdd 40, S2 gate 25, S3 gate 15). The aims of
+80 fF a tank node and 20 fF from tp to tn are not met.
 
-The following changes brought the wiring down from the earlier drawing:
+Much of what is left sits in the kit's cells and the bank, as single
+cells extracted in a scratch directory show. Neighbouring diffusion
+columns couple 0.41 fF per finger in the 10 um switch fingers, so the S3
+cell alone puts 18 fF from t2 to t3, and each switch column couples
+0.21 fF to its gate (14 fF from each side of S1 to its gate). In the
+pair, the drain columns of each half face vdd source columns for 17 fF
+(PMOS) and vss ones for 11 fF (NMOS), and the PMOS gates, which are tank
+nets, reach the NWell for about 13 fF a half through their poly. The
+bank's TopMetal1 plates hold about 6 fF a side to the substrate and as
+much to their own bottom plates. Of the vss figures (the substrate
+counts as vss), the switch row's straps, spines and links hold 38 fF of
+A's and 29 fF of B's, the pairs 22 and 20 fF (the NMOS cells' own
+11 fF among them), the bank 11 fF a side and the coupling capacitors
+5 fF a side.
+
+The following changes brought the wiring down from the earlier drawing
+to the previous one:
 
 - The tank buses moved in from the switch row ends to the pairs, on
   3 um TopMetal2 only, and the bank units moved in under them. This
@@ -230,18 +287,29 @@ The following changes brought the wiring down from the earlier drawing:
 - A 2 um gap between switch drain and source straps in place of 0.6 um,
   which offsets the top metals added for resistance.
 
+The changes from the previous drawing to the present one are listed in
+section 6 with their figures, in the order they were drawn. The largest
+were the S3 straps (Metal2 and Metal3 at a 5 um gap in place of Metal2
+to TopMetal2 at 2 um, 14 fF less from t2 to t3) and the pair's drain
+stripes, risers, Metal4 straps and gate bars (19 fF less C_diff
+together).
+
 4 Switch strap resistance
 =========================
 
 The resistance of the straps and wiring on each switch path, from the
-drawn via and contact counts, is listed below for the drain side of
-each path. The source side is a few per cent lower. The sheet and via
+drawn via and contact counts of the present drawing, is listed below for
+the drain side of each path. The source side is up to 2 % lower. The sheet and via
 values are taken from the kit's process specification (sections 2.13 and 2.14): Metal1
 110 mohm/sq, Metal2 to Metal5 88, TopMetal1 18, TopMetal2 11, contact
 17 ohm, Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm. Straps
 collect current along their length, so they count at a third of their
 end-to-end value. Every via level is counted as carrying the whole
-current, with the strap and spine vias in parallel.
+current, with the strap and spine vias in parallel, and each of Via2 to
+Via4 is counted on its own. The S1 and S2 straps are 3.9 um of Metal2 to
+Metal5 with 2 um of TopMetal1 and TopMetal2; the S3 straps are 2.4 um of
+Metal2 and Metal3, so its Via3, Via4, TopVia1 and TopVia2 are those of
+the 4 um spines alone.
 
 .. list-table::
    :header-rows: 1
@@ -251,59 +319,70 @@ current, with the strap and spine vias in parallel.
      - S1
      - S3
      - S2
-   * - Strap, Metal2 to Metal5 of 3.9 um, TopMetal1 and TopMetal2 of 2 um
+   * - Strap along the row
      - 67.8 um, 0.048
-     - 44.2 um, 0.031
+     - 44.2 um, 0.270
      - 36.4 um, 0.026
    * - Via1 on the landing pads
      - 272, 0.033
-     - 176, 0.051
+     - 110, 0.082
      - 144, 0.063
    * - Contacts (29 a column)
      - 986, 0.017
      - 638, 0.027
      - 522, 0.033
-   * - Metal1 columns, 6 um beyond their strap
-     - 34, 0.023
-     - 22, 0.035
-     - 18, 0.043
-   * - Via2 to Via4, per level
-     - 1452, 0.019
-     - 1060, 0.025
-     - 932, 0.029
+   * - Metal1 columns beyond their strap
+     - 34 of 6 um, 0.023
+     - 22 of 7.5 um, 0.044
+     - 18 of 6 um, 0.043
+   * - Via2, Via3, Via4
+     - 1272 each, 0.021
+     - 770, 320, 160, 0.096
+     - 912, 912, 752, 0.032
    * - TopVia1
-     - 257, 0.009
-     - 229, 0.010
-     - 219, 0.010
+     - 157, 0.014
+     - 80, 0.028
+     - 119, 0.019
    * - TopVia2
-     - 69, 0.016
-     - 57, 0.019
-     - 53, 0.021
+     - 51, 0.022
+     - 18, 0.061
+     - 35, 0.031
    * - TopMetal2 to the pad
      - 0.005
      - 0.005
      - 0.005
    * - One side
-     - 0.170
-     - 0.203
-     - 0.230
+     - 0.183
+     - 0.612
+     - 0.251
    * - Path, both sides
-     - 0.34
-     - 0.41
-     - 0.46
+     - 0.36
+     - 1.22
+     - 0.50
 
-No switch meets the 0.3 ohm aim. The straps themselves are now small,
-and the Via1, contact and Metal1 column terms, which scale with the
-inverse of the finger count, give about 0.14 ohm of each S2 side alone.
-More straps across the finger would shorten the columns, but the top
-metals then no longer fit on them, and more drain to source edges would
-add to t2 to t3. The S3 path is in series with 10.7 ohm of winding.
+The previous drawing gave 0.34, 0.41 and 0.46 ohm for S1, S3 and S2 by
+the same count with Via2 to Via4 taken as one figure (0.33, 0.39 and
+0.45 ohm with each level counted on its own). The Metal1 column term is
+scaled from that table's figure for 6 um of column by the longer column
+beyond the narrower S3 strap.
+
+No switch meets the 0.3 ohm aim, and the present drawing is further from
+it. The 4 um spines hold fewer TopVia1 and TopVia2 than the 8 um ones
+(S1 and S2 gain 0.03 and 0.05 ohm a path), and the S3 straps, cut to
+Metal2 and Metal3 for the 14 fF they take off t2 to t3, triple the S3
+path. The S3 path is in series with 10.7 ohm of winding and 5.16 ohm of
+channel (tswitch_trade.rst, section 4), so its 0.8 ohm more adds about
+5 % to the series mode's loss. Metal2 alone on S3 would save 2.5 fF more
+and give 1.79 ohm (section 6). The extraction is capacitance only, so
+none of this reaches a simulation. In the Via1, contact and Metal1 column
+terms, which scale with the inverse of the finger count, S2 still holds
+about 0.14 ohm a side.
 
 5 Top of the band with the core drawn
 =====================================
 
-The coverage bench was not run on the present drawing. The figures
-below are from the earlier drawing at its own sizes.
+The coverage bench's top-of-band case (parallel mode, code 0, least
+varactor capacitance) at tt gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +390,122 @@ below are from the earlier drawing at its own sizes.
 
    * - Run
      - f_max
-   * - Schematic core (``--schematic``, /tmp/lay-covsch)
+   * - Schematic core at the earlier sizes (``--schematic``, /tmp/lay-covsch)
      - 5.36 GHz
    * - Earlier drawing, extracted (/tmp/lay-cov)
      - 4.53 GHz
+   * - Schematic core at the present sizes (``signoff sim
+       signoff/auric_core.toml coverage --corner tt --schematic``)
+     - 5.18 GHz
+   * - Previous drawing, extracted
+     - 4.745 GHz
+   * - Present drawing, extracted (``signoff sim signoff/auric_core.toml
+       coverage --corner tt --out /tmp/lay3-cov``)
+     - 4.846 GHz
+
+The row f_max_drawn (at least 5.0 GHz) is still missed, by 154 MHz. Over
+the drawings of section 6 f_max moved by about 2 MHz for each fF of
+C_diff, and a fit of f to 1/sqrt(C0 + C_diff) through the previous and
+present drawings puts the 5.0 GHz line near 65 fF of C_diff. The kit's
+cells and the bank listed in section 3 already hold about 20 fF across
+and 70 fF a side, some 55 fF of C_diff, so the wiring alone cannot bring
+the row in; the bank and varactor must give back capacitance at the top
+of the parallel band.
+
+6 Wiring trials
+===============
+
+The drawings tried for the present one are listed below. C_diff is the
+parallel-mode figure of section 3 from build/pex/core.spice, f_max the
+top-of-band case at tt, and the resistance the path total of section 4
+for S1, S3 and S2. Trials 1 to 5 were drawn in turn, each on the one
+before; trials a to e each change one thing in trial 5. Every drawing
+gave 0 DRC errors and an LVS match.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 52 12 12 18
+
+   * - Trial
+     - Change
+     - C_diff (fF)
+     - f_max (GHz)
+     - S1, S3, S2 (ohm)
+   * - 0
+     - Previous drawing (commit 066f67b)
+     - 187.8
+     - 4.745
+     - 0.33, 0.39, 0.45
+   * - 1
+     - PMOS gate lines removed, each unit's gate bar tied inside the unit
+       to the other half's stripe
+     - 182.5
+     - 4.755
+     - 0.33, 0.39, 0.45
+   * - 2
+     - S3 straps Metal2 only, 5 um gap, no top metals
+     - 163.6
+     - 4.791
+     - 0.33, 1.58, 0.45
+   * - 3
+     - Pair drain stripes 0.3 um and stopped at the last active unit,
+       risers on every sixth unit (two a half, tp and tn three units
+       apart) and cut to their stripes, Metal4 straps ended at the far
+       riser, pair gate bars 0.31 um of poly in place of 0.95 um
+     - 144.8
+     - 4.828
+     - 0.33, 1.58, 0.45
+   * - 4
+     - Drain stripes 0.21 um, pair gate bar Metal1 0.32 um off the
+       active, gate ties over the first source column, switch gate bars
+       without Metal2, spines 4 um in place of 8 um
+     - 134.7
+     - 4.851
+     - 0.36, 1.79, 0.50
+   * - 5
+     - S3 straps Metal2 and Metal3 (committed)
+     - 137.2
+     - 4.846
+     - 0.36, 1.22, 0.50
+   * - a
+     - S3 straps back to Metal2 to TopMetal2 at a 2 um gap
+     - 153.2
+     - 4.815
+     - 0.36, 0.44, 0.50
+   * - b
+     - S1 and S2 straps without TopMetal1 and TopMetal2
+     - 135.9
+     - 4.848
+     - 0.63, 1.22, 0.66
+   * - c
+     - Spines 8 um
+     - 140.3
+     - 4.838
+     - 0.33, 1.03, 0.45
+   * - d
+     - 26 units a row (two PMOS rows, one NMOS row)
+     - 137.5
+     - 4.840
+     - 0.36, 1.22, 0.50
+   * - e
+     - Straps tapered, each level from Metal3 up 0.4 um narrower on
+       each edge than the one below
+     - 136.4
+     - 4.848
+     - 0.40, 1.33, 0.54
+
+Other variants were only extracted with Magic on a scratch GDS, each
+against the drawing of its time: S3 straps up to Metal4, Metal5 or
+TopMetal2 at a 5 um gap (2.1, 4.1 and 8.8 fF more than Metal2 and
+Metal3), S1 and S2 straps on Metal2 and Metal3 only (4.3 fF less, at
+more than twice their path resistance), tank buses 3 or 7 um further
+from the pair grid (0.1 and 0.3 fF more), 3 um tall port pads (0.7 fF
+less) and 16 or 28 units a row (2.9 and 0.5 fF more). The guard ring and spine
+ladders of the switch row, deleted in a scratch copy, moved C_diff by
+0.1 fF, since the substrate they tie counts as vss as they do.
+
+The trials b and e take little off the vss and gate figures for their
+resistance: most of a strap's capacitance is the stack's sidewall to the
+substrate and the strap's overlap with the other net's columns and the
+gate fingers, which no narrowing of the upper levels removes. Trial d
+adds 0.3 fF to trial 5 and costs 6 MHz of f_max.

@@ -38,10 +38,17 @@ UNIT_NG   = 4        # fingers of one interdigitated pair unit
 COLUMNS   = 14       # pair units in a full row, even
 STRIPE    = 5.0      # target pitch of the source and drain straps
 GAP       = 0.6      # space between straps of different nets
-SW_GAP    = 2.0      # space between the drain and source straps of a tank switch
-RISER     = 4        # a Metal3 riser on every fourth pair unit
-SPINE     = 8.0      # switch spine width
+DRAIN_W   = 0.21     # pair drain stripe width, Metal2
+RISER     = 6        # a Metal3 riser on every sixth pair unit of each half,
+RISER_AT  = 2        # from this unit, so A and B risers stand 3 units apart
+BAR_POLY  = (0.10, 0.55)   # pair gate bar above the active: poly,
+BAR_M1    = (0.32, 0.48)   # and its contacts and Metal1
+SPINE     = 4.0      # switch spine width
 TOP_W     = 2.0      # TopMetal1 and TopMetal2 width on the switch straps
+# switch straps: highest metal and drain-source gap. S3 (off in the parallel
+# mode, its path in series with the winding) keeps Metal2 and Metal3 only.
+STRAP     = {"s1": dict(top="tm2", gap=2.0), "s3": dict(top="m3", gap=5.0),
+             "s2": dict(top="tm2", gap=2.0)}
 BUS       = 3.0      # tank bus width, TopMetal2 only
 PAD       = 6.0      # height of the TopMetal2 port pads
 CAP_GAP   = 1.0      # Metal5 gap between bank units
@@ -197,8 +204,9 @@ def widen(c, width, y1=None, y2=None):
 # ----------------------------------------------------------------------------
 # Strapped power device
 # ----------------------------------------------------------------------------
-# Drain and source straps alternate over the fingers on Metal2 to Metal4 and
-# leave on opposite sides into spines, so no strap crosses the other net.
+# Drain and source straps alternate over the fingers on Metal2 up to the
+# strap's top metal (Metal4 on the bank switches, STRAP on the tank switches)
+# and leave on opposite sides into spines, so no strap crosses the other net.
 def strap_plan(spec):
     ng, w = fingers(spec)
     pitch = snap(0.16 + 2 * 0.11 + spec["l"])
@@ -209,18 +217,20 @@ def strap_plan(spec):
                 left=edge_l - 0.45 - SPINE, right=edge_r + 0.45 + SPINE)
 
 
-def strapped(kind, spec, x, y, left="D", tops=False):
+def strapped(kind, spec, x, y, left="D", strap=None):
     plan = strap_plan(spec)
     dev = mos(kind, plan["w"], spec["l"], plan["ng"], x, y)
     cols, wf, cw = dev["columns"], dev["wf"], plan["cw"]
     assert abs(dev["pitch"] - plan["pitch"]) < 1e-6, "finger pitch differs from the plan"
     el, er = x + plan["edge_l"], x + plan["edge_r"]
 
+    st = strap or dict(top="m4", gap=GAP)
     n = max(2, 2 * int(wf / (2 * STRIPE) + 0.5))
-    gap = SW_GAP if tops else GAP
+    gap = st["gap"]
     sw = snap((wf - 0.2 - (n - 1) * gap) / n)
     spines = {"L": (x + plan["left"], y + 0.1, el - 0.45, y + wf - 0.1),
               "R": (er + 0.45, y + 0.1, x + plan["right"], y + wf - 0.1)}
+    levels = METAL[1:METAL.index(st["top"]) + 1]
     for k in range(n):
         y1 = y + 0.1 + k * (sw + gap)
         net = "D" if k % 2 == 0 else "S"
@@ -228,40 +238,33 @@ def strapped(kind, spec, x, y, left="D", tops=False):
             x1, x2 = spines["L"][0], er
         else:
             x1, x2 = el, spines["R"][2]
-        for metal in ("m2", "m3", "m4"):
-            box(metal, x1, y1, x2, y1 + sw)
         vx1, vx2 = max(x1, spines["L"][2] + 0.3), min(x2, spines["R"][0] - 0.3)
-        vias("v2", vx1, y1, vx2, y1 + sw)
-        vias("v3", vx1, y1, vx2, y1 + sw)
-        if tops:
-            # The long switch rows need the top metals along every strap for
-            # their resistance. These stop short of the other net's spine and
-            # stay narrow, because across the strap gap they couple t2 to t3.
-            tx1, tx2 = (x1, er + 0.45 - 2.1) if net == left else (el - 0.45 + 2.1, x2)
-            ty1 = y1 + (sw - TOP_W) / 2
-            box("m5", x1, y1, x2, y1 + sw)
-            vias("v4", vx1, y1, vx2, y1 + sw)
-            box("tm1", tx1, ty1, tx2, ty1 + TOP_W)
-            box("tm2", tx1, ty1, tx2, ty1 + TOP_W)
-            ux1, ux2 = max(tx1, vx1), min(tx2, vx2)
-            vias("tv1", ux1, ty1, ux2, ty1 + TOP_W)
-            vias("tv2", ux1, ty1, ux2, ty1 + TOP_W)
+        for i, metal in enumerate(levels):
+            if metal in ("tm1", "tm2"):
+                # narrow top metals, stopped short of the other net's spine
+                tx1, tx2 = (x1, er + 0.45 - 2.1) if net == left else (el - 0.45 + 2.1, x2)
+                ty1, ty2 = y1 + (sw - TOP_W) / 2, y1 + (sw + TOP_W) / 2
+                box(metal, tx1, ty1, tx2, ty2)
+                vias(VIA[i], max(tx1, vx1), ty1, min(tx2, vx2), ty2)
+                continue
+            box(metal, x1, y1, x2, y1 + sw)
+            if i:
+                vias(VIA[i], vx1, y1, vx2, y1 + sw)
         for i, c in enumerate(cols):
             if (i % 2 == 1) == (net == "D"):
                 landing(c, y1, y1 + sw)
     for s in spines.values():
         stack("m2", "m4", *s)
 
-    # gate bar under the fingers
+    # gate bar under the fingers, on poly and Metal1 only, kept low and thin
+    # because the lowest strap runs along it
     g = dev["gates"]
-    box("poly", g[0][0], y - 1.0, g[-1][2], y - 0.1)
+    box("poly", g[0][0], y - 0.75, g[-1][2], y - 0.1)
     vias("cont", g[0][0], y - 0.68, g[-1][2], y - 0.52, ex=0.07, ey=0.0)
-    box("m1", g[0][0], y - 0.95, g[-1][2], y - 0.25)
-    box("m2", g[0][0], y - 0.95, g[-1][2], y - 0.45)
-    vias("v1", g[0][0], y - 0.95, g[-1][2], y - 0.45)
+    box("m1", g[0][0], y - 0.75, g[-1][2], y - 0.45)
     if kind == "nmosHV":
         box("tgo", el - 0.6, y - 1.25, er + 0.6, y + wf + 0.5)
-    return dict(spines=spines, gate=(g[0][0], y - 0.95, g[-1][2], y - 0.45),
+    return dict(spines=spines, gate=(g[0][0], y - 0.75, g[-1][2], y - 0.45),
                 x1=spines["L"][0], x2=spines["R"][2], wf=wf)
 
 
@@ -333,7 +336,7 @@ def lane_jog(net, y1, y2, x_to):
 edge = -row_width / 2
 sw = {}
 for name, left in ORDER:
-    sw[name] = strapped("nmosHV", SWITCH[name], edge - plans[name]["left"], Y_SW, left, tops=True)
+    sw[name] = strapped("nmosHV", SWITCH[name], edge - plans[name]["left"], Y_SW, left, STRAP[name])
     edge = sw[name]["spines"]["R"][0]
 wf_s = sw["s1"]["wf"]
 ports = [("tp", sw["s1"]["spines"]["L"]), ("t3", sw["s1"]["spines"]["R"]),
@@ -358,7 +361,7 @@ for net, s in ports:
 feed_x = {"s1": -XB - SPINE / 2 - 3.0, "s3": -XB - SPINE / 2 - 5.0,
           "s2": XB + SPINE / 2 + 2.5}
 feed_pin = {"s1": "sw1", "s3": "sw3", "s2": "sw2"}
-gate_y = {"s1": (Y_SW - 0.95, Y_SW - 0.45), "s2": (Y_SW - 0.95, Y_SW - 0.45),
+gate_y = {"s1": (Y_SW - 0.75, Y_SW - 0.45), "s2": (Y_SW - 0.75, Y_SW - 0.45),
           "s3": (Y_SW - 1.95, Y_SW - 1.45)}
 for name in ("s1", "s3", "s2"):
     pins = resistor(GATE_FEED, feed_x[name], Y_TOP - PAD - GATE_FEED["l"])
@@ -370,15 +373,17 @@ for name in ("s1", "s3", "s2"):
     ya, yg = gate_y[name]
     px = (low[0] + low[2]) / 2
     box("m2", px - 0.2, low[1], px + 0.2, yg)
+    # each feed lands on the near end of its gate bar
+    end = (gx1, gx1 + 1.0) if px < gx1 else (gx2 - 1.0, gx2)
     if name == "s3":
-        # s3 reaches its gate on Metal3 over the s1 gate strap
-        box("m3", px - 0.2, ya, gx2, yg)
+        # s3 reaches its gate on Metal3 under the s1 gate bar
+        box("m3", px - 0.2, ya, end[1], yg)
         vias("v2", px - 0.2, ya, px + 0.2, yg)
-        box("m3", gx1, gy1, gx2, gy2)
-        vias("v2", gx1, gy1, gx2, gy2)
-        box("m3", (gx1 + gx2) / 2 - 0.2, ya, (gx1 + gx2) / 2 + 0.2, gy2)
+        box("m3", end[0], ya, end[1], gy2)
+        stack("m1", "m3", end[0], gy1, end[1], gy2)
     else:
-        box("m2", min(px - 0.2, gx1), ya, max(px + 0.2, gx2), yg)
+        box("m2", min(px - 0.2, end[0]), ya, max(px + 0.2, end[1]), yg)
+        vias("v1", end[0], gy1, end[1], gy2)
     stack("m1", "m2", high[0], high[1] - 0.05, high[2], high[3] + 0.05)
     label("m2", feed_pin[name], (high[0] + high[2]) / 2, (high[1] + high[3]) / 2)
 
@@ -410,11 +415,17 @@ def climb(cx, y1, y2):
 col_x = [grid_x0 + c * unit_pitch_x for c in range(COLUMNS + 2)]
 col_net = {}
 m3_rows = []
+row_units = {}     # active columns of each row, by its base
 
 
 def drain_stripes(yb, wf):
-    s = min(0.45, snap((wf - 0.2 - GAP) / 2))
+    s = min(DRAIN_W, snap((wf - 0.2 - GAP) / 2))
     return {"A": (yb + 0.1, yb + 0.1 + s), "B": (yb + wf - 0.1 - s, yb + wf - 0.1)}
+
+
+def riser_cols(net):
+    # A risers on every RISER-th unit from RISER_AT, B risers on the mirror units
+    return [u + 1 if net == "A" else COLUMNS - u for u in range(RISER_AT, COLUMNS, RISER)]
 
 
 def pair_rows(kind, units, wf, y0, rows):
@@ -427,12 +438,14 @@ def pair_rows(kind, units, wf, y0, rows):
         bases.append(yb)
         count = min(COLUMNS, total - r * COLUMNS)
         offset = (COLUMNS - count) // 2
+        row_units[yb] = range(offset + 1, offset + count + 1)
         # a tap strip under every row keeps each device near a tie
         tap(tap_kind, grid_x0 - 0.2, yb - 1.7, grid_x1 + 0.2, yb - 0.7)
         box("m1", grid_x0 - 1.6, yb - 1.62, grid_x1 + 1.6, yb - 0.78)
         stripes = drain_stripes(yb, wf)
+        # the stripes stop at the last active unit, short of the dummies
         for y1, y2 in stripes.values():
-            box("m2", grid_x0, y1, grid_x1, y2)
+            box("m2", col_x[offset + 1], y1, col_x[offset + count] + unit_active, y2)
         # Metal4 straps on the two lowest pmos rows only, tp then tn, because
         # every further strap adds about 3 fF to the tank and the risers
         # already join the rows.
@@ -440,13 +453,16 @@ def pair_rows(kind, units, wf, y0, rows):
         if m4_net:
             sign = -1 if m4_net == "A" else 1
             y1, y2 = (yb + 0.1, yb + wf / 2) if sign < 0 else (yb + wf / 2, yb + wf - 0.1)
-            x1, x2 = (-XI - BUS / 2, grid_x1) if sign < 0 else (grid_x0, XI + BUS / 2)
+            reach = [col_x[c] + unit_active / 2 for c in riser_cols(m4_net)]
+            x1, x2 = (-XI - BUS / 2, max(reach) + 0.25) if sign < 0 else (min(reach) - 0.25, XI + BUS / 2)
             box("m4", x1, y1, x2, y2)
             climb(sign * XI, y1, y2)
         ga = (yb + wf + 1.25, yb + wf + 1.55)
         gb = (yb + wf + 2.35, yb + wf + 2.65)
-        box("m2", grid_x0, ga[0], grid_x1, ga[1])
-        box("m2", grid_x0, gb[0], grid_x1, gb[1])
+        if kind == "nmos":
+            # gate lines out to the gate columns
+            box("m2", grid_x0, ga[0], grid_x1, ga[1])
+            box("m2", grid_x0, gb[0], grid_x1, gb[1])
         if kind == "pmos":
             box("psd", col_x[0] - 0.18, yb - 0.3, col_x[-1] + unit_active + 0.18, yb + wf + 0.3)
         for c in range(COLUMNS + 2):
@@ -458,21 +474,39 @@ def pair_rows(kind, units, wf, y0, rows):
                 if i % 2 == 0:
                     widen(col, 0.16, yb - 1.0, yb + wf)
                 elif not active:
-                    widen(col, 0.16, yb - 1.0, yb + wf + 0.95)
+                    widen(col, 0.16, yb - 1.0, yb + wf + BAR_M1[1])
             bx1, bx2 = g[0][0] - 0.1, g[-1][2] + 0.1
-            box("poly", bx1, yb + wf + 0.1, bx2, yb + wf + 1.05)
-            vias("cont", bx1, yb + wf + 0.52, bx2, yb + wf + 0.68, ex=0.07, ey=0.0)
-            box("m1", bx1, yb + wf + 0.25, bx2, yb + wf + 0.95)
+            box("poly", bx1, yb + wf + BAR_POLY[0], bx2, yb + wf + BAR_POLY[1])
+            vias("cont", bx1, yb + wf + BAR_M1[0], bx2, yb + wf + BAR_M1[1], ex=0.07, ey=0.0)
+            box("m1", bx1, yb + wf + BAR_M1[0], bx2, yb + wf + BAR_M1[1])
             if not active:
                 continue
             net = "A" if (c - 1) % 2 == 0 else "B"
             col_net[c] = net
             stripe = stripes[net]
+            # landings of at least 0.29 um hold their Via1 on a narrow stripe
+            mid = (stripe[0] + stripe[1]) / 2
             for d in cols[1::2]:
-                landing(d, max(stripe[0], stripe[1] - 0.4), stripe[1])
+                landing(d, min(max(stripe[0], stripe[1] - 0.4), mid - 0.145),
+                        max(stripe[1], mid + 0.145))
+            if kind == "pmos":
+                # No gate lines in the pmos rows: the gate bar reaches the
+                # other half's stripe inside the unit, on Metal2 up to the
+                # top stripe or on Metal3 down to the bottom one, over the
+                # unit's first source column (a Metal2 pad of 0.15 um2).
+                gate = "B" if net == "A" else "A"
+                gx = column_cx(cols[0])
+                gy = (yb + wf + BAR_M1[0], yb + wf + BAR_M1[0] + 0.29)
+                up = "m2" if gate == "B" else "m3"
+                stack("m1", up, gx - 0.15, gy[0], gx + 0.15, gy[1])
+                box("m2", gx - 0.15, gy[0], gx + 0.15, gy[0] + 0.5)
+                box(up, gx - 0.15, stripes[gate][0], gx + 0.15, gy[1])
+                if up == "m3":
+                    vias("v2", gx - 0.15, stripes[gate][0], gx + 0.15, stripes[gate][1], ex=0.05, ey=0.01)
+                continue
             cx = column_cx(cols[1])
             line = ga if net == "A" else gb
-            box("m1", cx - 0.15, yb + wf + 0.25, cx + 0.15, line[1])
+            box("m1", cx - 0.15, yb + wf + BAR_M1[0], cx + 0.15, line[1])
             vias("v1", cx - 0.15, line[0], cx + 0.15, line[1], ex=0.055, ey=0.05)
         m3_rows.append((kind, yb, wf, ga, gb, m4_net))
 
@@ -494,24 +528,21 @@ tap("ptap1", grid_x0 - 1.6, Y_NMOS - 1.6, grid_x1 + 1.6, Y_NMOS - 0.6)
 for xa in (grid_x0 - 1.6, grid_x1 + 0.6):
     box("m1", xa + 0.08, Y_NMOS - 1.0, xa + 0.92, nmos_top + 0.6)
 
-# Metal3 risers through both arrays, on every RISER-th unit, with A and B
-# mirrored about the centre line
-y_low = nmos_bases[0]
-y_high = pmos_bases[-1] + wf_p + 2.7
+# Metal3 risers through both arrays, on every RISER-th unit from RISER_AT for
+# A and on the mirror units for B, each from its lowest stripe to its highest
 for c, net in col_net.items():
-    if (c - 1) % RISER != (0 if net == "A" else 1):
+    if c not in riser_cols(net):
         continue
     d = col_x[c] + unit_active / 2
-    box("m3", d - 0.25, y_low, d + 0.25, y_high)
-    for kind, yb, wf, ga, gb, m4_net in m3_rows:
+    rows = [row for row in m3_rows if c in row_units[row[1]]]
+    ends = [drain_stripes(yb, wf)[net] for kind, yb, wf, ga, gb, m4_net in rows]
+    box("m3", d - 0.25, min(e[0] for e in ends), d + 0.25, max(e[1] for e in ends))
+    for kind, yb, wf, ga, gb, m4_net in rows:
         stripe = drain_stripes(yb, wf)[net]
-        vias("v2", d - 0.25, stripe[0], d + 0.25, stripe[1])
+        vias("v2", d - 0.25, stripe[0], d + 0.25, stripe[1], ex=0.05, ey=0.01)
         if m4_net == net:
             half = (yb + 0.1, yb + wf / 2) if net == "A" else (yb + wf / 2, yb + wf - 0.1)
             vias("v3", d - 0.25, half[0], d + 0.25, half[1])
-        if kind == "pmos":
-            line = gb if net == "A" else ga
-            vias("v2", d - 0.25, line[0], d + 0.25, line[1])
 
 # pmos supply to the vdd lane, nmos ring to the vss lane
 yv = pmos_bases[0] - 1.6
@@ -603,7 +634,7 @@ for bit, count in enumerate(bits):
     # control nets to the lanes
     gx1, gy1, gx2, gy2 = dev["gate"]
     lane_jog(f"g{bit}", gy1, gy2, gx1 + 1.0)
-    vias("v2", gx1, gy1, gx1 + 1.0, gy2)
+    stack("m1", "m3", gx1, gy1, gx1 + 1.0, gy2)
     s = dev["spines"]["L"]
     lane_jog(f"a{bit}", s[1], s[1] + 0.6, s[0] + 1.0)
     s = dev["spines"]["R"]
