@@ -28,8 +28,8 @@ xrp0a   a0 d0 vss rppd w=0.5u l=12u b=7                     $ 54 kohm, code 0 Q 
 xrp0b   b0p d0 vss rppd w=0.5u l=12u b=7
 
 * capacitors
-xc0a    tp a0  cap_cmim w=10.9u l=10.9u                     $ 180 fF unit, one code step inside the varactor range
-xc0b    tn b0p cap_cmim w=10.9u l=10.9u
+xc0a    tp a0  cap_cmim w=11.9u l=11.9u                     $ 214 fF unit, wide enough for the mode overlap at ff_hot, one code step inside the varactor range
+xc0b    tn b0p cap_cmim w=11.9u l=11.9u
 
 * switch
 xsw0    a0 g0 b0p vss sg13_lv_nmos w=40u l=0.13u ng=16      $ Q near 40 at 2 GHz, Coff keeps code 0 under 80 fF
@@ -52,10 +52,10 @@ xrp1a   a1 d1 vss rppd w=0.5u l=12u b=7
 xrp1b   b1p d1 vss rppd w=0.5u l=12u b=7
 
 * capacitors
-xc1a1   tp a1  cap_cmim w=10.9u l=10.9u
-xc1a2   tp a1  cap_cmim w=10.9u l=10.9u
-xc1b1   tn b1p cap_cmim w=10.9u l=10.9u
-xc1b2   tn b1p cap_cmim w=10.9u l=10.9u
+xc1a1   tp a1  cap_cmim w=11.9u l=11.9u
+xc1a2   tp a1  cap_cmim w=11.9u l=11.9u
+xc1b1   tn b1p cap_cmim w=11.9u l=11.9u
+xc1b2   tn b1p cap_cmim w=11.9u l=11.9u
 
 * switch
 xsw1    a1 g1 b1p vss sg13_lv_nmos w=80u l=0.13u ng=32      $ twice bit 0
@@ -78,14 +78,14 @@ xrp2a   a2 d2 vss rppd w=0.5u l=12u b=7
 xrp2b   b2p d2 vss rppd w=0.5u l=12u b=7
 
 * capacitors
-xc2a1   tp a2  cap_cmim w=10.9u l=10.9u
-xc2a2   tp a2  cap_cmim w=10.9u l=10.9u
-xc2a3   tp a2  cap_cmim w=10.9u l=10.9u
-xc2a4   tp a2  cap_cmim w=10.9u l=10.9u
-xc2b1   tn b2p cap_cmim w=10.9u l=10.9u
-xc2b2   tn b2p cap_cmim w=10.9u l=10.9u
-xc2b3   tn b2p cap_cmim w=10.9u l=10.9u
-xc2b4   tn b2p cap_cmim w=10.9u l=10.9u
+xc2a1   tp a2  cap_cmim w=11.9u l=11.9u
+xc2a2   tp a2  cap_cmim w=11.9u l=11.9u
+xc2a3   tp a2  cap_cmim w=11.9u l=11.9u
+xc2a4   tp a2  cap_cmim w=11.9u l=11.9u
+xc2b1   tn b2p cap_cmim w=11.9u l=11.9u
+xc2b2   tn b2p cap_cmim w=11.9u l=11.9u
+xc2b3   tn b2p cap_cmim w=11.9u l=11.9u
+xc2b4   tn b2p cap_cmim w=11.9u l=11.9u
 
 * switch
 xsw2    a2 g2 b2p vss sg13_lv_nmos w=160u l=0.13u ng=64     $ four times bit 0

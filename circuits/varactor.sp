@@ -16,8 +16,8 @@ XCN gn tn cap_cmim w=77.4u l=77.4u   ; as XCP
 * Overlap and fringe, the bulk of the least capacitance, go with the cell
 * width, and the range goes with the gate area, so long cells give the same
 * range for less least capacitance, at a lower Q near threshold.
-XMP vtune gp vtune vtune sg13_lv_pmos w=2u l=0.35u ng=1 m=39 rfmode=1   ; l=0.35u halves the least C per fF of range, Q near 5 at threshold, 2 um as good as wider
-XMN vtune gn vtune vtune sg13_lv_pmos w=2u l=0.35u ng=1 m=39 rfmode=1   ; 39 cells give one bank step plus about 40 MHz of code overlap
+XMP vtune gp vtune vtune sg13_lv_pmos w=2u l=0.35u ng=1 m=46 rfmode=1   ; l=0.35u halves the least C per fF of range, Q near 5 at threshold, 2 um as good as wider
+XMN vtune gn vtune vtune sg13_lv_pmos w=2u l=0.35u ng=1 m=46 rfmode=1   ; 46 cells give one 214 fF bank step plus about 38 MHz of code overlap
 
 * gate bias from vss
 XRP gp vss vss rppd w=0.5u l=19u b=3  ; 40 kohm, a sixth of the loss at least vtune, 80 kohm adds 1.7 fF

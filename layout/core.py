@@ -19,7 +19,7 @@ SWITCH    = {"s1": dict(w=10.0,  l=0.6,  ng=1,  m=68),
              "s3": dict(w=10.0,  l=0.6,  ng=1,  m=44)}
 GATE_FEED = dict(w=0.5,   l=40.0, b=0)             # xrg1 to xrg3
 
-UNIT      = dict(w=10.9,  l=10.9)                  # bank unit capacitor
+UNIT      = dict(w=11.9,  l=11.9)                  # bank unit capacitor
 BANK_SW   = [dict(w=40.0,  l=0.13, ng=16, m=1),    # xsw0
              dict(w=80.0,  l=0.13, ng=32, m=1),    # xsw1
              dict(w=160.0, l=0.13, ng=64, m=1)]    # xsw2
