@@ -479,3 +479,48 @@ the order that the datasheet gives (vdd over 10 ns with en low, en at
 channel voltage of a switch during power-up was 1.86 V, against 2.88 V in
 steady oscillation (``signoff sim signoff/auric_tank.toml ratings
 --corner ff_hot --samples 0``).
+
+17 Top of the band with the core extracted
+==========================================
+
+Three changes brought back the rows that the extracted core had missed
+(section 16). Each was run on the tank that the previous one left.
+
+1. The varactor was rebuilt on long cells. Its least capacitance is
+   mostly overlap and fringe, which goes with the cell width, while its
+   range goes with the gate area. At l = 0.35 um, 39 cells of 2 um a side
+   gave 91.8 fF least and 225.9 fF most differential capacitance at tt,
+   against 244.5 and 409.9 fF from 234 cells at l = 0.17 um, for the same
+   code overlap (``signoff sim signoff/auric_tank.toml varactor --corner
+   tt``). Its least Q at 4 GHz fell from 25.3 to 4.8, but the least swing
+   at ss_hot rose, because the tank lost more capacitance than it gained
+   loss. The coverage bench at tt then gave 5.068 GHz.
+2. The core layout was redrawn for less tank wiring (Auric-tank core
+   layout, section 6). The parallel-mode differential wiring fell from
+   188 fF to 137 fF, at the cost of the S3 strap resistance (1.22 ohm).
+3. With the replica bias of section 14, the mode overlap at ff_hot was
+   -81.7 MHz, between the secondary top at 4.024 GHz and the parallel
+   bottom at 4.106 GHz. The swing of up to 2.4 Vpp there drives the
+   varactor through much of its curve, which narrows each mode's range.
+   The bank unit was raised from 180 to 214 fF and the varactor to 46
+   cells a side to keep the code overlap.
+
+The coverage bench on the final circuit gave the figures below
+(``signoff sim signoff/auric_tank.toml coverage --corner CORNER
+--samples 0``).
+
+=========  ===========  ===========  ==================  ===========
+Corner     f_max (GHz)  f_min (GHz)  mode overlap (MHz)  power (mW)
+=========  ===========  ===========  ==================  ===========
+tt         5.127        2.016        221.2               7.85
+ss_cold    5.160        2.012        304.7               6.97
+ss_hot     5.083        1.896        294.7               7.06
+ff_hot     5.061        2.028        54.2                10.0
+=========  ===========  ===========  ==================  ===========
+
+The code overlap at ss_hot, its worst corner before, was 38.0 MHz
+(``signoff sim signoff/auric_tank.toml tuning --corner ss_hot``). The
+startup bench gave 12.2 ns at ss_cold and 17.1 ns at ss_hot, and the loop
+bench 66.0 deg at ss_cold, 63.4 deg at ss_hot and 55.5 deg at tt. The power row holds at tt
+only. DRC and LVS of the redrawn core pass (``signoff run
+signoff/auric_core.toml --only drc,lvs``, core.area_um2 = 38493).

@@ -189,13 +189,14 @@ to the model and the band search, which are not built yet.
        The loop bench linearised the bias without oscillation and passed
        with 113 degrees.
      - serious
-     - Held, and still open. The loop bench now steps iref in steady
+     - Held, and fixed. The loop bench now steps iref in steady
        oscillation at both band ends of every mode and reads the margin
        from the overshoot of the per-period core current, a case that
-       does not settle counting as 0 deg. It gives 0 deg at ss_cold and
-       ss_hot with the present tank. Replica trials that settle the slow
-       corners cost about 1.2 mW at tt (design notes, section 14).
-       Listed.
+       does not settle counting as 0 deg. It gave 0 deg at ss_cold and
+       ss_hot before the fix. A boost that feeds vbn only at slow process
+       or low supply, and a 313 uA mirror, give 66.0 deg at ss_cold and
+       55.5 deg at tt on the final circuit (design notes, sections 14 and
+       17).
      - loop.pm_deg (bias_stability) at every corner,
        startup.envelope_ripple_pct
    * - V2
@@ -220,7 +221,9 @@ to the model and the band search, which are not built yet.
      - Fixed on the schematic by a smaller bank unit and varactor with a
        narrower PMOS pair, which raise each mode's capacitance ratio: at
        least 33 MHz at ff_hot and 69 MHz at the crossings (design notes,
-       sections 12 and 15).
+       sections 12 and 15). With the core extracted it fell to -81.7 MHz
+       at ff_hot, and a varactor of long cells with a 214 fF bank unit
+       brought it back to 54.2 MHz (design notes, section 17).
      - coverage.mode_overlap_mhz at every corner, crossings
    * - V4
      - The power row keeps 1.2 % of margin with no mismatch sample, and the
