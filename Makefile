@@ -10,19 +10,19 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: typical blocks disabled crossings layout pex test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
-typical:
+typical: pex
 	$(SIGNOFF) sim $(CONFIG) coverage function --corner tt --samples 0
 
 # block benches that sized the first cut, typical and slow-hot
-blocks:
+blocks: pex
 	$(SIGNOFF) sim $(CONFIG) xcore tswitch varactor bank buffer --corner tt,ss_hot --samples 0 --out build/blocks
 
 # whole oscillator with en held low
-disabled:
+disabled: pex
 	$(SIGNOFF) sim $(CONFIG) disabled --corner tt,ff_hot --samples 0 --out build/disabled
 
 # block benches and coverage at the crossings of the ranges, outside CI
-crossings:
+crossings: pex
 	$(SIGNOFF) sim benches/crossings.toml xcore tswitch varactor bank buffer coverage --samples 0 -j 4 --out build/crossings
 
 # drawn core and its picture

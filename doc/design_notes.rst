@@ -524,3 +524,59 @@ startup bench gave 12.2 ns at ss_cold and 17.1 ns at ss_hot, and the loop
 bench 66.0 deg at ss_cold, 63.4 deg at ss_hot and 55.5 deg at tt. The power row holds at tt
 only. DRC and LVS of the redrawn core pass (``signoff run
 signoff/auric_core.toml --only drc,lvs``, core.area_um2 = 38493).
+
+The crossings of section 15 were run again on the final circuit, with the
+core extracted (``make crossings``, 2026-12-23). The figures below bear on
+the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 13 13 13 13 14 14
+
+   * - Crossing
+     - f_max (GHz)
+     - f_min (GHz)
+     - mode overlap (MHz)
+     - swing (mVpp)
+     - buffer output (%)
+     - power (mW)
+   * - ss, 1.32 V, -40 C, wcs
+     - 5.157
+     - 2.008
+     - 294
+     - 1782
+     - 108.2
+     - 8.74
+   * - ff, 1.08 V, 85 C, bcs
+     - 5.073
+     - 2.019
+     - 87
+     - 1196
+     - 104.5
+     - 7.27
+   * - ff, 1.32 V, -40 C, bcs
+     - 5.102
+     - 2.102
+     - 89
+     - 2097
+     - 104.8
+     - 9.88
+   * - ff, 1.32 V, 85 C, wcs
+     - 5.026
+     - 1.905
+     - 201
+     - 1386
+     - 102.7
+     - 10.64
+   * - ss, 1.08 V, 85 C, bcs
+     - 5.116
+     - 2.025
+     - 142
+     - 1142
+     - 107.2
+     - 7.10
+
+Every row that the coverage bench feeds holds at each crossing. The power
+row holds at typical only, and the fast crossings draw up to 10.64 mW.
+The varactor's least Q at 4 GHz across vtune is 4.6 to 5.0 at the
+crossings.

@@ -6,10 +6,13 @@ The drawn core holds the cross-coupled pairs, the three transformer
 switches and the capacitor bank with its control (circuits/core.sp).
 layout/core.py draws it with klayout.db and the kit's PCells from the
 size table at its head, and ``make layout`` writes build/core.gds and
-doc/core_layout.png. The cell is 172.8 um wide and 215.8 um tall
-(37,284 um\ :sup:`2`, figure core.area_um2 of the run in section 2). The
+doc/core_layout.png. The cell is 172.8 um wide and 222.8 um tall
+(38,493 um\ :sup:`2`, figure core.area_um2 of the sign-off run of
+2026-12-23 on a clean clone). The
 switch row sets the width, because S1 alone is 68 fingers of 0.98 um
-pitch.
+pitch. The bank unit was raised from 10.9 um to 11.9 um (214 fF) after the
+wiring trials of section 6, for the mode overlap at ff_hot, and the
+wiring figures of sections 3 and 6 were read before that change.
 
 .. figure:: core_layout.png
    :width: 50 %
@@ -143,7 +146,8 @@ from the worktree root after ``make layout``.
      - 0 errors in the kit's KLayout deck (each deck part on one thread)
    * - LVS
      - same run
-     - match, core.area_um2 = 37284
+     - match, core.area_um2 = 37284 before the bank unit was raised to
+       11.9 um, 38493 after
    * - Extraction
      - ``signoff extract signoff/auric_core.toml core``
      - build/extracted/core.spice

@@ -11,10 +11,10 @@ current while it oscillates, and an AC-coupled inverter buffer drives the
 divider.
 
 Every block is transistors. The core (cross-coupled pair, tank switches
-and bank in one cell) is drawn with klayout.db and passes DRC and LVS, and
-its own configuration simulates the top of the band with it extracted. The
-oscillator's rows are still judged with the core's schematic, because the
-extracted core simulates far slower (signoff/pending lists why).
+and bank in one cell) is drawn with klayout.db and passes DRC and LVS.
+Both configurations simulate it extracted (capacitance only), with its
+parallel fingers merged by `make pex`. The bias, varactor and buffer are
+not drawn and are simulated as schematics with estimated wire loads.
 
 ## 1 Block diagram
 
@@ -47,61 +47,63 @@ by the static switch pins as below.
 ## 2 Results
 
 The table below gives each row as the whole sign-off run (`make test`,
-clean clone, 2026-12-23) measured it. Rows of signoff/auric_tank.toml come
-from the schematic, every block as transistors with estimated wire loads
-outside the core. The worst figure is over the four corners (tt, ss_cold,
-ss_hot, ff_hot), and the mismatch rows over 10 fixed-seed samples at tt.
+clean clone with an empty HOME, 2026-12-23) measured it. Every row is
+simulated with the core extracted from its layout and the bias, varactor
+and buffer as schematics with estimated wire loads outside the core. The
+worst figure is over the four corners (tt, ss_cold, ss_hot, ff_hot), and
+the mismatch rows over 10 fixed-seed samples at tt. f_max_drawn comes from
+the drawn core's own configuration, which ended SIGNOFF PASS.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| f_min (GHz) | at most 2.8 | 2.055 | ss_cold | schematic | met |
-| f_max (GHz) | at least 5.0 | 5.088 | ff_hot | schematic | met |
-| f_max_drawn (GHz) | at least 5.0 | 4.745 | tt | extracted core | missed, listed |
-| mode_overlap (MHz) | at least 30 | 34.3 | ff_hot | schematic | met |
-| code_overlap (MHz) | at least 30 | 59.1 | ss_hot | schematic | met |
-| swing (mVpp) | at least 400 | 762 | ss_hot | schematic | met |
-| startup (ns) | at most 30 | 27.1 | ss_hot | schematic | met |
-| startup_mismatch (ns) | at most 30 | 12.6 | tt, sample 10 | schematic | met |
-| power (mW, tt) | at most 8 | 7.82 | tt | schematic | met |
-| power_mismatch (mW) | at most 8 | 7.96 | tt, sample 4 | schematic | met |
-| function_typical (% of vdd) | at least 90 | 107.3 | tt | schematic | met |
-| function (% of vdd) | at least 90 | 103.4 | ff_hot | schematic | met |
-| function_mismatch (% of vdd) | at least 90 | 107.0 | tt, sample 7 | schematic | met |
-| bias_stability (deg) | at least 45 | 0 | ss_cold, ss_hot | schematic | missed, listed |
-| band_end_output (% of vdd) | at least 90 | 99.9 | ss_hot | schematic | met |
-| lv_rating (V) | at most 1.65 | 1.57 | ff_hot | schematic | met |
-| hv_gate_rating (V) | at most 3.3 | 2.89 | ff_hot | schematic | met |
+| f_min (GHz) | at most 2.8 | 2.028 | ff_hot | extracted core | met |
+| f_max (GHz) | at least 5.0 | 5.061 | ff_hot | extracted core | met |
+| f_max_drawn (GHz) | at least 5.0 | 5.061 | ff_hot | extracted core | met |
+| mode_overlap (MHz) | at least 30 | 54.2 | ff_hot | extracted core | met |
+| code_overlap (MHz) | at least 30 | 38.0 | ss_hot | extracted core | met |
+| swing (mVpp) | at least 400 | 1026 | ss_hot | extracted core | met |
+| startup (ns) | at most 30 | 17.1 | ss_hot | extracted core | met |
+| startup_mismatch (ns) | at most 30 | 13.1 | tt, sample 2 | extracted core | met |
+| power (mW, tt) | at most 8 | 7.85 | tt | extracted core | met |
+| power_mismatch (mW) | at most 8 | 7.92 | tt, sample 3 | extracted core | met |
+| function_typical (% of vdd) | at least 90 | 107.0 | tt | extracted core | met |
+| function (% of vdd) | at least 90 | 103.3 | ff_hot | extracted core | met |
+| function_mismatch (% of vdd) | at least 90 | 106.7 | tt, sample 8 | extracted core | met |
+| bias_stability (deg) | at least 45 | 55.5 | tt | extracted core | met |
+| band_end_output (% of vdd) | at least 90 | 102.9 | ff_hot | extracted core | met |
+| lv_rating (V) | at most 1.65 | 1.50 | ff_hot | extracted core | met |
+| hv_gate_rating (V) | at most 3.3 | 2.89 | ff_hot | extracted core | met |
 | model_agreement, phase_noise | | | | | the model is not built yet |
 | search rows | | | | | the band search is not built yet |
 
 The last three rows above the model are the project's own: the buffer
 output at both band ends of every mode, and the device voltages against
 the ratings of the SG13G2 Process Specification (sections 2.1, 2.2 and
-2.4). The f_max_drawn figure comes from `signoff sim
-signoff/auric_core.toml coverage --corner tt` on the drawn core.
+2.4), in every switch setting and through a power-up in the documented
+order (vdd, then en, then vhv).
 
 ## 3 Block figures
 
 The block benches size the blocks. Their figures below come from one run
-of each block bench at tt and ss_hot on the schematic (`signoff sim
-signoff/auric_tank.toml xcore tswitch varactor bank buffer --corner
-tt,ss_hot`, 2026-12-23). q_tank is the switched tank's Q once a lossless
-capacitor tunes it to 4 GHz.
+of each block bench at tt and ss_hot (`make blocks`, 2026-12-23), each on
+its block's schematic, with the bias of the final circuit in the xcore
+bench. q_tank is the switched tank's Q once a lossless capacitor tunes it
+to 4 GHz.
 
 | Block | Figure | tt | ss_hot |
 |---|---|---|---|
-| xcore | gm_n + gm_p at the operating point (mS) | 43.1 | 35.9 |
-| xcore | gm seen across the tank through the coupling caps (mS) | 35.1 | 29.2 |
-| xcore | differential capacitance (fF) | 301 | 306 |
-| xcore | core current at the operating point (mA) | 4.55 | 3.81 |
+| xcore | gm_n + gm_p at the operating point (mS) | 45.2 | 44.5 |
+| xcore | gm seen across the tank through the coupling caps (mS) | 36.9 | 36.3 |
+| xcore | differential capacitance (fF) | 299 | 302 |
+| xcore | core current at the operating point (mA) | 4.92 | 5.41 |
 | tswitch | differential Leq at 4 GHz, series / primary / secondary / parallel (nH) | 4.96 / 3.38 / 1.91 / 1.07 | 4.91 / 3.40 / 1.94 / 1.07 |
 | tswitch | differential Q at 4 GHz, same order | 3.7 / 3.1 / 3.8 / 4.5 | 2.8 / 2.4 / 3.0 / 3.5 |
 | tswitch | q_tank at 4 GHz, same order | 5.2 / 5.2 / 5.1 / 5.3 | 3.9 / 4.1 / 4.0 / 4.0 |
 | tswitch | differential capacitance of the switches, same order (fF) | 132 / 358 / 344 / 361 | 142 / 380 / 376 / 401 |
-| varactor | capacitance from vtune 0.15 V to vdd - 0.15 V (fF) | 245 to 410 | 240 to 398 |
-| varactor | least Q at 4 GHz across vtune | 25.3 | 25.4 |
-| bank | capacitance at code 0 and code 7 (fF) | 76 and 630 | 78 and 692 |
-| bank | Q with every bit on, at 2 GHz | 54.1 | 35.4 |
+| varactor | capacitance from vtune 0.15 V to vdd - 0.15 V (fF) | 108 to 264 | 106 to 254 |
+| varactor | least Q at 4 GHz across vtune | 4.8 | 4.9 |
+| bank | capacitance at code 0 and code 7 (fF) | 77 and 750 | 79 and 824 |
+| bank | Q with every bit on, at 2 GHz | 45.5 | 29.7 |
 | buffer | output swing at 600 mVpp differential, 4 / 6 GHz (% of vdd) | 101.6 / 87.0 | 24.2 / 13.2 |
 | buffer | power at 5 GHz (mW) and input capacitance (fF) | 0.95 and 33.3 | 0.27 and 26.1 |
 
@@ -110,9 +112,8 @@ short for the self-bias behind the 150 fF coupling caps at ss_hot, so its
 ss_hot figures read low. In the whole oscillator the buffer output is at
 least 99.9 % of vdd at every band end (band_end_output).
 
-With en low the first cut drew 5.9 uA at tt and 7.9 uA at ff_hot, with
-both outputs below 10 uV (`make disabled`); the present circuit has not
-been run with en low.
+With en low the oscillator draws 5.9 uA at tt and 8.3 uA at ff_hot, with
+both outputs below 10 uV (`make disabled`, 2026-12-23).
 
 ## 4 Running
 
@@ -135,12 +136,13 @@ pending list. This is what CI calls:
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed stands in signoff/pending with its reason.
 
-The whole CI run (`bash .ci/run` on a clean clone, both configurations)
-took 15.2 minutes of wall time on this machine's 8 cores and 84 minutes
-of CPU (82.7 user, 0.9 system).
-One loop bench run at ss_cold takes about 230 s of CPU on one thread, the
-longest single run on the schematic, and one top-of-band transient of the
-extracted core about 150 s.
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME,
+both configurations, 2026-12-23) took 15.8 minutes of wall time on this
+machine, which `nproc` gives as 8 cores, and 103 minutes of CPU (102.2
+user, 1.0 system). One loop bench run at a slow corner is the longest
+single run, about 4 minutes. `make pex` merges the extracted core's 604
+fingers into 36 instances, which brings one top-of-band transient of the
+extracted core from about 150 s to about 23 s.
 
 ## 5 Files
 
@@ -152,6 +154,6 @@ extracted core about 150 s.
 | tests/python/ | pytest tests of the Python package |
 | tests/cases/ | decks the tests simulate |
 | tests/faults/ | planted faults, applied to a copy by the sign-off run |
-| layout/ | the drawing script of the core and its picture |
+| layout/ | the drawing script of the core, its picture and the finger merge of its extraction |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, design review, switch trade, loop and layout notes |
