@@ -11,8 +11,9 @@ doc/core_layout.png. The cell is 172.8 um wide and 222.8 um tall
 2026-12-23 on a clean clone). The
 switch row sets the width, because S1 alone is 68 fingers of 0.98 um
 pitch. The bank unit was raised from 10.9 um to 11.9 um (214 fF) after the
-wiring trials of section 6, for the mode overlap at ff_hot, and the
-wiring figures of sections 3 and 6 were read before that change.
+wiring trials of section 6, for the mode overlap at ff_hot. The wiring
+figures of sections 3 and 6 were read before that change, and their f_max
+figures were simulated with the earlier varactor of 234 short cells.
 
 .. figure:: core_layout.png
    :width: 50 %
