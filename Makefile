@@ -7,7 +7,7 @@ PYTHON  ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typical blocks disabled crossings layout pex test pytest signoff pending clean
+.PHONY: typical blocks disabled crossings map layout pex test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
 typical: pex
@@ -24,6 +24,11 @@ disabled: pex
 # block benches and coverage at the crossings of the ranges, outside CI
 crossings: pex
 	$(SIGNOFF) sim benches/crossings.toml xcore tswitch varactor bank buffer coverage --samples 0 -j 4 --out build/crossings
+
+# model at every corner, gathered into doc/data and tests/cases
+map: pex
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/map
+	$(PYTHON) python/auric_tank/collect_map.py build/map
 
 # drawn core and its picture
 layout:
