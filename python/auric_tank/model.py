@@ -162,21 +162,37 @@ class Tank:
         without_pair = self.varactor_change(vtune, amplitude) - self.small_pair
         return admittance(self.sweep, freq_hz, without_pair).real
 
-    def solve(self, vtune, vdd):
-        """Frequency, amplitude and loss at a tuning voltage, by fixed-point iteration."""
-        amplitude = self.pair[0][0]
-        for _ in range(40):
-            freq = resonance(self.sweep, self.correction(vtune, amplitude))
-            loss = self.loss(freq, vtune, amplitude)
-            current = interpolate(self.currents, amplitude)
+    def state(self, vtune, amplitude):
+        """Frequency, loss and the amplitude that the core's current gives there."""
+        freq = resonance(self.sweep, self.correction(vtune, amplitude))
+        loss = self.loss(freq, vtune, amplitude)
+        current = interpolate(self.currents, amplitude)
+        return freq, loss, current_limited_amplitude(current, loss)
 
-            # each node swings between the rails at most
-            target = min(current_limited_amplitude(current, loss), vdd)
-            if abs(target - amplitude) < 1e-4:
-                break
-            amplitude += 0.5 * (target - amplitude)
-        else:
-            raise ModelError("swing did not settle in 40 steps")
+    def solve(self, vtune, vdd):
+        """Frequency, amplitude and loss at a tuning voltage.
+
+        The amplitude is where the current-limited swing equals the swing
+        assumed for the block corrections, found by bisection between the
+        smallest drive and vdd. The core's mean current falls steeply once
+        the nodes reach the rails, so a plain fixed-point iteration rings.
+        Each node swings between the rails at most, so the amplitude is held
+        to vdd.
+        """
+        low, high = self.pair[0][0], vdd
+        if self.state(vtune, low)[2] <= low:
+            raise ModelError("the core's current gives no swing")
+        if self.state(vtune, high)[2] >= high:
+            freq, loss, _ = self.state(vtune, high)
+            return freq, high, loss
+        for _ in range(40):
+            middle = (low + high) / 2
+            if self.state(vtune, middle)[2] > middle:
+                low = middle
+            else:
+                high = middle
+        amplitude = (low + high) / 2
+        freq, loss, _ = self.state(vtune, amplitude)
         return freq, amplitude, loss
 
 
