@@ -42,14 +42,19 @@ SWEEP_START = 1.6e9
 SWEEP_STOP = 6.4e9
 SWEEP_POINTS = 241
 
-# block drive
-DRIVE_HZ = 4e9
+# block drive; the varactor is close to quasi-static, so one frequency serves
+VARACTOR_HZ = 4e9
 AMPLITUDES = (0.01, 0.3, 0.6, 0.9, 1.2, 1.5)
 
 # reference transients
 REFERENCE_CODE = 4
 OVERLAP_CODES = (0, 1)
 OFFSET_HZ = 1e6
+MODE_NUMBER = {mode: number for number, (mode, _) in enumerate(MODES)}
+
+# pair drive, settled for the bias loop, then whole cycles over about 2 ns
+PAIR_SETTLE = 8e-9
+PAIR_WINDOW = 2e-9
 
 
 class BenchError(RuntimeError):
@@ -174,8 +179,8 @@ def tank_sweeps(corner):
 # ----------------------------------------------------------------------------
 DRIVE = """
 .param amp  = 0.01
-vtp tp  cm dc 0 sin(0 {{amp/2}} {freq:g})
-vtn cm  tn dc 0 sin(0 {{amp/2}} {freq:g})
+vtp tp  cm dc 0 sin(0 {{amp/2}} {freq})
+vtn cm  tn dc 0 sin(0 {{amp/2}} {freq})
 {common}
 .option method=gear reltol=1e-4
 """
@@ -199,8 +204,13 @@ let mc  = mean(idm*cos(2*pi*{freq:g}*time)*w)/mean(w)
 destroy all"""
 
 
-def pair_block(corner):
-    """Shunt and mean current of the cross-coupled pair at each amplitude."""
+def pair_block(corner, drive):
+    """Shunt and mean current of the cross-coupled pair, per mode and amplitude.
+
+    The pair's large-signal capacitance depends on frequency through its gate
+    coupling, so each mode's pair is driven at that mode's centre (about
+    twice the change at 2.25 GHz as at 4 GHz).
+    """
     body = (f".include {ROOT / 'circuits' / 'xcore.sp'}\n"
             "vvdd   vdd  0 dc {vdd}\n"
             "vbench vddb 0 dc {vdd}\n"
@@ -208,23 +218,34 @@ def pair_block(corner):
             "rref   vddb iref 1meg\n"
             "xbias  iref vddb tp tn vbn vbn vddb 0 bias\n"
             "xpair  tp tn vbn vdd 0 xcore\n"
-            + DRIVE.format(freq=DRIVE_HZ, common=FLOATING))
+            ".param fdrive = 4g\n"
+            + DRIVE.format(freq="{fdrive}", common=FLOATING))
     control = []
-    for amp in AMPLITUDES:
-        control += [
-            f"alterparam amp = {amp}",
-            "reset",
-            FUNDAMENTAL.format(
-                stop=10e-9, start=8e-9, freq=DRIVE_HZ, tag="pair", key=amp,
-                extra="let icore = -mean(i(vvdd)*w)/mean(w)\n", extra_echo=" $&icore"),
-        ]
+    for mode, _ in MODES:
+        freq = drive[mode]
+        periods = max(4, round(PAIR_WINDOW * freq))
+        for amp in AMPLITUDES:
+            control += [
+                f"alterparam fdrive = {freq:.6g}",
+                f"alterparam amp = {amp}",
+                "reset",
+                FUNDAMENTAL.format(
+                    stop=PAIR_SETTLE + periods / freq, start=PAIR_SETTLE, freq=freq, tag="pair",
+                    key=f"{MODE_NUMBER[mode]} {amp}",
+                    extra="let icore = -mean(i(vvdd)*w)/mean(w)\n", extra_echo=" $&icore"),
+            ]
     log = run(corner, "pair", body, "\n".join(control))
-    rows = tagged(log, "pair", 4)
-    if len(rows) != len(AMPLITUDES):
-        raise BenchError(f"pair: {len(rows)} of {len(AMPLITUDES)} amplitudes measured")
-    shunts = [(amp, model.fundamental(DRIVE_HZ, amp, ms, mc)) for amp, ms, mc, _ in rows]
-    currents = [(amp, icore) for amp, _, _, icore in rows]
-    return shunts, currents
+    rows = tagged(log, "pair", 5)
+    if len(rows) != len(MODES) * len(AMPLITUDES):
+        raise BenchError(f"pair: {len(rows)} of {len(MODES) * len(AMPLITUDES)} points measured")
+
+    blocks = {}
+    for number, amp, ms, mc, icore in rows:
+        mode = MODES[int(number)][0]
+        shunts, currents = blocks.setdefault(mode, ([], []))
+        shunts.append((amp, model.fundamental(drive[mode], amp, ms, mc)))
+        currents.append((amp, icore))
+    return blocks
 
 
 def varactor_block(corner, vcm):
@@ -232,7 +253,7 @@ def varactor_block(corner, vcm):
     body = ("vtu vtune 0 dc {vtune_v}\n"
             ".param vtune_v = 0.6\n"
             "xvar tp tn vtune 0 varactor\n"
-            + DRIVE.format(freq=DRIVE_HZ, common=HELD.format(vcm=vcm)))
+            + DRIVE.format(freq=f"{VARACTOR_HZ:g}", common=HELD.format(vcm=vcm)))
     control = []
     for vtune in corner.vtunes:
         for amp in AMPLITUDES:
@@ -240,7 +261,7 @@ def varactor_block(corner, vcm):
                 f"alterparam vtune_v = {vtune}",
                 f"alterparam amp = {amp}",
                 "reset",
-                FUNDAMENTAL.format(stop=3e-9, start=2e-9, freq=DRIVE_HZ, tag="var",
+                FUNDAMENTAL.format(stop=3e-9, start=2e-9, freq=VARACTOR_HZ, tag="var",
                                    key=f"{vtune} {amp}", extra="", extra_echo=""),
             ]
     log = run(corner, "varactor", body, "\n".join(control))
@@ -249,7 +270,7 @@ def varactor_block(corner, vcm):
         raise BenchError(f"varactor: {len(rows)} of {len(corner.vtunes) * len(AMPLITUDES)} points measured")
     table = {}
     for vtune, amp, ms, mc in rows:
-        table.setdefault(round(vtune, 6), []).append((amp, model.fundamental(DRIVE_HZ, amp, ms, mc)))
+        table.setdefault(round(vtune, 6), []).append((amp, model.fundamental(VARACTOR_HZ, amp, ms, mc)))
     return table
 
 
@@ -394,10 +415,11 @@ def main():
     figures = []
 
     vcm, sweeps = tank_sweeps(corner)
-    pair, currents = pair_block(corner)
+    drive = {mode: model.resonance(sweeps[mode, REFERENCE_CODE]) for mode, _ in MODES}
+    pairs = pair_block(corner, drive)
     varactor = varactor_block(corner, vcm)
-    tanks = {key: model.Tank(sweep, pair, currents, varactor, corner.vtune_mid)
-             for key, sweep in sweeps.items()}
+    tanks = {(mode, code): model.Tank(sweep, *pairs[mode], varactor, corner.vtune_mid)
+             for (mode, code), sweep in sweeps.items()}
 
     # tuning map
     solutions = {}
