@@ -7,7 +7,7 @@ PYTHON  ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: typical blocks disabled crossings layout pex test pytest signoff pending clean
+.PHONY: typical blocks disabled crossings map-time layout pex test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
 typical: pex
@@ -24,6 +24,21 @@ disabled: pex
 # block benches and coverage at the crossings of the ranges, outside CI
 crossings: pex
 	$(SIGNOFF) sim benches/crossings.toml xcore tswitch varactor bank buffer coverage --samples 0 -j 4 --out build/crossings
+
+# whole tuning map on transistors against the model, CPU time, outside CI
+MAP_OUT   := build/map-time
+MAP_MODES ?= 0,1,2,3
+MAP_JOBS  ?= 4
+MAP_CSV   := doc/data/tuning_map_transistors.csv
+MAP_TIME  := $(PYTHON) python/auric_tank/map_time.py
+
+map-time: pex
+	rm -rf $(MAP_OUT)
+	mkdir -p $(MAP_OUT)
+	$(MAP_TIME) timed $(MAP_OUT)/transistors.cpu -- $(SIGNOFF) sim $(CONFIG) tuning_map --corner tt --samples 0 --at map_mode=$(MAP_MODES) --at map_code=0,1,2,3,4,5,6,7 -j $(MAP_JOBS) --out $(MAP_OUT)/transistors
+	$(MAP_TIME) csv $(MAP_OUT)/transistors $(MAP_CSV) --modes $(MAP_MODES)
+	$(MAP_TIME) timed $(MAP_OUT)/model.cpu -- $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(MAP_OUT)/model
+	$(MAP_TIME) ratio $(MAP_OUT)/transistors.cpu $(MAP_OUT)/model.cpu $(MAP_CSV) $(MAP_OUT)/ratio.txt
 
 # drawn core and its picture
 layout:
