@@ -148,20 +148,25 @@ module band_search_tb;
   // Switch steps
   // --------------------------------------------------------------------------
   // Sampled on the falling reference edge, halfway between output updates.
+  // Each new setting is judged once, and the first one out of reset too.
   int         illegal_steps = 0;
   logic [2:0] last_setting  = 3'bxxx;
+  bit         judged_reset  = 1'b0;
 
   always @(negedge clk_ref) begin
-    if (rst_n && !$isunknown(last_setting)) begin
-      if ({sw1, sw2, sw3} == 3'b000 || {sw1, sw2, sw3} == 3'b111) begin
+    logic [2:0] setting;
+    setting = {sw1, sw2, sw3};
+    if (rst_n && (setting !== last_setting || !judged_reset)) begin
+      if (setting == 3'b000 || setting == 3'b111 || $isunknown(setting)) begin
         illegal_steps++;
-        $display("illegal switch setting %b at %0t", {sw1, sw2, sw3}, $realtime);
-      end else if ($countones({sw1, sw2, sw3} ^ last_setting) > 1) begin
+        $display("illegal switch setting %b at %0t", setting, $realtime);
+      end else if (judged_reset && $countones(setting ^ last_setting) > 1) begin
         illegal_steps++;
-        $display("switch step %b to %b at %0t", last_setting, {sw1, sw2, sw3}, $realtime);
+        $display("switch step %b to %b at %0t", last_setting, setting, $realtime);
       end
+      judged_reset = 1'b1;
     end
-    last_setting = {sw1, sw2, sw3};
+    last_setting = setting;
   end
 
   // --------------------------------------------------------------------------
