@@ -187,6 +187,7 @@ module band_search_tb;
   // Searches
   // --------------------------------------------------------------------------
   int target_khz [MAX_TARGETS];
+  int least_margin = 1_000_000_000;
   int targets;
   int failures = 0;
 
@@ -222,7 +223,7 @@ module band_search_tb;
 
   task automatic search(int khz);
     longint count;
-    int     mode, band;
+    int     mode, band, margin;
     bit     held;
 
     count = (2 * longint'(khz) * WINDOW_CYCLES + REF_KHZ * PRESCALE) / (2 * REF_KHZ * PRESCALE);
@@ -248,10 +249,14 @@ module band_search_tb;
            && f_low[corner_now][band] <= khz && khz <= f_high[corner_now][band];
     if (!held) failures++;
 
-    if (mode >= 0)
-      $display("%-8s %8.3f  %-9s %0d  %8.3f %8.3f  %s", corner_name[corner_now], khz / 1.0e6,
+    if (mode >= 0) begin
+      margin = khz - f_low[corner_now][band];
+      if (f_high[corner_now][band] - khz < margin) margin = f_high[corner_now][band] - khz;
+      if (held && margin < least_margin) least_margin = margin;
+      $display("%-8s %8.3f  %-9s %0d  %8.3f %8.3f  %6.1f  %s", corner_name[corner_now], khz / 1.0e6,
                mode_name(mode), code, f_low[corner_now][band] / 1.0e6,
-               f_high[corner_now][band] / 1.0e6, held ? "held" : "MISSED");
+               f_high[corner_now][band] / 1.0e6, margin / 1.0e3, held ? "held" : "MISSED");
+    end
     else
       $display("%-8s %8.3f  no mode (switches %b, done %b)  MISSED", corner_name[corner_now],
                khz / 1.0e6, {sw1, sw2, sw3}, done);
@@ -274,7 +279,7 @@ module band_search_tb;
     repeat (4) @(posedge clk_ref);
     #1 count_unknown("four edges out of reset");
 
-    $display("corner   target    mode      code f_low    f_high   (GHz)");
+    $display("corner   target    mode      code f_low    f_high   (GHz)  margin (MHz)");
     for (int corner = 0; corner < corners; corner++) begin
       corner_now = corner;
       make_targets(corner);
@@ -282,6 +287,7 @@ module band_search_tb;
     end
 
     count_unknown("after the searches");
+    $display("least margin of a held target to its band edge: %0.1f MHz", least_margin / 1.0e3);
     $display("illegal switch steps: %0d", illegal_steps);
     $display("failures = %0d", failures + illegal_steps);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -102,20 +102,20 @@ module band_search #(
   // walks the chain one place per settle wait.
   function automatic logic [2:0] path_setting(input logic [2:0] place);
     case (place)
-      3'd0:    return 3'b011;
-      3'd1:    return 3'b001;
-      3'd2:    return 3'b101;
-      3'd3:    return 3'b100;
-      default: return 3'b110;
+      3'd0:    path_setting = 3'b011;
+      3'd1:    path_setting = 3'b001;
+      3'd2:    path_setting = 3'b101;
+      3'd3:    path_setting = 3'b100;
+      default: path_setting = 3'b110;
     endcase
   endfunction
 
   function automatic logic [2:0] mode_place(input logic [1:0] mode);
     case (mode)
-      2'd0:    return 3'd1;
-      2'd1:    return 3'd0;
-      2'd2:    return 3'd2;
-      default: return 3'd4;
+      2'd0:    mode_place = 3'd1;
+      2'd1:    mode_place = 3'd0;
+      2'd2:    mode_place = 3'd2;
+      default: mode_place = 3'd4;
     endcase
   endfunction
 
@@ -213,11 +213,11 @@ module band_search #(
             timer <= timer - 1'b1;
           end
 
-        // keep the band closest to the target, then the next band or the final move
+        // keep the closest band, then step on
         // Frequency rises with the band inside a mode, and the lowest band of
         // each mode lies above that of the mode before. A count above the
-        // target therefore ends its mode, and ends the search in a mode's
-        // lowest band, because every band left would lie farther away.
+        // target therefore ends its mode, and in a mode's lowest band ends
+        // the search, because every band left would lie farther away.
         DECIDE: begin
           if (distance < best_distance) begin
             best_distance <= distance;
