@@ -37,6 +37,15 @@ pex: layout
 	$(SIGNOFF) extract signoff/auric_core.toml core -D pex=
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/pex/core.spice
 
+# band search testbench in Icarus, every corner of the band table
+.PHONY: search flow
+search:
+	$(SIGNOFF) sim $(CONFIG) search --corner tt --samples 0 --out build/search
+
+# band search through the stock OpenROAD flow, slow and fast corners
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --samples 0 --out build/flow
+
 # what CI runs
 test: pytest pex signoff pending
 

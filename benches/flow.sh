@@ -2,13 +2,13 @@
 # ============================================================================
 # flow.sh  Band search through the stock OpenROAD flow
 # ============================================================================
-# Runs in $SIGNOFF_DIR when set, else in build/flow. Prints violations
-# (routing DRC, KLayout DRC, antennas and electrical checks at both corners)
-# and slack_ns (least setup or hold slack at either corner).
+# Runs in $SIGNOFF_DIR when set, else in build/flow.
 set -euo pipefail
+: "${FLOW_HOME:?must point at the OpenROAD flow}"
 root="$(cd "$(dirname "$0")/.." && pwd)"
 out="$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")"
 platform="$FLOW_HOME/platforms/ihp-sg13g2"
+rm -rf "$out/work"
 mkdir -p "$out"
 cd "$out"
 
