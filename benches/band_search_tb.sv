@@ -107,8 +107,9 @@ module band_search_tb;
   // --------------------------------------------------------------------------
   // The divided output runs at f_mid of the present mode and code. It stops
   // for STOP_NS after every change of a switch pin or of the code, and in
-  // any setting that is not a mode, so that a window opened too early reads
-  // low.
+  // any setting that is not a mode. STOP_NS is well above the worst start-up
+  // time of 30 ns, so that a window opened without the settle wait reads low
+  // by more than a code overlap.
   int      corner_now    = 0;
   int      changes       = 0;
   bit      running       = 1'b0;
@@ -186,10 +187,11 @@ module band_search_tb;
   // --------------------------------------------------------------------------
   // Searches
   // --------------------------------------------------------------------------
-  int target_khz [MAX_TARGETS];
-  int least_margin = 1_000_000_000;
-  int targets;
-  int failures = 0;
+  int  target_khz [MAX_TARGETS];
+  int  targets;
+  int  failures     = 0;
+  int  least_margin = 1_000_000_000;
+  real longest_us   = 0.0;
 
   function automatic string mode_name(int mode);
     case (mode)
@@ -222,9 +224,11 @@ module band_search_tb;
     end
 
   task automatic search(int khz);
-    longint count;
-    int     mode, band, margin;
-    bit     held;
+    longint  count;
+    int      mode, band, margin;
+    bit      held;
+    realtime began;
+    real     took_us;
 
     count = (2 * longint'(khz) * WINDOW_CYCLES + REF_KHZ * PRESCALE) / (2 * REF_KHZ * PRESCALE);
     target = COUNT_BITS'(count);
@@ -235,12 +239,15 @@ module band_search_tb;
 
     park_dropped = !park || done;
     searching    = 1'b1;
+    began        = $realtime;
     fork
       wait (done);
       repeat (SEARCH_LIMIT) @(posedge clk_ref);
     join_any
     disable fork;
     searching = 1'b0;
+    took_us   = ($realtime - began) / 1000.0;
+    if (took_us > longest_us) longest_us = took_us;
     repeat (2) @(negedge clk_ref);
 
     mode = mode_of({sw1, sw2, sw3});
@@ -253,11 +260,10 @@ module band_search_tb;
       margin = khz - f_low[corner_now][band];
       if (f_high[corner_now][band] - khz < margin) margin = f_high[corner_now][band] - khz;
       if (held && margin < least_margin) least_margin = margin;
-      $display("%-8s %8.3f  %-9s %0d  %8.3f %8.3f  %6.1f  %s", corner_name[corner_now], khz / 1.0e6,
-               mode_name(mode), code, f_low[corner_now][band] / 1.0e6,
-               f_high[corner_now][band] / 1.0e6, margin / 1.0e3, held ? "held" : "MISSED");
-    end
-    else
+      $display("%-8s %8.3f  %-9s %0d  %8.3f %8.3f  %6.1f  %6.1f  %s", corner_name[corner_now],
+               khz / 1.0e6, mode_name(mode), code, f_low[corner_now][band] / 1.0e6,
+               f_high[corner_now][band] / 1.0e6, margin / 1.0e3, took_us, held ? "held" : "MISSED");
+    end else
       $display("%-8s %8.3f  no mode (switches %b, done %b)  MISSED", corner_name[corner_now],
                khz / 1.0e6, {sw1, sw2, sw3}, done);
   endtask
@@ -279,7 +285,7 @@ module band_search_tb;
     repeat (4) @(posedge clk_ref);
     #1 count_unknown("four edges out of reset");
 
-    $display("corner   target    mode      code f_low    f_high   (GHz)  margin (MHz)");
+    $display("corner   target    mode      code f_low    f_high   (GHz)  margin (MHz)  search (us)");
     for (int corner = 0; corner < corners; corner++) begin
       corner_now = corner;
       make_targets(corner);
@@ -288,6 +294,7 @@ module band_search_tb;
 
     count_unknown("after the searches");
     $display("least margin of a held target to its band edge: %0.1f MHz", least_margin / 1.0e3);
+    $display("longest search: %0.1f us", longest_us);
     $display("illegal switch steps: %0d", illegal_steps);
     $display("failures = %0d", failures + illegal_steps);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -580,3 +580,25 @@ Every row that the coverage bench feeds holds at each crossing. The power
 row holds at typical only, and the fast crossings draw up to 10.64 mW.
 The varactor's least Q at 4 GHz across vtune is 4.6 to 5.0 at the
 crossings.
+
+18 Band search in the layout flow
+=================================
+
+The first routed run of the band search took 4 min 42 s in detailed
+routing, of which most went on one Metal3 spacing violation between the
+clk_div pin and VDD at the left die edge. Pins on the left and right
+edges land beside the via stacks from the Metal1 followpins to the ring.
+With the pins kept to the top and bottom edges (PLACE_PINS_ARGS) the
+router ended clean after four passes.
+
+The flow's KLayout deck as the stock flow runs it gave 15 markers, every
+one a density rule (Activ, GatPoly, Metal1 to Metal5 and both top
+metals). A block of 236 um meets those only inside a filled chip, so the
+flow script runs the deck with its density rules off. The deck then
+gives no marker.
+
+The first testbench run left the whole count unknown. rst_n was low from
+time zero, so the reset synchronisers saw no falling edge, and the
+divided clock had no edge while the switch outputs were unknown. The
+testbench now lowers rst_n 1 ns after time zero, which resets both
+domains at once as a level reset would.

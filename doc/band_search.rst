@@ -1,0 +1,311 @@
+================================
+Auric-tank start-up band search
+================================
+
+The band search picks the transformer mode and bank code that bring the
+oscillator nearest to a target frequency, with vtune parked at mid-range.
+It counts the oscillator, divided by an external prescaler, over a window
+of reference cycles and compares the count with a target count. The 32
+sub-bands are tried in rising frequency order, and the one whose count
+lies nearest the target is set and held until the next start. The block
+is synthesisable SystemVerilog (rtl/band_search.sv) in two clock domains,
+the reference clock and the divided oscillator.
+
+The switch outputs are core-voltage logic. Level shifters outside the
+oscillator, which are not part of this block, drive the 3.3 V switch pins.
+
+1 Ports
+=======
+
+The ports are listed below. Every output is a register in the reference
+domain and is defined while rst_n is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 64
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk_ref
+     - in
+     - 1
+     - Reference clock, 50 MHz
+   * - clk_div
+     - in
+     - 1
+     - Oscillator divided by the prescaler (32), up to 160 MHz
+   * - rst_n
+     - in
+     - 1
+     - Asynchronous reset, active low, released through a synchroniser
+       in each domain
+   * - start
+     - in
+     - 1
+     - A rising edge starts a search. It passes a two-stage synchroniser.
+   * - target
+     - in
+     - COUNT_BITS
+     - Target count, sampled when the start is taken. It must be stable
+       from the rising edge of start until three reference cycles after.
+   * - sw1, sw2, sw3
+     - out
+     - 1 each
+     - Transformer switch settings, to the level shifters. 001 after
+       reset (series mode).
+   * - code
+     - out
+     - 3
+     - Bank code b2 b1 b0. 7 after reset.
+   * - park
+     - out
+     - 1
+     - Asks for vtune to be parked at mid-range. Asserted from the start
+       until done.
+   * - done
+     - out
+     - 1
+     - Asserted while the chosen mode and code are held
+
+2 Parameters
+============
+
+The parameters and the figures that follow from them at a 50 MHz
+reference and a prescaler of 32 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Parameter
+     - Default
+     - Effect
+   * - WINDOW_CYCLES
+     - 512
+     - Count window of 10.24 us. One count is 3.125 MHz of oscillator
+       frequency, and 5.0 GHz reads 1600.
+   * - SETTLE_CYCLES
+     - 64
+     - Wait of 1.28 us after every change of a switch bit or of the code,
+       and after the start while vtune moves to its park level
+   * - COUNT_BITS
+     - 12
+     - Width of the free-running count and of the target. The count of
+       a window wraps only above 12.8 GHz.
+
+The target count is the target frequency times WINDOW_CYCLES, over the
+reference frequency times the prescaler ratio, rounded to an integer.
+
+3 Operation
+===========
+
+3.1 Search sequence
+-------------------
+
+Sub-band k (0 to 31) is mode k/8 and code 7 - k mod 8, so the bands rise
+in frequency within each mode, and the modes follow in the order series,
+primary, secondary, parallel. After a start the search raises park, waits
+one settle time, and then for each band in turn moves to it, waits, and
+counts one window. The band whose count lies nearest the target is kept,
+with the earlier band winning a tie.
+
+Two rules end the scan early. Frequency rises with k inside a mode, so a
+count above the target ends that mode and the scan goes on at code 7 of
+the next mode. The lowest band of each mode lies above that of the mode
+before, so a count above the target at code 7 ends the search. The chosen
+band is then set through the same moves, park falls and done rises. A
+search takes at most 384 us in the testbench (a target at the top of the
+parallel mode, where all 32 bands are counted) and 222 us on average.
+
+3.2 Switch path
+---------------
+
+The switch settings form one chain in which neighbours differ in exactly
+one bit. A mode change walks the chain one place at a time and waits one
+settle time at each place, so every bit is cleared before another is set
+and 000 and 111 never appear. The chain is shown below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 52
+
+   * - Place
+     - sw1 sw2 sw3
+     - Mode
+     - Note
+   * - 0
+     - 011
+     - primary
+     -
+   * - 1
+     - 001
+     - series
+     - reset setting
+   * - 2
+     - 101
+     - secondary
+     -
+   * - 3
+     - 100
+     - none
+     - passing setting between secondary and parallel
+   * - 4
+     - 110
+     - parallel
+     -
+
+A code change is one step of its own, taken after the switches have
+reached the new mode.
+
+3.3 Settle wait and window
+--------------------------
+
+After each step the oscillator restarts, and a window opened at once
+would read low (Auric-tank design review, section 3, case V10). The count window opens only
+after SETTLE_CYCLES, which at 1.28 us is far above the worst start-up
+time of 30 ns.
+
+The divided oscillator drives a free-running binary count whose Gray
+code is registered in its own domain. The reference domain reads the Gray
+code through two flip-flops and converts it back to binary. The count of
+a window is the difference of two readings taken WINDOW_CYCLES apart, so
+it is exact to one edge. A stopped oscillator reads as no edges, and no
+handshake can stall.
+
+4 Testbench
+===========
+
+The testbench (benches/band_search_tb.sv, run by benches/search.sh under
+Icarus) drives the search with a behavioural oscillator and prescaler
+whose divided output runs at f_mid of the present mode and code. The
+frequencies come from the band table tests/cases/band_table.txt, one line
+per corner, mode and code with f_low, f_mid and f_high in kHz. After every
+change of a switch bit or of the code, and in any setting that is not a
+mode, the model stops for 200 ns. A window opened without the settle wait
+then reads about 2 % low, which is more than a code overlap.
+
+For each corner in the table the testbench searches for 23 targets every
+100 MHz from 2.8 to 5.0 GHz and for the middle of each of the 31 overlaps
+between neighbouring sub-bands. It counts as failures each target whose
+chosen band does not hold it within f_low to f_high (or whose search did
+not keep park up until done), and each switch setting that is 000 or 111
+or differs from the last in more than one bit. A reset test counts every
+output bit that is x or z while rst_n is low, before and after the first
+clock edges, and after the first edges out of reset. A missing table, a
+line that does not parse, an unknown corner or a corner without exactly
+32 bands stops the run with an error.
+
+The band table in the repository is provisional. It holds geometric bands
+over the mode ranges aimed at in the design (series 2.72 to 3.45 GHz, primary 3.30 to
+4.15, secondary 3.55 to 4.45, parallel 4.30 to 5.06), each code spanning
+1.45 code steps, with small offsets at the other corners. It will be
+replaced by the table that the model writes.
+
+The figures below come from ``signoff sim signoff/auric_tank.toml search
+--corner tt --samples 0`` on the provisional table, which took 46 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 28 28
+
+   * - Corner
+     - Targets
+     - Held
+     - Least margin to a band edge (MHz)
+     - Longest search (us)
+   * - tt
+     - 54
+     - 54
+     - 6.7 (4.307 GHz)
+     - 384.4
+   * - ss_cold
+     - 54
+     - 54
+     - 17.5 (2.806 GHz)
+     - 384.4
+   * - ss_hot
+     - 54
+     - 54
+     - 17.7 (2.796 GHz)
+     - 384.4
+   * - ff_hot
+     - 54
+     - 54
+     - 17.8 (2.826 GHz)
+     - 384.4
+
+The run gave failures = 0 (no illegal switch step) and unknown_outputs =
+0. The nearest f_mid is not always the band with the most margin. At tt
+the 4.307 GHz target sits between parallel code 7 (f_mid 4.360 GHz) and
+secondary code 0 (f_mid 4.364 GHz). The search takes the first, whose
+f_low is 6.7 MHz below the target, where the second would have left
+26 MHz. A table whose varactor range shrinks in oscillation (Auric-tank design
+review, section 3, case V9) can turn such a case into a miss.
+
+The planted fault tests/faults/path_make_before_break.patch writes the
+passing setting as 111 in place of 100. Applied to a copy, it gave
+failures = 273, all of them steps into or out of 111, and no target
+missed.
+
+5 Layout flow
+=============
+
+benches/flow.sh takes rtl/band_search.sv through the kit's stock OpenROAD
+flow for ihp-sg13g2 with the settings in flow/config.mk, in a folder of
+its own outside the repository (build/flow, or the sign-off run's folder).
+The SDC (flow/band_search.sdc) sets clk_ref at 20 ns and clk_div at 6 ns
+(5.33 GHz over 32), 0.1 ns of uncertainty and derates of 0.95 early and
+1.05 late. The clocks are asynchronous. The Gray count is their only
+crossing, held to 6 ns with clock latency left out and with no hold
+check, and rst_n is a false path. The flow repairs both the slow and the
+fast corner, with a hold margin of 0.2 ns, and reads the SDC again once
+the clock tree is built.
+
+After the flow the script runs the flow's KLayout deck without its density
+rules, which a block meets only once the chip around it is filled. It then
+reads the routed database once at each corner, in its own session, with
+the kit's nominal extraction rules scaled by 1.11 at the slow corner and
+0.89 at the fast one. violations sums the detailed router's DRC, the
+KLayout markers, the antenna violations and the slew, capacitance and
+fanout violators at both corners. slack_ns is the least setup or hold
+slack over both corners.
+
+The figures below come from ``signoff sim signoff/auric_tank.toml flow
+--corner tt --samples 0``, which took 3 min 21 s of wall time on 4 cores
+(4 min 48 s in an earlier run of the same design, most of either in
+detailed routing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - Library
+   * - slow
+     - 2.514 (clk_div)
+     - 0.595
+     - sg13g2_stdcell_slow_1p08V_125C
+   * - fast
+     - 4.475
+     - 0.191 (clk_ref)
+     - sg13g2_stdcell_fast_1p32V_m40C
+
+The run gave violations = 0 and slack_ns = 0.1912. The die is 235.5 um
+square with 17,895 um\ :sup:`2` of cells (140 flip-flops, 670 logic
+cells, 62 clock buffers and inverters and 222 repair buffers), at 45 %
+utilisation of the core.
+
+6 What was not run
+==================
+
+The search has not been run against the transistor-level oscillator, nor
+against a band table from the model. The behavioural oscillator knows
+nothing of tuning gain, of the time that vtune takes to reach its park
+level, or of a prescaler. No gate-level simulation of the routed netlist
+was made. The kit's own DRC deck (main rules, without density and without
+the extra rules) was run once by hand on an earlier routed layout of this
+design and found no violation, but the flow script runs the flow's deck.
