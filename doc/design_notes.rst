@@ -593,7 +593,7 @@ router ended clean after four passes.
 
 The flow's KLayout deck as the stock flow runs it gave 15 markers, every
 one a density rule (Activ, GatPoly, Metal1 to Metal5 and both top
-metals). A block of 236 um meets those only inside a filled chip, so the
+metals). A block 236 um wide meets those only inside a filled chip, so the
 flow script runs the deck with its density rules off. The deck then
 gives no marker.
 
