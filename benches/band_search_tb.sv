@@ -27,6 +27,7 @@ module band_search_tb;
   logic                  sw1, sw2, sw3;
   logic [2:0]            code;
   logic                  park;
+  logic [1:0]            tune;
   logic                  done;
 
   band_search #(
@@ -105,7 +106,8 @@ module band_search_tb;
   // --------------------------------------------------------------------------
   // Oscillator and prescaler model
   // --------------------------------------------------------------------------
-  // The divided output runs at f_mid of the present mode and code. It stops
+  // The divided output runs at f_mid of the present mode and code, or at its
+  // f_low or f_high while tune parks vtune at an end of its range. It stops
   // for STOP_NS after every change of a switch pin or of the code, and in
   // any setting that is not a mode. STOP_NS is well above the worst start-up
   // time of 30 ns, so that a window opened without the settle wait reads low
@@ -125,15 +127,29 @@ module band_search_tb;
     endcase
   endfunction
 
+  function automatic realtime half_period_now(int mode);
+    int band;
+    band = 8 * mode + 7 - code;
+    case (tune)
+      2'b01:   return 500_000.0 * PRESCALE / f_low[corner_now][band];
+      2'b10:   return 500_000.0 * PRESCALE / f_high[corner_now][band];
+      default: return 500_000.0 * PRESCALE / f_mid[corner_now][band];
+    endcase
+  endfunction
+
   task automatic restart(int change);
     int mode;
     #(STOP_NS);
     mode = mode_of({sw1, sw2, sw3});
     if (change == changes && mode >= 0 && !$isunknown(code)) begin
-      half_period = 500_000.0 * PRESCALE / f_mid[corner_now][8 * mode + 7 - code];
+      half_period = half_period_now(mode);
       running     = 1'b1;
     end
   endtask
+
+  // vtune moves the running oscillator without stopping it
+  always @(tune)
+    if (running && mode_of({sw1, sw2, sw3}) >= 0) half_period = half_period_now(mode_of({sw1, sw2, sw3}));
 
   always @(sw1, sw2, sw3, code, corner_now) begin
     running = 1'b0;
@@ -176,9 +192,9 @@ module band_search_tb;
   int unknown_outputs = 0;
 
   task automatic count_unknown(string when);
-    logic [8:0] outputs;
-    int         unknown = 0;
-    outputs = {sw1, sw2, sw3, code, park, done};
+    logic [10:0] outputs;
+    int          unknown = 0;
+    outputs = {sw1, sw2, sw3, code, park, tune, done};
     foreach (outputs[index]) if ($isunknown(outputs[index])) unknown++;
     if (unknown != 0) $display("%0d unknown output bits %s", unknown, when);
     unknown_outputs += unknown;

@@ -88,8 +88,10 @@ named, and its key stands in the pending list (signoff/pending).
    * - R9
      - A model from 1/(2 pi sqrt(L C)) misses 2% in three modes.
      - serious
-     - The model will solve the loaded two-node tank for Im(Y) = 0.
-     - model.f_error_pct (model not built yet)
+     - The model solves the loaded two-node tank for Im(Y) = 0, with the
+       large-signal change of the pair (driven at each mode's centre with
+       its common mode free) and of the varactor added to the sweep.
+     - model.f_error_pct at every corner (model_agreement)
    * - R10
      - A sign-off run with every transient starting from en low would
        take 100 to 200 CPU minutes.
@@ -170,8 +172,7 @@ cases. Each was checked with the shortest simulation that could show it.
 The first cut on the schematic was run at review (V1 to V6, each seen in a
 simulation of the landed circuit), and the revised plan with its next work
 was read against the specification by one reviewer who hunted faults
-between the parts (V7 to V10, by reading and arithmetic). V8 to V10 belong
-to the model and the band search, which are not built yet.
+between the parts (V7 to V10, by reading and arithmetic).
 
 .. list-table::
    :header-rows: 1
@@ -274,28 +275,36 @@ to the model and the band search, which are not built yet.
        9 % low in the parallel mode), and a biased pair puts its negative
        conductance into Y11.
      - serious
-     - Not built yet. The model must count each element once and take the
-       pair's small-signal admittance out where the sweep biases it.
-     - model.f_error_pct and a pytest that counts a known capacitance once
-       (model not built yet)
+     - The model takes the whole oscillator's sweep at its operating point
+       as the tank, so the extracted core, the bank and the pair are in it
+       once. It adds only the change of the pair and of the varactor from
+       their small-signal values, and takes the pair's small-signal
+       admittance out of the loss.
+     - model.f_error_pct (model_agreement), and the pytest cases
+       test_pair_capacitance_is_counted_once and
+       test_only_the_large_signal_change_is_added
    * - V9
      - Code overlap is judged from the AC resonance, but at the largest
        swing (ff_hot, codes 0 and 1) the varactor's range averaged over a
        cycle is narrower, and nothing checks that adjacent codes still
        overlap in oscillation.
      - serious
-     - Not built yet. The model bench will run the transistors at both
-       tuning ends of codes 0 and 1 of every mode, as a row of the
-       project's own, and the search will use the range that holds in
-       oscillation.
-     - model bench (not built yet)
+     - The model bench runs the transistors at both tuning ends of codes 0
+       and 1 of every mode and prints their overlap in oscillation, a row
+       of the project's own. The search's table is the model's, whose
+       varactor range is the large-signal one.
+     - model.osc_code_overlap_mhz (code_overlap_oscillation) at every
+       corner, and the planted fault varactor_coupling_tenth
    * - V10
      - In frequency order the search steps from the primary (011) to the
        secondary (101) setting, two bits at once. The pins pass 111 or 001,
        the oscillation collapses and regrows, and a count window opened at
        once reads low by more than the code overlap.
      - serious
-     - Not built yet. The search must step one bit at a time through legal
-       settings and wait for the worst start-up time before it counts, and
-       its bench oscillator must stop after every change.
-     - search.failures (search not built yet)
+     - The search steps one switch bit at a time through legal settings
+       (011, 001, 101, 100, 110) and waits 1.28 us after every change
+       before it counts. The testbench oscillator stops for 200 ns after
+       every change, and the testbench fails any two-bit step and any 000
+       or 111.
+     - search.failures (search_function) and the planted fault
+       path_make_before_break

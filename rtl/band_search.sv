@@ -2,7 +2,9 @@
 // band_search.sv  Start-up band search of the oscillator
 // ============================================================================
 // sw1, sw2 and sw3 are core-voltage logic. Level shifters outside the
-// oscillator take them to the 3.3 V transformer-switch pins.
+// oscillator take them to the 3.3 V transformer-switch pins. While park is
+// high, tune selects where vtune is parked: 00 mid-range, 01 most varactor
+// capacitance (the band's bottom), 10 least capacitance (its top).
 
 module band_search #(
   parameter int WINDOW_CYCLES = 512,
@@ -19,6 +21,7 @@ module band_search #(
   output logic                  sw3,
   output logic [2:0]            code,
   output logic                  park,
+  output logic [1:0]            tune,
   output logic                  done
 );
 
@@ -122,7 +125,17 @@ module band_search #(
   // --------------------------------------------------------------------------
   // Search sequencer
   // --------------------------------------------------------------------------
+  // The search counts every band at mid-range, keeps the nearest, then counts
+  // that band at both ends of the varactor range. Where the mid-range point
+  // sits in the range moves with process, so the nearest band need not hold
+  // the target: a bottom above it steps one band down and a top below it one
+  // band up, at most three times and never back. An end that counts equal
+  // to the target counts as a miss, which keeps a count of margin.
   typedef enum logic [2:0] {IDLE, SETTLE, MOVE, COUNT, DECIDE, HOLD} state_t;
+
+  localparam logic [1:0] TUNE_MID    = 2'b00;
+  localparam logic [1:0] TUNE_BOTTOM = 2'b01;
+  localparam logic [1:0] TUNE_TOP    = 2'b10;
 
   state_t                state;
   logic                  final_move;
@@ -134,6 +147,10 @@ module band_search #(
   logic [COUNT_BITS-1:0] window_count;
   logic [TIMER_BITS-1:0] timer;
   logic [2:0]            place;
+  logic                  checking;
+  logic [1:0]            corrections;
+  logic                  stepped_down;
+  logic                  stepped_up;
 
   logic [4:0]            goal_band;
   logic [2:0]            goal_place;
@@ -161,7 +178,12 @@ module band_search #(
       {sw1, sw2, sw3} <= 3'b001;
       code          <= 3'd7;
       park          <= 1'b0;
+      tune          <= TUNE_MID;
       done          <= 1'b0;
+      checking      <= 1'b0;
+      corrections   <= '0;
+      stepped_down  <= 1'b0;
+      stepped_up    <= 1'b0;
     end else begin
       case (state)
 
@@ -175,7 +197,12 @@ module band_search #(
             target_count  <= target;
             timer         <= TIMER_BITS'(SETTLE_CYCLES);
             park          <= 1'b1;
+            tune          <= TUNE_MID;
             done          <= 1'b0;
+            checking      <= 1'b0;
+            corrections   <= '0;
+            stepped_down  <= 1'b0;
+            stepped_up    <= 1'b0;
           end
 
         // let the tank restart and vtune reach its park level
@@ -194,10 +221,11 @@ module band_search #(
             code  <= goal_code;
             timer <= TIMER_BITS'(SETTLE_CYCLES);
             state <= SETTLE;
-          end else if (final_move) begin
-            park  <= 1'b0;
-            done  <= 1'b1;
-            state <= HOLD;
+          end else if (final_move && !checking) begin
+            checking <= 1'b1;
+            tune     <= TUNE_BOTTOM;
+            timer    <= TIMER_BITS'(SETTLE_CYCLES);
+            state    <= SETTLE;
           end else begin
             window_start <= edges_now;
             timer        <= TIMER_BITS'(WINDOW_CYCLES - 1);
@@ -213,24 +241,53 @@ module band_search #(
             timer <= timer - 1'b1;
           end
 
-        // keep the closest band, then step on
+        // keep the closest band, then step on, or check the chosen band
         // Frequency rises with the band inside a mode, and the lowest band of
         // each mode lies above that of the mode before. A count above the
         // target therefore ends its mode, and in a mode's lowest band ends
         // the search, because every band left would lie farther away.
-        DECIDE: begin
-          if (distance < best_distance) begin
-            best_distance <= distance;
-            best_band     <= band;
+        DECIDE:
+          if (!checking) begin
+            if (distance < best_distance) begin
+              best_distance <= distance;
+              best_band     <= band;
+            end
+            if (band == 5'd31 || (window_count > target_count && (band[2:0] == 3'd0 || band[4:3] == 2'd3)))
+              final_move <= 1'b1;
+            else if (window_count > target_count)
+              band <= {band[4:3] + 2'd1, 3'd0};
+            else
+              band <= band + 1'b1;
+            state <= MOVE;
+
+          // bottom of the chosen band
+          end else if (tune == TUNE_BOTTOM) begin
+            if (window_count >= target_count && best_band != 5'd0 && !stepped_up && corrections != 2'd3) begin
+              best_band    <= best_band - 1'b1;
+              stepped_down <= 1'b1;
+              corrections  <= corrections + 1'b1;
+              state        <= MOVE;
+            end else begin
+              tune  <= TUNE_TOP;
+              timer <= TIMER_BITS'(SETTLE_CYCLES);
+              state <= SETTLE;
+            end
+
+          // top of the chosen band
+          end else begin
+            if (window_count <= target_count && best_band != 5'd31 && !stepped_down && corrections != 2'd3) begin
+              best_band   <= best_band + 1'b1;
+              stepped_up  <= 1'b1;
+              corrections <= corrections + 1'b1;
+              tune        <= TUNE_BOTTOM;
+              state       <= MOVE;
+            end else begin
+              park  <= 1'b0;
+              tune  <= TUNE_MID;
+              done  <= 1'b1;
+              state <= HOLD;
+            end
           end
-          if (band == 5'd31 || (window_count > target_count && (band[2:0] == 3'd0 || band[4:3] == 2'd3)))
-            final_move <= 1'b1;
-          else if (window_count > target_count)
-            band <= {band[4:3] + 2'd1, 3'd0};
-          else
-            band <= band + 1'b1;
-          state <= MOVE;
-        end
 
         default: state <= IDLE;
       endcase
