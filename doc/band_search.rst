@@ -7,7 +7,9 @@ oscillator nearest to a target frequency, with vtune parked at mid-range.
 It counts the oscillator, divided by an external prescaler, over a window
 of reference cycles and compares the count with a target count. The 32
 sub-bands are tried in rising frequency order, and the one whose count
-lies nearest the target is set and held until the next start. The block
+lies nearest the target is then counted at both ends of its varactor
+range, moved to a neighbour if the target lies outside, and held until
+the next start. The block
 is synthesisable SystemVerilog (rtl/band_search.sv) in two clock domains,
 the reference clock and the divided oscillator.
 
@@ -62,8 +64,14 @@ domain and is defined while rst_n is low.
    * - park
      - out
      - 1
-     - Asks for vtune to be parked at mid-range. Asserted from the start
-       until done.
+     - Asks for vtune to be parked at the level that tune selects.
+       Asserted from the start until done.
+   * - tune
+     - out
+     - 2
+     - Park level of vtune: 00 mid-range, 01 most varactor capacitance
+       (the band's bottom), 10 least capacitance (its top). 00 after
+       reset and while done is high.
    * - done
      - out
      - 1
@@ -115,9 +123,22 @@ Two rules end the scan early. Frequency rises with k inside a mode, so a
 count above the target ends that mode and the scan goes on at code 7 of
 the next mode. The lowest band of each mode lies above that of the mode
 before, so a count above the target at code 7 ends the search. The chosen
-band is then set through the same moves, park falls and done rises. A
-search takes at most 384 us in the testbench (a target at the top of the
-parallel mode, where all 32 bands are counted) and 222 us on average.
+band is then set through the same moves.
+
+Where mid-range sits inside a band's varactor range moves with process. At
+ff_hot the band's mid-range frequency lies 20 to 40 MHz above its bottom
+and 100 to 150 MHz below its top, and at ss_cold close to the centre
+(the tuning map of the model, doc/data/tuning_map.csv), so the nearest
+mid-range count does not always hold the target. The chosen band is
+therefore counted with vtune parked at its bottom and then at its top. A
+bottom that counts at or above the target moves the choice one band down
+(k - 1), and a top that counts at or below it one band up (k + 1). The
+check then starts again on the new band. At most three moves are made,
+and never back in the other direction. An end that counts equal to the
+target is taken as a miss, which keeps one count (3.125 MHz) of margin.
+Park then falls, tune returns to 00 and done rises. A search takes at
+most 408 us in the testbench (a target at the top of the parallel mode,
+where all 32 bands are counted) and about 280 us on average.
 
 3.2 Switch path
 ---------------
@@ -179,12 +200,17 @@ handshake can stall.
 
 The testbench (benches/band_search_tb.sv, run by benches/search.sh under
 Icarus) drives the search with a behavioural oscillator and prescaler
-whose divided output runs at f_mid of the present mode and code. The
-frequencies come from the band table tests/cases/band_table.txt, one line
-per corner, mode and code with f_low, f_mid and f_high in kHz. After every
-change of a switch bit or of the code, and in any setting that is not a
-mode, the model stops for 200 ns. A window opened without the settle wait
-then reads about 2 % low, which is more than a code overlap.
+whose divided output runs at f_mid of the present mode and code, or at
+f_low or f_high while tune parks vtune at an end of its range. The
+frequencies come from the band table tests/cases/band_table.txt, which
+the model writes at each corner (``make map``), one line per corner, mode
+and code with f_low, f_mid and f_high in kHz. Its ranges are the model's
+large-signal ones, which at codes 0 and 1 are narrower than the transistor
+ranges in oscillation by 0 to 25 MHz (the model bench's own comparison).
+After every change of a switch bit or of the code, and in any setting
+that is not a mode, the oscillator stops for 200 ns. A window opened
+without the settle wait then reads about 2 % low, which is more than a
+code overlap.
 
 For each corner in the table the testbench searches for 23 targets every
 100 MHz from 2.8 to 5.0 GHz and for the middle of each of the 31 overlaps
@@ -197,14 +223,8 @@ clock edges, and after the first edges out of reset. A missing table, a
 line that does not parse, an unknown corner or a corner without exactly
 32 bands stops the run with an error.
 
-The band table in the repository is provisional. It holds geometric bands
-over the mode ranges aimed at in the design (series 2.72 to 3.45 GHz, primary 3.30 to
-4.15, secondary 3.55 to 4.45, parallel 4.30 to 5.06), each code spanning
-1.45 code steps, with small offsets at the other corners. It will be
-replaced by the table that the model writes.
-
 The figures below come from ``signoff sim signoff/auric_tank.toml search
---corner tt --samples 0`` on the provisional table, which took 46 s.
+--corner tt --samples 0`` on the model's table from ``make map``.
 
 .. list-table::
    :header-rows: 1
@@ -218,36 +238,33 @@ The figures below come from ``signoff sim signoff/auric_tank.toml search
    * - tt
      - 54
      - 54
-     - 6.7 (4.307 GHz)
-     - 384.4
+     - 2.7 (2.631 GHz)
+     - 407.5
    * - ss_cold
      - 54
      - 54
-     - 17.5 (2.806 GHz)
-     - 384.4
+     - 9.0 (2.332 GHz)
+     - 407.5
    * - ss_hot
      - 54
      - 54
-     - 17.7 (2.796 GHz)
-     - 384.4
+     - 6.4 (3.805 GHz)
+     - 407.5
    * - ff_hot
      - 54
      - 54
-     - 17.8 (2.826 GHz)
-     - 384.4
+     - 5.2 (4.200 GHz)
+     - 407.5
 
 The run gave failures = 0 (no illegal switch step) and unknown_outputs =
-0. The nearest f_mid is not always the band with the most margin. At tt
-the 4.307 GHz target sits between parallel code 7 (f_mid 4.360 GHz) and
-secondary code 0 (f_mid 4.364 GHz). The search takes the first, whose
-f_low is 6.7 MHz below the target, where the second would have left
-26 MHz. A table whose varactor range shrinks in oscillation (Auric-tank design
-review, section 3, case V9) can turn such a case into a miss.
+0. Before the edge check was added, the nearest mid-range band missed 7
+of the 216 targets on this table (4.400 GHz at tt, for example, lay
+0.1 MHz below the bottom of parallel code 3), and a single count of
+margin at the ends still left 2 misses.
 
 The planted fault tests/faults/path_make_before_break.patch writes the
-passing setting as 111 in place of 100. Applied to a copy, it gave
-failures = 273, all of them steps into or out of 111, and no target
-missed.
+passing setting as 111 in place of 100. Applied to a copy with this
+table, it gave failures = 289, all of them steps into or out of 111.
 
 5 Layout flow
 =============
@@ -302,10 +319,11 @@ utilisation of the core.
 6 What was not run
 ==================
 
-The search has not been run against the transistor-level oscillator, nor
-against a band table from the model. The behavioural oscillator knows
-nothing of tuning gain, of the time that vtune takes to reach its park
-level, or of a prescaler. No gate-level simulation of the routed netlist
+The search has not been run against the transistor-level oscillator. The
+behavioural oscillator knows nothing of tuning gain, of the time that
+vtune takes to reach its park level, or of a prescaler, and it runs at
+the model's frequencies, which lie within 2 % of the transistors at code
+4 and mid-tuning (model_agreement). No gate-level simulation of the routed netlist
 was made. The kit's own DRC deck (main rules, without density and without
 the extra rules) was run once by hand on an earlier routed layout of this
 design and found no violation, but the flow script runs the flow's deck.

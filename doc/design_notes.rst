@@ -602,3 +602,74 @@ time zero, so the reset synchronisers saw no falling edge, and the
 divided clock had no edge while the switch outputs were unknown. The
 testbench now lowers rst_n 1 ns after time zero, which resets both
 domains at once as a level reset would.
+
+19 The model against the transistors
+====================================
+
+The model (python/auric_tank/model.py) takes the whole oscillator's AC
+sweep at its operating point as the tank, with the varactor at
+mid-tuning, and adds the large-signal change of the pair and of the
+varactor from their block simulations. The figures below are from
+``make map`` (the model bench at the four corners).
+
+The first pair block held the tank common mode at the operating point
+with two sources. The PMOS and NMOS halves then carry different currents,
+and the mean current through vdd rose from 4.9 mA to 8.1 mA at 0.6 V of
+drive, so the model's swing sat at its vdd clamp (2400 mVpp against
+1725 to 2054 mVpp on transistors at tt). The pair is now driven through a
+floating common-mode node with 1 pF to ground, which forces the PMOS and
+NMOS currents to match as the tank does. The model's swing at code 4 is
+then 3 to 7 % below the transistors at every corner and 1 to 2 % above at
+ff_hot.
+
+Past about vdd of peak drive the pair's mean current falls steeply, and
+at ss_cold, ss_hot and ff_hot the fixed-point iteration for the swing
+rang and did not settle in 40 steps, which stopped the bench. The swing
+is now found by bisection between the smallest drive and vdd.
+
+With the pair driven at 4 GHz in every mode, the series mode at ff_hot
+came out 2.05 % above the transistors (2.2740 against 2.2283 GHz). The
+pair's large-signal capacitance change depends on frequency through its
+gate coupling: at ff_hot and 1.09 V of peak drive it is 17 fF at 4 GHz
+and 33 fF at 2.25 GHz. Each mode's pair is now driven at that mode's
+centre from the sweep, and that case is 1.32 %. The worst case moved to
+the secondary mode at ss_cold, -1.93 % (3.3951 against 3.4618 GHz), the
+mode whose tank common mode carries the fundamental, which the pair block's
+fixed 1 pF common-mode load does not follow. The row holds there with
+0.07 % of margin.
+
+The phase-noise estimate uses the noise of the whole oscillator at its
+operating point, with the pair's small-signal gm, so it is pessimistic
+for a core whose devices spend part of each cycle switched off. The
+core's feed resistors make noise in .noise: 3 to 12 % of the total at
+each mode's centre. The worst estimate is -111.75 dBc/Hz (secondary, ss_hot),
+inside the -105 dBc/Hz row and the -110 dBc/Hz stretch row.
+
+A planted fault with the core's feed resistors at a tenth of their value
+(50 ohm, 20 um wide) was tried first, on a scratch copy with the extracted
+netlist edited and the schematic to match, at tt. The transistor swing fell
+from 2054 to 885 mVpp in the series mode, but the model's swing fell only
+to 1528 mVpp, and the phase-noise estimate moved by about 3 dB, to
+-111.9 dBc/Hz, so no row failed. The current-limited swing does not see a
+loss of gate drive. The planted fault kept is a varactor coupling cap a
+tenth of its size, which takes codes 0 and 1 out of overlap in oscillation
+(-9.0 to 0.8 MHz at tt).
+
+20 Band search on the model's table
+===================================
+
+On the model's table from ``make map`` the band search first missed 7 of
+216 targets. It picks the band whose mid-range count lies nearest the
+target, but mid-tuning sits 20 to 40 MHz above the bottom of a band and
+100 to 150 MHz below its top at ff_hot, and near the centre at ss_cold,
+so the nearest mid-range band does not always hold the target. The search
+now counts the chosen band with vtune parked at each end and moves one
+band down or up if the target lies outside (Auric-tank start-up band
+search, section 3.1). With one count of margin at the ends every target
+is held, the least by 2.7 MHz.
+
+A further hazard was met while running ``make map`` and ``make map-time``
+in two checkouts at once: the kit's PCell library writes a scratch file
+under /tmp (rfnmos_code_pre.py) while loading, and one of the two layout
+builds stopped with FileNotFoundError. Layout builds are run one at a
+time.
