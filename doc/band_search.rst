@@ -290,9 +290,8 @@ fanout violators at both corners. slack_ns is the least setup or hold
 slack over both corners.
 
 The figures below come from ``signoff sim signoff/auric_tank.toml flow
---corner tt --samples 0``, which took 3 min 21 s of wall time on 4 cores
-(4 min 48 s in an earlier run of the same design, most of either in
-detailed routing).
+--corner tt --samples 0`` on the design with its edge check, which took
+about 4 min 40 s of wall time on a loaded machine.
 
 .. list-table::
    :header-rows: 1
@@ -303,18 +302,17 @@ detailed routing).
      - Hold slack (ns)
      - Library
    * - slow
-     - 2.514 (clk_div)
-     - 0.595
+     - 2.488
+     - 0.610
      - sg13g2_stdcell_slow_1p08V_125C
    * - fast
-     - 4.475
-     - 0.191 (clk_ref)
+     - 4.466
+     - 0.194
      - sg13g2_stdcell_fast_1p32V_m40C
 
-The run gave violations = 0 and slack_ns = 0.1912. The die is 235.5 um
-square with 17,895 um\ :sup:`2` of cells (140 flip-flops, 670 logic
-cells, 62 clock buffers and inverters and 222 repair buffers), at 45 %
-utilisation of the core.
+The run gave violations = 0 and slack_ns = 0.1939. Synthesis gave 1004
+cells and 15,716 um\ :sup:`2`, and the placed design holds 19,459
+um\ :sup:`2` at 44 % utilisation of the core.
 
 6 What was not run
 ==================
