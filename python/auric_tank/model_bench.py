@@ -85,32 +85,57 @@ def fixture_text():
     return text.replace("$ROOT", str(ROOT))
 
 
-def run(corner, name, body, control):
-    """Write and run one deck, and return its log; any error fails the bench."""
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    deck.write_text(
-        f"* model bench: {name} at {corner.name}\n"
-        f".include {corner.header}\n"
-        f".include {corner.netlist}\n"
-        f"{body}\n"
-        ".control\n"
-        "set num_threads=1\n"
-        "set wr_singlescale\n"
-        "set wr_vecnames\n"
-        f"{control}\n"
-        ".endc\n"
-        ".end\n",
-        encoding="ascii")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr, encoding="ascii", errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.match(r"\s*(Error|ERROR)", line) or "aborted" in line or "interrupted" in line:
-            raise BenchError(f"{name}: {line.strip()} (see {log})")
-    return result.stdout
+class Deck:
+    """One ngspice deck of the bench, run in a folder of its own."""
+
+    def __init__(self, name, body, control):
+        self.name = name
+        self.body = body
+        self.control = control
+
+    def text(self, corner):
+        return (f"* model bench: {self.name} at {corner.name}\n"
+                f".include {corner.header}\n"
+                f".include {corner.netlist}\n"
+                f"{self.body}\n"
+                ".control\n"
+                "set num_threads=1\n"
+                "set wr_singlescale\n"
+                "set wr_vecnames\n"
+                f"{self.control}\n"
+                ".endc\n"
+                ".end\n")
+
+
+def run(corner, decks):
+    """Run decks side by side, one thread each, and return their logs by name.
+
+    Any deck that exits non-zero or logs an error fails the bench.
+    """
+    started = []
+    for deck in decks:
+        folder = corner.folder / deck.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck.text(corner), encoding="ascii")
+        with open(folder / "deck.log", "w", encoding="ascii") as log:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                       stdout=log, stderr=subprocess.STDOUT)
+        started.append((deck, folder, process))
+
+    logs, failures = {}, []
+    for deck, folder, process in started:
+        status = process.wait()
+        text = (folder / "deck.log").read_text(encoding="ascii", errors="replace")
+        logs[deck.name] = text
+        if status != 0:
+            failures.append(f"{deck.name}: ngspice exited with {status}")
+        for line in text.splitlines():
+            if re.match(r"\s*(Error|ERROR)", line) or "aborted" in line or "interrupted" in line:
+                failures.append(f"{deck.name}: {line.strip()}")
+                break
+    if failures:
+        raise BenchError(f"{'; '.join(failures)} (logs in {corner.folder})")
+    return logs
 
 
 def setting(mode_pins, code=None, vtune=None):
@@ -142,7 +167,7 @@ def tagged(log, tag, fields):
 # ----------------------------------------------------------------------------
 # Tank sweeps
 # ----------------------------------------------------------------------------
-def tank_sweeps(corner):
+def sweep_deck(corner):
     """Y between tp and tn for every mode and code, varactor at mid-tuning."""
     control = [
         "alterparam en_ns = 0",
@@ -164,14 +189,19 @@ def tank_sweeps(corner):
                 "destroy all",
             ]
     body = fixture_text() + "\n* differential test current, 1 A into tp\nidrive xdut.tn xdut.tp dc 0 ac 1\n"
-    log = run(corner, "sweep", body, "\n".join(control))
+    return Deck("sweep", body, "\n".join(control))
 
-    (vcm,), = tagged(log, "op", 1)
+
+def read_sweeps(corner, logs):
+    """Common mode at the operating point, and the sweeps by mode and code."""
+    rows = tagged(logs["sweep"], "op", 1)
+    if len(rows) != 1:
+        raise BenchError(f"sweep: {len(rows)} operating points, not 1")
     sweeps = {}
     for mode, _ in MODES:
         for code in CODES:
-            sweeps[mode, code] = acsweep.read_wrdata(corner.folder / f"sweep_{mode}_{code}.txt")
-    return vcm, sweeps
+            sweeps[mode, code] = acsweep.read_wrdata(corner.folder / "sweep" / f"sweep_{mode}_{code}.txt")
+    return rows[0][0], sweeps
 
 
 # ----------------------------------------------------------------------------
@@ -204,7 +234,7 @@ let mc  = mean(idm*cos(2*pi*{freq:g}*time)*w)/mean(w)
 destroy all"""
 
 
-def pair_block(corner, drive):
+def pair_decks(drive):
     """Shunt and mean current of the cross-coupled pair, per mode and amplitude.
 
     The pair's large-signal capacitance depends on frequency through its gate
@@ -220,8 +250,9 @@ def pair_block(corner, drive):
             "xpair  tp tn vbn vdd 0 xcore\n"
             ".param fdrive = 4g\n"
             + DRIVE.format(freq="{fdrive}", common=FLOATING))
-    control = []
+    decks = []
     for mode, _ in MODES:
+        control = []
         freq = drive[mode]
         periods = max(4, round(PAIR_WINDOW * freq))
         for amp in AMPLITUDES:
@@ -234,8 +265,12 @@ def pair_block(corner, drive):
                     key=f"{MODE_NUMBER[mode]} {amp}",
                     extra="let icore = -mean(i(vvdd)*w)/mean(w)\n", extra_echo=" $&icore"),
             ]
-    log = run(corner, "pair", body, "\n".join(control))
-    rows = tagged(log, "pair", 5)
+        decks.append(Deck(f"pair_{mode}", body, "\n".join(control)))
+    return decks
+
+
+def read_pair(logs, drive):
+    rows = [row for mode, _ in MODES for row in tagged(logs[f"pair_{mode}"], "pair", 5)]
     if len(rows) != len(MODES) * len(AMPLITUDES):
         raise BenchError(f"pair: {len(rows)} of {len(MODES) * len(AMPLITUDES)} points measured")
 
@@ -248,24 +283,31 @@ def pair_block(corner, drive):
     return blocks
 
 
-def varactor_block(corner, vcm):
+def varactor_decks(corner, vcm, parts=3):
     """Shunt of the varactor pair at each tuning voltage and amplitude."""
     body = ("vtu vtune 0 dc {vtune_v}\n"
             ".param vtune_v = 0.6\n"
             "xvar tp tn vtune 0 varactor\n"
             + DRIVE.format(freq=f"{VARACTOR_HZ:g}", common=HELD.format(vcm=vcm)))
-    control = []
-    for vtune in corner.vtunes:
-        for amp in AMPLITUDES:
-            control += [
-                f"alterparam vtune_v = {vtune}",
-                f"alterparam amp = {amp}",
-                "reset",
-                FUNDAMENTAL.format(stop=3e-9, start=2e-9, freq=VARACTOR_HZ, tag="var",
-                                   key=f"{vtune} {amp}", extra="", extra_echo=""),
-            ]
-    log = run(corner, "varactor", body, "\n".join(control))
-    rows = tagged(log, "var", 4)
+    decks = []
+    for part in range(parts):
+        control = []
+        for vtune in corner.vtunes[part::parts]:
+            for amp in AMPLITUDES:
+                control += [
+                    f"alterparam vtune_v = {vtune}",
+                    f"alterparam amp = {amp}",
+                    "reset",
+                    FUNDAMENTAL.format(stop=3e-9, start=2e-9, freq=VARACTOR_HZ, tag="var",
+                                       key=f"{vtune} {amp}", extra="", extra_echo=""),
+                ]
+        decks.append(Deck(f"varactor_{part}", body, "\n".join(control)))
+    return decks
+
+
+def read_varactor(corner, logs):
+    rows = [row for name, log in sorted(logs.items()) if name.startswith("varactor_")
+            for row in tagged(log, "var", 4)]
     if len(rows) != len(corner.vtunes) * len(AMPLITUDES):
         raise BenchError(f"varactor: {len(rows)} of {len(corner.vtunes) * len(AMPLITUDES)} points measured")
     table = {}
@@ -297,7 +339,7 @@ def feed_resistors(netlist):
     return names
 
 
-def core_noise(corner, feeds):
+def noise_deck(corner, feeds):
     """Differential short-circuit noise current density across the tank, per mode.
 
     A noiseless 0.1 ohm across tp and tn takes the whole noise current of
@@ -317,11 +359,14 @@ def core_noise(corner, feeds):
             + "\n* test current for the noise analysis, and a noiseless short\n"
             "idrive xdut.tn xdut.tp dc 0 ac 1\n"
             "rshort xdut.tp xdut.tn 0.1 noisy=0\n")
-    run(corner, "noise", body, "\n".join(control))
+    return Deck("noise", body, "\n".join(control))
 
+
+def read_noise(corner, feeds):
+    feed_vectors = [f"onoise_n.xdut.xcore.{name}.nr1" for name in feeds]
     spectra = {}
     for mode, _ in MODES:
-        columns = waveform.read_columns(corner.folder / f"noise_{mode}.txt")
+        columns = waveform.read_columns(corner.folder / "noise" / f"noise_{mode}.txt")
         freq = columns["frequency"]
         total = [(f, (v / 0.1) ** 2) for f, v in zip(freq, columns["onoise_spectrum"])]
         feed = [(f, sum((columns[name][k] / 0.1) ** 2 for name in feed_vectors))
@@ -343,24 +388,32 @@ def reference_cases(corner):
     return cases
 
 
-def transistors(corner, cases):
-    """Frequency, swing and power of the whole oscillator at each case."""
-    control = []
-    for number, (mode, pins, code, vtune) in enumerate(cases):
-        control += [
-            setting(pins, code, vtune),
-            "tran 5p 15n 0 5p",
-            "linearize",
-            "let vd = v(xdut.tp) - v(xdut.tn)",
-            "let isupply = vsupply#branch",
-            f"wrdata reference_{number}.txt vd isupply",
-            "destroy all",
-        ]
-    run(corner, "reference", fixture_text(), "\n".join(control))
+def reference_decks(cases):
+    """The whole oscillator at each case, one deck per mode."""
+    decks = []
+    for mode, _ in MODES:
+        control = []
+        for number, (case_mode, pins, code, vtune) in enumerate(cases):
+            if case_mode != mode:
+                continue
+            control += [
+                setting(pins, code, vtune),
+                "tran 5p 15n 0 5p",
+                "linearize",
+                "let vd = v(xdut.tp) - v(xdut.tn)",
+                "let isupply = vsupply#branch",
+                f"wrdata reference_{number}.txt vd isupply",
+                "destroy all",
+            ]
+        decks.append(Deck(f"reference_{mode}", fixture_text(), "\n".join(control)))
+    return decks
 
+
+def read_reference(corner, cases):
+    """Frequency, swing and power of the whole oscillator at each case."""
     results = []
-    for number, _ in enumerate(cases):
-        columns = waveform.read_columns(corner.folder / f"reference_{number}.txt")
+    for number, (mode, _, _, _) in enumerate(cases):
+        columns = waveform.read_columns(corner.folder / f"reference_{mode}" / f"reference_{number}.txt")
         time, vd, isupply = columns["time"], columns["vd"], columns["isupply"]
         results.append((
             waveform.frequency(time, vd, 8e-9, 15e-9),
@@ -414,10 +467,17 @@ def main():
     corner.folder.mkdir(parents=True, exist_ok=True)
     figures = []
 
-    vcm, sweeps = tank_sweeps(corner)
+    # the sweeps first, which set the drive of the blocks, then the rest side by side
+    vcm, sweeps = read_sweeps(corner, run(corner, [sweep_deck(corner)]))
     drive = {mode: model.resonance(sweeps[mode, REFERENCE_CODE]) for mode, _ in MODES}
-    pairs = pair_block(corner, drive)
-    varactor = varactor_block(corner, vcm)
+    cases = reference_cases(corner)
+    feeds = feed_resistors(corner.netlist)
+    logs = run(corner, pair_decks(drive) + varactor_decks(corner, vcm)
+               + reference_decks(cases) + [noise_deck(corner, feeds)])
+    pairs = read_pair(logs, drive)
+    varactor = read_varactor(corner, logs)
+    measured = read_reference(corner, cases)
+    spectra = read_noise(corner, feeds)
     tanks = {(mode, code): model.Tank(sweep, *pairs[mode], varactor, corner.vtune_mid)
              for (mode, code), sweep in sweeps.items()}
 
@@ -429,10 +489,6 @@ def main():
         solutions[mode, code, corner.vtune_mid] = tank.solve(corner.vtune_mid, corner.vdd)
     write_map(corner, solutions)
     write_band_table(corner, solutions)
-
-    # transistor reference
-    cases = reference_cases(corner)
-    measured = transistors(corner, cases)
 
     with open(corner.folder / "reference.csv", "w", encoding="ascii") as out:
         out.write(GENERATED.format(corner=corner.name))
@@ -464,8 +520,6 @@ def main():
               f"{overlap_model / 1e6:.1f} MHz in the model")
 
     # phase noise at each mode's centre
-    feeds = feed_resistors(corner.netlist)
-    spectra = core_noise(corner, feeds)
     f_all = [solutions[key][0] for key in solutions]
     tuning = model.tuning_range_pct(min(f_all), max(f_all))
     noise_rows = []
