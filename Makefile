@@ -6,8 +6,10 @@ CONFIG  := signoff/auric_tank.toml
 PYTHON  ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+RUN     ?= build/signoff/auric_tank
+EXTRA   ?= $(wildcard build/signoff/auric_core build/blocks build/disabled)
 
-.PHONY: typical blocks disabled crossings layout pex test pytest signoff pending clean
+.PHONY: typical blocks disabled crossings datasheet layout pex test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
 typical: pex
@@ -24,6 +26,10 @@ disabled: pex
 # block benches and coverage at the crossings of the ranges, outside CI
 crossings: pex
 	$(SIGNOFF) sim benches/crossings.toml xcore tswitch varactor bank buffer coverage --samples 0 -j 4 --out build/crossings
+
+# datasheet plots and tables from finished runs, outside CI
+datasheet:
+	$(PYTHON) doc/plots.py $(RUN) $(EXTRA)
 
 # drawn core and its picture
 layout:

@@ -136,6 +136,16 @@ pending list. This is what CI calls:
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed stands in signoff/pending with its reason.
 
+The datasheet's plots and tables are made outside CI from finished runs
+and committed. `make datasheet` reads the sign-off run in
+build/signoff/auric_tank (or the folder given as RUN), the drawn core's
+run and the block and disabled runs where they exist, and the model's
+files in doc/data/. It needs matplotlib besides NumPy
+(`python3 -m pip install matplotlib`), which CI does not install:
+
+    make test blocks disabled
+    make datasheet
+
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME,
 both configurations, 2026-12-23) took 15.8 minutes of wall time on this
 machine, which `nproc` gives as 8 cores, and 103 minutes of CPU (102.2
@@ -156,4 +166,5 @@ extracted core from about 150 s to about 23 s.
 | tests/faults/ | planted faults, applied to a copy by the sign-off run |
 | layout/ | the drawing script of the core, its picture and the finger merge of its extraction |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes, design review, switch trade, loop and layout notes |
+| doc/ | datasheet, design notes, design review, switch trade, loop and layout notes |
+| doc/plots.py | datasheet plots (doc/img/) and tables (doc/data/), run by `make datasheet` |
