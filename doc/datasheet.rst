@@ -22,6 +22,9 @@ estimated wire loads, and the transformer is a lumped model.
 1 Features and application
 ==========================
 
+The figures in the list below are the worst over the four corners, from
+the runs of section 5.
+
 - Continuous coverage of 2.8 to 5.0 GHz at every corner, in 32
   sub-bands (four transformer modes by eight bank codes).
 - Band ends of 2.03 GHz or lower and 5.06 GHz or higher at every corner,
@@ -32,7 +35,7 @@ estimated wire loads, and the transformer is a lumped model.
   outputs into a 20 fF divider load a side.
 - Start-up from en in at most 17.1 ns.
 - 7.85 mW or less for core, bias and buffer at tt (1.2 V, 27 C),
-  and a few uA with en low.
+  and at most 8.3 uA with en low.
 - One 1.2 V supply, a 50 uA reference current and a static 3.3 V level
   for the transformer switch gates.
 
@@ -178,10 +181,11 @@ tuning the switched tank to 4 GHz.
 ============================
 
 The table below gives each row of the specification, the project's own
-rows and the block figures that the sections below use. Min and max span
+rows and the block figures that other sections use. Min and max span
 every case of the row at the corners (or samples) named under Over, and
-typ is the row's worst case at tt. Limits are the specification's, and a
-stretch row gates nothing. The source is extracted where the drawn core
+typ is the row's worst case at tt. Limits are the specification's, except
+for the project's own rows band_end_output, lv_rating and hv_gate_rating,
+and a stretch row gates nothing. The source is extracted where the drawn core
 is simulated as extracted with the other blocks as schematics, schematic
 for a block bench, and model for the Python model. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot
@@ -242,9 +246,11 @@ Each mode is split by the bank code into eight sub-bands, and the
 varactor tunes within each. The map below shows every sub-band at each
 corner from the tank's AC resonance with the core at its operating point
 (tuning bench, the source of the code_overlap row). The ticks mark the
-band ends of each mode in oscillation (coverage bench), which sit below
-the AC resonance because the large-signal capacitance of the varactor and
-the junctions rises with swing.
+band ends of each mode in oscillation (coverage bench). They lie between
+61 MHz above and 201 MHz below the matching AC resonance. The largest
+offsets are at the band tops at ff_hot, where the swing is largest and
+the large-signal capacitance of the varactor and the junctions rises
+with it.
 
 .. figure:: img/subbands.png
    :width: 100 %
@@ -263,13 +269,15 @@ The frequency against vtune at tt for every mode and code is plotted
 below from the model (doc/data/tuning_map.csv, ``make map``), with the
 transistor reference points of doc/data/reference.csv. The tuning gain
 over every mode, code and tuning voltage is the row tuning_gain of
-section 5.
+section 5, given as a magnitude because the frequency falls as vtune
+rises.
 
 .. figure:: img/tuning_tt.png
    :width: 90 %
 
-   Frequency against vtune at tt. Lines are the model, circles the
-   transistors (``make map``).
+   Frequency against vtune at tt. Lines are the model and circles its
+   transistor reference points (``make map``), triangles the band ends in
+   oscillation (/tmp/ds-corners).
 
 7 Swing
 =======
@@ -292,7 +300,8 @@ series mode at code 0 with least varactor capacitance at ff_hot.
 
 The buffer output stays above 90 % of vdd into the 20 fF divider load at
 both band ends (row band_end_output) and at code 4 with mid-tuning (rows
-function_typical, function and function_mismatch) at every corner.
+function_typical and function) at every corner, and over the 10 mismatch
+samples at tt (row function_mismatch).
 
 8 Start-up
 ==========
@@ -302,10 +311,12 @@ most varactor capacitance in every mode, where the tank loss is highest.
 The bench starts from the DC operating point with en low. A 1 mV
 differential imbalance set at the en edge would decay long before the
 core has gain, so a seeded random current across the tank keeps about
-1 mV rms present throughout. Over the four corners the start-up time is 7.1 to 17.1 ns, longest at
+1 mV rms present throughout.
+
+Over the four corners the start-up time is 7.1 to 17.1 ns, longest at
 ss_hot in the secondary mode. The envelope over the last 10 ns of the
 run ripples by at most 1.9 % (ss_hot, secondary mode), so every mode
-settles at every corner. Without the random current the oscillator still
+settles at every corner. [[SAMPLES_STARTUP]] Without the random current the oscillator still
 starts, from the solver's residue and the asymmetry of the unbalanced
 modes, but its start-up time then depends on numerical noise (Auric-tank
 design notes, section 11).
@@ -321,8 +332,8 @@ at both band ends of every mode (row bias_stability).
 =======
 
 The power row covers core, bias and buffer at tt, 1.2 V and 27 C, at
-both band ends of every mode. At tt it is 6.07 to 7.85 mW, highest in the secondary
-mode at code 0 with least varactor capacitance. The specification holds
+both band ends of every mode. At tt it is 6.07 to 7.85 mW, highest in the
+secondary mode at code 0 with least varactor capacitance. [[SAMPLES_POWER]] The specification holds
 the power at typical only. At the other corners the coverage bench gives
 up to 6.97 mW at ss_cold, 7.06 mW at ss_hot and 10.74 mW at ff_hot
 (1.32 V, 85 C), listed with the band ends in section 6. In the block
@@ -376,8 +387,8 @@ that differs from signoff/auric_tank.toml only in that deck
 /tmp/ds-irefN``). The rows f_min, f_max, mode_overlap, swing and
 band_end_output were met at tt in every one of these runs.
 
-With en low the oscillator draws the current of row disabled_current
-(section 5), and both outputs stay low.
+With en low the oscillator draws 4.8 to 8.3 uA over the corners (5.9 uA
+at tt, row disabled_current), and both outputs stay below 7 uV.
 
 10 Phase noise
 ==============
@@ -398,12 +409,12 @@ in the rows phase_noise and phase_noise_stretch of section 5.
 11 Tuning-range figure of merit
 ===============================
 
-FoM_T adds the tuning range to the usual figure of merit of an
-oscillator, so that a wide-range design is compared fairly with a
-narrow one. It is computed by the model for every mode and corner from the
-same estimate and the core, bias and buffer power (doc/data/noise.csv,
-``make map``), and is given in the row fom_t_stretch of section 5. The
-specification sets a stretch figure of -190 dBc/Hz.
+FoM_T is the figure of merit of the oscillator with its tuning range
+included. The model computes it for every mode and corner from the phase
+noise estimate of section 10 and the core, bias and buffer power
+(doc/data/noise.csv, ``make map``), and it is given in the row
+fom_t_stretch of section 5. The specification sets a stretch figure of
+-190 dBc/Hz, which gates nothing.
 
 12 Layout
 =========

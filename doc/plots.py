@@ -28,7 +28,7 @@ DPI = 110
 # ----------------------------------------------------------------------------
 # Rows of the table
 # ----------------------------------------------------------------------------
-# Specification rows in datasheet order, then the project's own
+# Specification and project rows in datasheet order
 SPEC_ROWS = (
     "f_min", "f_max", "f_max_drawn", "mode_overlap", "code_overlap",
     "swing", "band_end_output", "startup", "startup_mismatch",
@@ -228,7 +228,7 @@ def span(corners, samples):
 
 
 def spec_row(name, spec, runs):
-    """Min, typ and max of a specification row over every run that has it."""
+    """Min, typ and max of a specification row from the first run that has it."""
     values, typical, corners, samples = [], [], set(), set()
     extracted, labels = True, []
     for run in runs:
@@ -248,8 +248,10 @@ def spec_row(name, spec, runs):
                 samples.add(sample)
             elif corner == "tt":
                 typical.append(value)
-            if (bench, row["where"]) in run.logs:
-                extracted &= run.extracted(bench, row["where"])
+            folder = row["where"].replace(" ", "_")
+            if (bench, folder) in run.logs:
+                extracted &= run.extracted(bench, folder)
+        break
     if not values:
         return None
     return {
@@ -273,7 +275,7 @@ def model_row(name, spec, values, run):
         "row": name,
         "over": span(values, None),
         "min": min(every),
-        "typ": (worst(spec, typical) if spec else typical[len(typical) // 2]) if typical else None,
+        "typ": worst(spec, typical) if spec and typical else None,
         "max": max(every),
         "limit": limit_text(spec) if spec else "",
         "unit": spec.get("unit", "") if spec else "MHz/V",
@@ -329,6 +331,7 @@ def figure_row(name, bench, figure, unit, runs):
             if corner == "tt":
                 typical.extend(numbers)
             extracted &= run.extracted(bench, where)
+        break
     if not values:
         return None
     return {
@@ -382,13 +385,14 @@ def write_characteristics(path, table):
 # ============================================================================
 def band_ends(runs):
     """Each mode's band ends per corner from the coverage bench (transient)."""
-    ends = []
+    ends, seen = [], set()
     for run in runs:
         for where, cases in run.cases("coverage", "f_ghz").items():
             corner, sample = split_where(where)
             cases = [case for case in cases if "f_ghz" in case]
-            if sample is not None or len(cases) != 2 * len(MODES):
+            if sample is not None or corner in seen or len(cases) != 2 * len(MODES):
                 continue
+            seen.add(corner)
             for index, mode in enumerate(MODES):
                 low, high = cases[2 * index], cases[2 * index + 1]
                 ends.append({"mode": mode, "corner": corner,
@@ -452,7 +456,7 @@ def resonances(runs):
         for where, cases in run.cases("tuning", "f_res_ghz").items():
             corner, sample = split_where(where)
             cases = [case for case in cases if "f_res_ghz" in case and "mode" in case]
-            if sample is None and len(cases) == 16 * len(MODES):
+            if sample is None and corner not in found and len(cases) == 16 * len(MODES):
                 found[corner] = cases
                 if run.label not in labels:
                     labels.append(run.label)
@@ -498,7 +502,7 @@ def plot_subbands(path, found, ends, source):
     save(figure, path, source)
 
 
-def plot_tuning(path, tuning_map, reference, source, corner="tt"):
+def plot_tuning(path, tuning_map, reference, ends, source, corner="tt"):
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
     for mode in MODES:
         for code in range(8):
@@ -511,14 +515,21 @@ def plot_tuning(path, tuning_map, reference, source, corner="tt"):
     if reference:
         points = [row for row in reference if row["corner"] == corner]
         axis.plot([row["vtune_v"] for row in points], [row["f_tran_ghz"] for row in points],
-                  "ko", markersize=3.5, fillstyle="none", label="transistors")
+                  "ko", markersize=3.5, fillstyle="none", label="reference points")
+    # coverage band ends sit at the two tuning ends of codes 7 and 0
+    vtune = sorted({row["vtune_v"] for row in tuning_map if row["corner"] == corner})
+    points = [end for end in ends if end["corner"] == corner]
+    if points and vtune:
+        axis.plot([vtune[-1]] * len(points) + [vtune[0]] * len(points),
+                  [end["f_low_ghz"] for end in points] + [end["f_high_ghz"] for end in points],
+                  "k^", markersize=4, label="band ends, coverage")
     axis.axhspan(2.8, 5.0, color="0.93", zorder=0)
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
     axis.set_title(f"Frequency against vtune at {corner}, every mode and bank code "
                    "(lines: model)", fontsize=9)
     axis.grid(linewidth=0.3)
-    axis.legend(fontsize=7, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.14))
+    axis.legend(fontsize=7, ncol=6, loc="upper center", bbox_to_anchor=(0.5, -0.14))
     figure.tight_layout()
     save(figure, path, source)
 
@@ -630,8 +641,8 @@ def main(argv=None):
         labels = tuning_runs + [label for label in coverage.split() if label not in tuning_runs]
         plot_subbands(images / "subbands.png", found, ends, " ".join(labels))
     if tuning_map:
-        plot_tuning(images / "tuning_tt.png", tuning_map, reference,
-                    f"{model}/tuning_map.csv and reference.csv")
+        plot_tuning(images / "tuning_tt.png", tuning_map, reference, ends,
+                    f"{model}/tuning_map.csv and reference.csv" + (f" and {coverage}" if ends else ""))
     if tuning_map or ends:
         sources = [coverage] if ends else []
         if tuning_map:
