@@ -96,10 +96,7 @@ parallel with the iref source, and 0.1 ohm in the supply. The en edge is
 100 ps.
 
 The switch pins take the eight settings below. Only the four modes are
-tuning settings of the oscillator. The ratings bench holds every sg13_lv
-device on the tank to 1.65 V and every switch gate to 3.3 V in all eight
-settings and at every corner (rows lv_rating and hv_gate_rating), so no
-setting overstresses the core.
+tuning settings of the oscillator.
 
 .. list-table::
    :header-rows: 1
@@ -135,10 +132,19 @@ setting overstresses the core.
      - short
      - tp shorted to tn, not a mode
 
+The ratings bench holds every sg13_lv device on the tank to 1.65 V and
+every switch gate to 3.3 V in all eight settings and at every corner
+(rows lv_rating and hv_gate_rating), so no setting overstresses the core.
+At tt, code 0 and least varactor capacitance, it found 1.84 Vpp across
+the tank in the setting 010 and 1.79 Vpp in 100, and no oscillation in
+000 or 111 (/tmp/ds-corners).
+
 Power must come up in the order vdd, en, vhv. The ratings bench runs that
 order in each mode and holds the switch gates to 3.3 V through it. A mode
-change should step one switch pin at a time, so the tank passes only
-through the settings above.
+change may pass through any setting, since all eight stay within the
+ratings. A mode change while the oscillator runs was not simulated, so a
+band search should allow at least the start-up time of section 8 after
+each change before it counts cycles.
 
 3 Block diagram
 ===============
@@ -185,9 +191,9 @@ rows and the block figures that other sections use. Min and max span
 every case of the row at the corners (or samples) named under Over, and
 typ is the row's worst case at tt. Limits are the specification's, except
 for the project's own rows band_end_output, lv_rating and hv_gate_rating,
-and a stretch row gates nothing. The source is extracted where the drawn core
-is simulated as extracted with the other blocks as schematics, schematic
-for a block bench, and model for the Python model. The corners are tt
+and a stretch row gates nothing. The source is extracted where the drawn
+core is simulated as extracted with the other blocks as schematics,
+schematic for a block bench, and model for the Python model. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot
 (1.32 V, 85 C), with worst-case passives and vhv at 3.0 V at the slow
 corners and best-case passives and 3.6 V at ff_hot.
@@ -316,24 +322,33 @@ core has gain, so a seeded random current across the tank keeps about
 Over the four corners the start-up time is 7.1 to 17.1 ns, longest at
 ss_hot in the secondary mode. The envelope over the last 10 ns of the
 run ripples by at most 1.9 % (ss_hot, secondary mode), so every mode
-settles at every corner. [[SAMPLES_STARTUP]] Without the random current the oscillator still
-starts, from the solver's residue and the asymmetry of the unbalanced
-modes, but its start-up time then depends on numerical noise (Auric-tank
-design notes, section 11).
+settles at every corner. Over 10 fixed-seed mismatch samples at tt the
+start-up time is 10.1 to 13.1 ns, longest in sample 2 (row
+startup_mismatch), with at most 1.4 % of envelope ripple. In a control
+run without the random current, made on an earlier sizing, the
+oscillator still started from the solver's residue and the asymmetry of
+the unbalanced modes, so a start-up time from such a run depends on
+numerical noise (Auric-tank design notes, section 11).
 
 At the en edge the bias switches on, a boost charges vbn and the core
 gates for about 1.5 ns, the tank common mode falls from near vdd to its
 running level and the oscillation grows. The replica loop then holds the
 core's mean current. Its phase margin is read from the step response of
 the per-period core current to a 5 % step of iref in steady oscillation,
-at both band ends of every mode (row bias_stability).
+at both band ends of every mode (row bias_stability). The least margin is
+55.5 deg, at tt in the secondary mode at code 7 (12.8 % overshoot), and
+the slow corners give at least 63.4 deg because a boost adds current into
+vbn there. The loop opened at vbn in small signal gives at least
+114.9 deg at every corner (/tmp/ds-corners).
 
 9 Power
 =======
 
 The power row covers core, bias and buffer at tt, 1.2 V and 27 C, at
 both band ends of every mode. At tt it is 6.07 to 7.85 mW, highest in the
-secondary mode at code 0 with least varactor capacitance. [[SAMPLES_POWER]] The specification holds
+secondary mode at code 0 with least varactor capacitance. Over
+10 fixed-seed mismatch samples at tt it is 5.97 to 7.92 mW, highest in
+sample 3 (row power_mismatch). The specification holds
 the power at typical only. At the other corners the coverage bench gives
 up to 6.97 mW at ss_cold, 7.06 mW at ss_hot and 10.74 mW at ff_hot
 (1.32 V, 85 C), listed with the band ends in section 6. In the block
@@ -465,8 +480,8 @@ The following were not simulated, or stay open:
   and its four rows stay pending.
 - Frequency pushing by the supply, pulling by the load and the noise of
   vtune were not simulated.
-- The power limit holds at typical only. At ff_hot the oscillator takes up
-  to 10.74 mW. At tt the margin is 0.15 mW, short of the 5 % (0.4 mW)
+- The specification sets the power limit at typical only. At ff_hot the
+  oscillator takes up to 10.74 mW. At tt the margin is 0.15 mW, short of the 5 % (0.4 mW)
   that was aimed at (power_margin).
 - The tswitch bench's differential Q at 4 GHz is 3.10 to 4.49 at tt
   against an aim of 5. With the tank tuned by a lossless capacitor it is

@@ -99,9 +99,7 @@ def read_model(folder, name, columns):
 
 def split_where(where):
     """Corner and sample number of a 'where' entry (sample None at a corner)."""
-    corner = max((name for name in CORNERS if where.startswith(name)), key=len, default=None)
-    if corner is None:
-        raise SystemExit(f"no corner in where entry {where!r}")
+    corner = max((name for name in CORNERS if where.startswith(name)), key=len, default="")
     sample = re.search(r"sample\D*(\d+)", where[len(corner):])
     return corner, int(sample.group(1)) if sample else None
 
