@@ -6,8 +6,10 @@ CONFIG  := signoff/auric_tank.toml
 PYTHON  ?= python3
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+RUN     ?= build/signoff/auric_tank
+EXTRA   ?= $(wildcard build/signoff/auric_core build/blocks build/disabled)
 
-.PHONY: typical blocks disabled crossings map map-time layout pex test pytest signoff pending clean
+.PHONY: typical blocks disabled crossings map map-time datasheet layout pex test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
 typical: pex
@@ -44,6 +46,10 @@ map-time: pex
 	$(MAP_TIME) csv $(MAP_OUT)/transistors $(MAP_CSV) --modes $(MAP_MODES)
 	$(MAP_TIME) timed $(MAP_OUT)/model.cpu -- $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(MAP_OUT)/model
 	$(MAP_TIME) ratio $(MAP_OUT)/transistors.cpu $(MAP_OUT)/model.cpu $(MAP_CSV) $(MAP_OUT)/ratio.txt
+
+# datasheet plots and tables from finished runs, outside CI
+datasheet:
+	$(PYTHON) doc/plots.py $(RUN) $(EXTRA)
 
 # drawn core and its picture
 layout:
