@@ -410,10 +410,53 @@ at tt, row disabled_current), and both outputs stay below 7 uV.
 
 ngspice has no periodic noise analysis, and its devices are silent in
 transient, so the phase noise is an estimate. The Python model takes the
-core's noise from .noise at its operating point and the loaded tank Q,
-and gives Leeson's estimate at 1 MHz offset at each mode's centre (code 4
-and mid-tuning). The figures are in doc/data/noise.csv (``make map``) and
-in the rows phase_noise and phase_noise_stretch of section 5.
+noise current across the tank from .noise of the whole oscillator at its
+operating point, with a noiseless 0.1 ohm across tp and tn, and the slope
+of the loaded tank's susceptance, and gives Leeson's estimate at 1 MHz
+offset at each mode's centre (code 4 and mid-tuning), without a flicker
+corner. With the pair's small-signal noise at the operating point it is
+pessimistic for a core whose devices are off for part of each cycle. The
+feed resistors of the core's NMOS gates make 3 to 12 % of the noise. The
+table below gives the worst corner of each mode (doc/data/noise.csv,
+``make map``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Mode
+     - f0 (GHz)
+     - Loaded Q
+     - Noise factor
+     - Swing (mVpp)
+     - L(1 MHz) (dBc/Hz)
+   * - series
+     - 2.163
+     - 1.98
+     - 4.50
+     - 1595
+     - -112.8 (ss_hot)
+   * - primary
+     - 2.616
+     - 2.08
+     - 3.63
+     - 1321
+     - -112.0 (ss_hot)
+   * - secondary
+     - 3.270
+     - 2.48
+     - 3.39
+     - 1241
+     - -111.8 (ss_hot)
+   * - parallel
+     - 4.206
+     - 3.64
+     - 3.52
+     - 1296
+     - -112.9 (ss_hot)
+
+The worst estimate, -111.75 dBc/Hz, meets the specification's -105 dBc/Hz
+and the -110 dBc/Hz stretch row.
 
 .. figure:: img/phase_noise.png
    :width: 90 %
@@ -424,12 +467,15 @@ in the rows phase_noise and phase_noise_stretch of section 5.
 11 Tuning-range figure of merit
 ===============================
 
-FoM_T is the figure of merit of the oscillator with its tuning range
-included. The model computes it for every mode and corner from the phase
-noise estimate of section 10 and the core, bias and buffer power
-(doc/data/noise.csv, ``make map``), and it is given in the row
-fom_t_stretch of section 5. The specification sets a stretch figure of
--190 dBc/Hz, which gates nothing.
+FoM_T = L(1 MHz) - 20 log10(f0 TR / 10 / 1 MHz) + 10 log10(P / 1 mW), with
+the tuning range TR in percent, so that a 10 % range adds nothing to the
+plain figure of merit. The model takes L and f0 at each mode's centre, TR
+over the whole tuning map of that corner (200 (f_max - f_min) / (f_max +
+f_min), 84 to 90 %) and P as the core, bias and buffer power of the
+transistor reference at that mode's centre. It lies between -190.74
+dBc/Hz (series, ss_hot) and -200.83 dBc/Hz (parallel, ss_cold), and meets
+the -190 dBc/Hz stretch figure, which gates nothing (doc/data/noise.csv,
+``make map``).
 
 12 Layout
 =========
@@ -462,13 +508,14 @@ The following were not simulated, or stay open:
 - The bias, varactor and buffer are not drawn. They are simulated as
   schematics with estimated wire loads, and the tank wiring outside the
   core as 30 fF a node.
-- Phase noise and FoM_T are estimates from the model. The model is not
-  built yet, so the rows model_agreement and phase_noise stay pending and
-  sections 10 and 11 and the tuning curves of section 6 wait for its
-  files.
-- Adjacent codes are shown to overlap from the tank's AC resonance (row
-  code_overlap). Their overlap in oscillation at the largest swing (ff_hot,
-  codes 0 and 1) waits for the model's transistor reference points.
+- Phase noise and FoM_T are estimates from the model. The model's
+  frequency is within 2 % of the transistors at code 4 and mid-tuning at
+  every corner, but by 1.93 % in the secondary mode at ss_cold
+  (model_margin).
+- Adjacent codes overlap from the tank's AC resonance (row code_overlap)
+  and, for codes 0 and 1 where the swing is largest, in oscillation on
+  transistors by at least 50.5 MHz (ss_cold, series; row
+  code_overlap_oscillation). Codes 2 to 7 are not run in oscillation.
 - Mismatch was run at tt only, over 10 fixed-seed samples, for start-up,
   power and buffer output.
 - The block benches ran at tt and ss_hot only, so the block figures of
@@ -476,8 +523,9 @@ The following were not simulated, or stay open:
 - The settings 010 and 100 stay within the ratings, but their bands are
   not characterised. A mode change while the oscillator runs was not
   simulated. The power-up order is covered by the ratings bench.
-- The start-up band search (its logic, bench and flow) is not built yet,
-  and its four rows stay pending.
+- The start-up band search was run in Icarus around the model's table and
+  through the stock OpenROAD flow, but not against the transistor-level
+  oscillator (Auric-tank start-up band search, section 6).
 - Frequency pushing by the supply, pulling by the load and the noise of
   vtune were not simulated.
 - The specification sets the power limit at typical only. At ff_hot the
