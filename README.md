@@ -16,6 +16,14 @@ Both configurations simulate it extracted (capacitance only), with its
 parallel fingers merged by `make pex`. The bias, varactor and buffer are
 not drawn and are simulated as schematics with estimated wire loads.
 
+A Python model (python/auric_tank/model.py) computes the frequency, swing
+and tuning gain of every mode, code and tuning voltage from the loaded
+two-node tank and the block simulations at the same corner, with a
+Leeson phase-noise estimate from .noise and the figure of merit FoM_T. A
+start-up band search in SystemVerilog (rtl/band_search.sv) picks the
+mode and bank code for a target frequency. The datasheet is
+doc/datasheet.rst.
+
 ## 1 Block diagram
 
 ```
@@ -73,14 +81,23 @@ the drawn core's own configuration, which ended SIGNOFF PASS.
 | band_end_output (% of vdd) | at least 90 | 102.9 | ff_hot | extracted core | met |
 | lv_rating (V) | at most 1.65 | 1.50 | ff_hot | extracted core | met |
 | hv_gate_rating (V) | at most 3.3 | 2.89 | ff_hot | extracted core | met |
-| model_agreement, phase_noise | | | | | the model is not built yet |
-| search rows | | | | | the band search is not built yet |
+| code_overlap_oscillation (MHz) | at least 30 | 50.5 | ss_cold | extracted core | met |
+| model_agreement (%) | at most 2 | 1.925 | ss_cold | model against extracted core | met |
+| phase_noise (dBc/Hz) | at most -105 | -111.75 | ss_hot | model | met |
+| phase_noise_stretch (dBc/Hz) | at most -110 | -111.75 | ss_hot | model | met (stretch) |
+| fom_t_stretch (dBc/Hz) | at most -190 | -190.74 | ss_hot | model | met (stretch) |
+| search_function (targets) | at most 0 | 0 | | Icarus | met |
+| search_reset (outputs) | at most 0 | 0 | | Icarus | met |
+| search_routed (violations) | at most 0 | 0 | | OpenROAD flow | met |
+| search_slack (ns) | at least 0 | 0.194 | fast corner, hold | OpenROAD flow | met |
 
-The last three rows above the model are the project's own: the buffer
-output at both band ends of every mode, and the device voltages against
-the ratings of the SG13G2 Process Specification (sections 2.1, 2.2 and
-2.4), in every switch setting and through a power-up in the documented
-order (vdd, then en, then vhv).
+band_end_output, lv_rating, hv_gate_rating and code_overlap_oscillation
+are the project's own rows: the buffer output at both band ends of every
+mode, the device voltages against the ratings of the SG13G2 Process
+Specification (sections 2.1, 2.2 and 2.4) in every switch setting and
+through a power-up in the documented order (vdd, then en, then vhv), and
+the overlap of codes 0 and 1 in oscillation, from the model bench's
+transistor runs at both tuning ends.
 
 ## 3 Block figures
 
@@ -119,8 +136,9 @@ both outputs below 10 uV (`make disabled`, 2026-12-23).
 
 The project needs these tools, which it does not install itself: `signoff`
 (the sign-off command, read `signoff help`), ngspice 45 with the OSDI models
-of the kit, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Python 3.11
-with pytest and NumPy runs the tests.
+of the kit, KLayout, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD
+with the stock OpenROAD flow at `$FLOW_HOME`, and the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`. Python 3.11 with pytest and NumPy runs the tests.
 
 The main job runs the whole oscillator at the typical corner and prints
 each mode's frequency, tank swing and output swing, at both band ends and
@@ -135,6 +153,18 @@ pending list. This is what CI calls:
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed stands in signoff/pending with its reason.
+
+The model runs in CI as the command bench `model` at every corner. The
+target below runs it at the four corners outside CI and gathers its
+tuning map, reference points and noise table into doc/data/ and the
+sub-band table of the band search's testbench into
+tests/cases/band_table.txt, which are committed as generated files:
+
+    make map
+
+The band search's testbench and its layout flow run in CI as the command
+benches `search` and `flow`, and alone as `make search` and `make flow`
+(Auric-tank start-up band search, sections 4 and 5).
 
 The datasheet's plots and tables are made outside CI from finished runs
 and committed. `make datasheet` reads the sign-off run in
