@@ -204,46 +204,40 @@ corners and best-case passives and 3.6 V at ff_hot.
 
 The runs named in the table are listed below. Each was made on
 2026-12-23 from the committed circuits and benches, with the core drawn
-and extracted by ``make pex``, one simulation at a time on one core
-(``-j 1``).
+and extracted by ``make pex``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 50 30
+   :widths: 26 46 28
 
    * - Run
      - Command
      - Rows
+   * - /tmp/clean/build/signoff/auric_tank and auric_core
+     - ``bash .ci/run`` (``make test``) on a clean clone of main with an
+       empty HOME, the sign-off run of both configurations, which ended
+       SIGNOFF PASS for each
+     - every row of the specification and the project's own rows,
+       f_max_drawn, sections 6 to 11
    * - /tmp/ds-corners
      - ``signoff sim signoff/auric_tank.toml coverage tuning startup
        function loop ratings disabled --corner tt,ss_cold,ss_hot,ff_hot
        --samples 0 -j 1 --out /tmp/ds-corners``
-     - every row at the corners, disabled_current, sections 6 to 9
-   * - /tmp/ds-drawn
-     - ``signoff sim signoff/auric_core.toml coverage --corner
-       tt,ss_cold,ss_hot,ff_hot -j 1 --out /tmp/ds-drawn``
-     - f_max_drawn
+     - disabled_current, the settings 010 and 100 (section 2), the loop
+       opened in small signal (section 8), iref of 50 uA (section 9)
    * - /tmp/ds-blocks
      - ``signoff sim signoff/auric_tank.toml xcore tswitch varactor bank
        buffer --corner tt,ss_hot --samples 0 -j 1 --out /tmp/ds-blocks``,
        the benches and corners of ``make blocks``
      - block figures, section 4
-   * - /tmp/ds-smp-BENCH
-     - ``signoff sim signoff/auric_tank.toml BENCH --corner tt --samples 10
-       -j 1 --out /tmp/ds-smp-BENCH`` for the function, coverage and
-       startup benches
-     - startup_mismatch, power_mismatch, function_mismatch
    * - doc/data
-     - ``make map``, the Python model
-     - model_agreement, phase_noise, phase_noise_stretch, fom_t_stretch,
-       tuning_gain
+     - ``make map``, the model bench at the four corners
+     - tuning_gain, the tuning map, the reference points and the noise
+       table
 
-The corners were given on the command line, which runs the rows power and
-function_typical at every corner as well. Their table entries keep only
-the corner that the rows name (tt), and the power at the other corners is
-given in section 9. Every row of the results table in the README (the
-clean-clone sign-off run of 2026-12-23, ``make test``) has the same worst
-figure and the same corner in these runs.
+For every row that both runs make, the worst figure of /tmp/ds-corners
+and its corner are the same as the sign-off run's. The README's results
+table comes from the same sign-off run.
 
 6 Sub-band map and tuning
 =========================
@@ -261,7 +255,7 @@ with it.
 .. figure:: img/subbands.png
    :width: 100 %
 
-   Sub-bands at each corner, code 0 (top of each mode) to 7 (/tmp/ds-corners).
+   Sub-bands at each corner, code 0 (top of each mode) to 7 (clean-clone sign-off run).
 
 The band ends in oscillation are listed below for each mode and corner.
 The low end is code 7 with most varactor capacitance, and the high end
@@ -283,7 +277,7 @@ rises.
 
    Frequency against vtune at tt. Lines are the model and circles its
    transistor reference points (``make map``), triangles the band ends in
-   oscillation (/tmp/ds-corners).
+   oscillation (clean-clone sign-off run).
 
 7 Swing
 =======
@@ -301,7 +295,7 @@ series mode at code 0 with least varactor capacitance at ff_hot.
    :width: 90 %
 
    Differential tank swing over the band. Markers are the transistors at
-   the band ends (/tmp/ds-corners), lines the model at tt and circles its
+   the band ends (clean-clone sign-off run), lines the model at tt and circles its
    transistor reference points (``make map``).
 
 The buffer output stays above 90 % of vdd into the 20 fF divider load at

@@ -34,8 +34,12 @@ SPEC_ROWS = (
     "swing", "band_end_output", "startup", "startup_mismatch",
     "power", "power_mismatch", "function_typical", "function",
     "function_mismatch", "bias_stability", "lv_rating", "hv_gate_rating",
-    "model_agreement", "phase_noise", "phase_noise_stretch", "fom_t_stretch",
+    "code_overlap_oscillation", "model_agreement", "phase_noise",
+    "phase_noise_stretch", "fom_t_stretch",
 )
+
+# rows whose figure the model computes, in the sign-off run or from make map
+MODEL_ROWS = ("model_agreement", "phase_noise", "phase_noise_stretch", "fom_t_stretch")
 
 # The block benches include their blocks' schematics; every other bench runs
 # the drawn core as extracted.
@@ -350,6 +354,9 @@ def characteristics(runs, specs, model_data, data):
     table = []
     for name in SPEC_ROWS:
         row = spec_row(name, specs[name], runs)
+        if row and name in MODEL_ROWS:
+            row["source"] = "model"
+            model.pop(name, None)
         row = row or model.pop(name, None)
         if row is None:
             spec = specs[name]

@@ -69,7 +69,7 @@ the drawn core's own configuration, which ended SIGNOFF PASS.
 | f_max_drawn (GHz) | at least 5.0 | 5.061 | ff_hot | extracted core | met |
 | mode_overlap (MHz) | at least 30 | 54.2 | ff_hot | extracted core | met |
 | code_overlap (MHz) | at least 30 | 38.0 | ss_hot | extracted core | met |
-| swing (mVpp) | at least 400 | 1026 | ss_hot | extracted core | met |
+| swing (mVpp) | at least 400 | 1025.5 | ss_hot | extracted core | met |
 | startup (ns) | at most 30 | 17.1 | ss_hot | extracted core | met |
 | startup_mismatch (ns) | at most 30 | 13.1 | tt, sample 2 | extracted core | met |
 | power (mW, tt) | at most 8 | 7.85 | tt | extracted core | met |
@@ -177,12 +177,17 @@ files in doc/data/. It needs matplotlib besides NumPy
     make datasheet
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME,
-both configurations, 2026-12-23) took 15.8 minutes of wall time on this
-machine, which `nproc` gives as 8 cores, and 103 minutes of CPU (102.2
-user, 1.0 system). One loop bench run at a slow corner is the longest
-single run, about 4 minutes. `make pex` merges the extracted core's 604
-fingers into 36 instances, which brings one top-of-band transient of the
-extracted core from about 150 s to about 23 s.
+both configurations, 2026-12-23) ended SIGNOFF PASS for both. It took
+45.8 minutes of wall time on this machine, which `nproc` gives as 8
+cores, while the transistor tuning map below ran on three more cores, and
+270 minutes of CPU (268 user, 2 system). The model bench runs its decks
+side by side, one thread each, and takes about 2.7 minutes of wall time
+and 10 minutes of CPU at one corner when run alone. Its planted fault
+runs it again at every corner. The loop bench is the longest single run,
+about 4 minutes alone and 15 minutes in that loaded run. `make pex`
+merges the extracted core's 604 fingers into 36 instances, which brings
+one top-of-band transient of the extracted core from about 150 s to
+about 23 s.
 
 The tuning map on transistors runs outside CI. It covers each mode and code
 at 21 tuning voltages from 0.15 V to vdd - 0.15 V at tt, and the
