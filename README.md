@@ -181,8 +181,9 @@ both configurations, 2026-12-23) ended SIGNOFF PASS for both. It took
 45.8 minutes of wall time on this machine, which `nproc` gives as 8
 cores, while the transistor tuning map below ran on three more cores, and
 270 minutes of CPU (268 user, 2 system). The model bench runs its decks
-side by side, one thread each, and takes about 2.7 minutes of wall time
-and 10 minutes of CPU at one corner when run alone. Its planted fault
+side by side, one thread each, and took 2.7 minutes of wall time and 10
+minutes of CPU at ss_cold in a run of its own while other jobs shared
+the machine. Its planted fault
 runs it again at every corner. The loop bench is the longest single run,
 about 4 minutes alone and 15 minutes in that loaded run. `make pex`
 merges the extracted core's 604 fingers into 36 instances, which brings
