@@ -201,14 +201,22 @@ ratio to build/map-time/ratio.txt. MAP_MODES selects the modes (0 series,
 
     make map-time
 
-One parallel-mode run of 168 points took 4109 s of CPU and 17.6 minutes
-of wall time at four cores, so the whole map of 672 points would take
-about 70 minutes of wall time. The committed map therefore holds the
-series and parallel modes only (`make map-time MAP_MODES=0,3`,
-2026-12-23). Its 336 points took 7491 s of CPU (7456 user, 36 system),
-about 22 s a point, and 37.5 minutes of wall time while other jobs shared
-the machine. Every point oscillated. The model bench did not exist yet,
-so the target stopped there and no ratio was written.
+One run of the whole target at tt (`make map-time MAP_JOBS=3`,
+2026-12-23, on a checkout whose model bench still ran its decks one after
+another) gave the record below. Every one of the 672 points oscillated.
+The transistor map ran 2 hours 5 minutes of wall time on three cores
+while other jobs shared the machine, and was held stopped for part of
+the sign-off run.
+
+| Run | CPU (s) |
+|---|---|
+| transistor map, 672 points | 12803.5 |
+| model bench at tt, whose map has the same 672 points | 508.9 |
+| ratio | 25.2 |
+
+The model bench's time includes its 20 transistor reference transients
+and the block simulations, so the map itself costs far less than the
+ratio shows.
 
 ## 5 Files
 
