@@ -75,7 +75,7 @@ xcore         tp  tn  t2  t3  vbn  sw1  sw2  sw3  b0  b1  b2  vddcore  0  core
 xtransformer  tp  t2  t3  tn  transformer
 xbias         iref  en  tp  tn  vbn  vfb  vdd  0  bias
 vbreak        vbn  vfb  dc 0 ac 0
-xvaractor     tp  tn  vtune  0  varactor
+xvaractor     tp  tn  vtune  vdd  0  varactor
 xbuffer       tp  tn  outp  outn  en  vdd  0  buffer
 
 * estimated wiring, as in auric_tank

@@ -6,8 +6,8 @@
 * sg13_lv device that the tank reaches is held to 1.65 V. It rates the
 * sg13_hv gate at 3.3 V (section 2.4), which the bench holds for the gate to
 * either channel end of every tank switch. Every switch setting is run, 000
-* and 111 included, at code 0 and least varactor capacitance, where the
-* swing is largest.
+* and 111 included, at code 0, where the swing is largest, and at both ends
+* of vtune, since the varactor gates see their largest voltage at the top.
 
 .include $ROOT/benches/fixture.sp
 .csparam vddc = {vdd}
@@ -20,23 +20,25 @@ save xdut.xcore.xxcore_gn1 xdut.xcore.xxcore_gn2
 save xdut.xcore.xbank_a0 xdut.xcore.xbank_b0p xdut.xcore.xbank_g0
 save xdut.xcore.xbank_a1 xdut.xcore.xbank_b1p xdut.xcore.xbank_g1
 save xdut.xcore.xbank_a2 xdut.xcore.xbank_b2p xdut.xcore.xbank_g2
-save xdut.xvaractor.gp xdut.xvaractor.gn
+save xdut.xvaractor.gp xdut.xvaractor.gn xdut.xvaractor.vgb
 save xdut.xbias.grepp xdut.xbias.grepn
 save xdut.xbuffer.gate_p xdut.xbuffer.mid_p xdut.xbuffer.gate_n xdut.xbuffer.mid_n
 save outp outn
 
 alterparam code = 0
-alterparam vtune_v = 0.15
 
-* settings in the order sw1 sw2 sw3
-let setting = 0
-while setting lt 8
+* settings in the order sw1 sw2 sw3, each at both tuning ends
+let case = 0
+while case lt 16
+  let setting = floor(case/2)
   let s1 = floor(setting/4)
   let s2 = floor(setting/2) - 2*floor(setting/4)
   let s3 = setting - 2*floor(setting/2)
+  let vt = 0.15 + (case - 2*setting)*(vddc - 0.3)
   alterparam sw1_on = $&s1
   alterparam sw2_on = $&s2
   alterparam sw3_on = $&s3
+  alterparam vtune_v = $&vt
   reset
 
   tran 5p 15n 0 5p
@@ -49,7 +51,7 @@ while setting lt 8
   let tp = v(xdut.tp)
   let tn = v(xdut.tn)
   let vd = v(vdd)
-  let lv = vector(40)
+  let lv = vector(41)
 
   * core pair
   let lv[0]  = vecmax(win*abs(tp - tn))
@@ -100,6 +102,7 @@ while setting lt 8
   let lv[37] = vecmax(win*abs(v(xdut.xbuffer.mid_n) - v(outn)))
   let lv[38] = vecmax(win*abs(vd))
   let lv[39] = vecmax(win*abs(v(xdut.vbn)))
+  let lv[40] = vecmax(win*abs(vd - v(xdut.xvaractor.vgb)))
 
 * ----------------------------------------------------------------------------
 * sg13_hv gate to channel
@@ -116,18 +119,18 @@ while setting lt 8
   let hv_max = vecmax(hv)
   let worst_pair = 0
   let k = 0
-  while k lt 40
+  while k lt 41
     if lv[k] = lv_max
       let worst_pair = k
     end
     let k = k + 1
   end
   let swing = vecmax(win*(tp - tn)) - vecmin(win*(tp - tn) + 10*(1 - win))
-  echo "setting $&s1$&s2$&s3: tank $&swing Vpp, worst sg13_lv pair $&worst_pair"
+  echo "setting $&s1$&s2$&s3 at vtune $&vt V: tank $&swing Vpp, worst sg13_lv pair $&worst_pair"
   echo "v_lv_max_v = $&lv_max"
   echo "v_hv_gate_max_v = $&hv_max"
   destroy all
-  let setting = setting + 1
+  let case = case + 1
 end
 
 * ----------------------------------------------------------------------------
@@ -136,6 +139,7 @@ end
 * vdd ramps over 10 ns with en low, en rises at 12 ns and the switch pins
 * rise to vhv from 15 ns, in each mode setting. The switch gates are held
 * from the start of the run, since the stress of a late vhv is the point.
+alterparam vtune_v = 0.15
 alterparam vdd_ns = 10
 alterparam en_ns = 12
 alterparam vhv_ns = 15

@@ -9,7 +9,7 @@ VTN  tn    0  dc 0.6  ac -0.5  sin(0.6 -0.3 4e9)
 VTU  vtune 0  dc 0.6
 VDD  vdd   0  dc {vdd}
 
-X1 tp tn vtune 0 varactor
+X1 tp tn vtune vdd 0 varactor
 
 .option method=gear reltol=1e-4
 

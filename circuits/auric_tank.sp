@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt auric_tank vdd vss iref en sw1 sw2 sw3 b2 b1 b0 vtune outp outn
+.param ccside = 77.4u
 
 * drawn core and transformer
 xcore         tp  tn  t2  t3  vbn  sw1  sw2  sw3  b0  b1  b2  vdd  vss  core
@@ -10,7 +11,7 @@ xtransformer  tp  t2  t3  tn  transformer
 
 * bias and tuning
 xbias         iref  en  tp  tn  vbn  vbn  vdd  vss  bias
-xvaractor     tp  tn  vtune  vss  varactor
+xvaractor     tp  tn  vtune  vdd  vss  varactor
 
 * output
 xbuffer       tp  tn  outp  outn  en  vdd  vss  buffer
@@ -27,5 +28,12 @@ cwtank  tp   tn   10f
 cwt2    t2   vss  20f
 cwt3    t3   vss  20f
 cwvbn   vbn  vss  20f
+
+* varactor coupling-cap plates
+* The bottom plate of XCP and XCN sits on the tank node over substrate. At
+* the extraction rules' 7.8 aF/um2 (the highest corner) and 53 aF/um of edge,
+* a side of ccside carries the capacitance below.
+cplatep tp   vss  {7.8e-6*ccside*ccside + 53e-12*4*ccside}
+cplaten tn   vss  {7.8e-6*ccside*ccside + 53e-12*4*ccside}
 
 .ends auric_tank

@@ -13,6 +13,10 @@ xrmidlo vmid vss  vss rppd w=0.5u l=16u b=11   $ matched to the upper leg
 * ----------------------------------------------------------------------------
 * Bit 0, one unit
 * ----------------------------------------------------------------------------
+* Drawn, each bit switches more capacitance than its share of units, and
+* more so the larger bits, so the carry steps 1 to 2, 3 to 4 and 5 to 6 were
+* up to 12 fF larger than the others and took the code overlap in
+* oscillation to 19 MHz at ss_cold. Bits 0 and 1 have wider units to match.
 * control
 xinv0an bn0 b0  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv0ap bn0 b0  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
@@ -28,8 +32,8 @@ xrp0a   a0 d0 vss rppd w=0.5u l=12u b=7                     $ 54 kohm, code 0 Q 
 xrp0b   b0p d0 vss rppd w=0.5u l=12u b=7
 
 * capacitors
-xc0a    tp a0  cap_cmim w=11.9u l=11.9u                     $ 214 fF unit, wide enough for the mode overlap at ff_hot, one code step inside the varactor range
-xc0b    tn b0p cap_cmim w=11.9u l=11.9u
+xc0a    tp a0  cap_cmim w=12.57u l=11.9u                    $ 226 fF, the 214 fF unit trimmed up so that steps 1 to 2 and 3 to 4 match the others
+xc0b    tn b0p cap_cmim w=12.57u l=11.9u
 
 * switch
 xsw0    a0 g0 b0p vss sg13_lv_nmos w=40u l=0.13u ng=16      $ Q near 40 at 2 GHz, Coff keeps code 0 under 80 fF
@@ -52,10 +56,10 @@ xrp1a   a1 d1 vss rppd w=0.5u l=12u b=7
 xrp1b   b1p d1 vss rppd w=0.5u l=12u b=7
 
 * capacitors
-xc1a1   tp a1  cap_cmim w=11.9u l=11.9u
-xc1a2   tp a1  cap_cmim w=11.9u l=11.9u
-xc1b1   tn b1p cap_cmim w=11.9u l=11.9u
-xc1b2   tn b1p cap_cmim w=11.9u l=11.9u
+xc1a1   tp a1  cap_cmim w=12.07u l=11.9u                    $ 217 fF, trimmed up for the step 3 to 4
+xc1a2   tp a1  cap_cmim w=12.07u l=11.9u
+xc1b1   tn b1p cap_cmim w=12.07u l=11.9u
+xc1b2   tn b1p cap_cmim w=12.07u l=11.9u
 
 * switch
 xsw1    a1 g1 b1p vss sg13_lv_nmos w=80u l=0.13u ng=32      $ twice bit 0
@@ -78,7 +82,7 @@ xrp2a   a2 d2 vss rppd w=0.5u l=12u b=7
 xrp2b   b2p d2 vss rppd w=0.5u l=12u b=7
 
 * capacitors
-xc2a1   tp a2  cap_cmim w=11.9u l=11.9u
+xc2a1   tp a2  cap_cmim w=11.9u l=11.9u                     $ 214 fF unit, sets the mode overlap with bits 0 and 1
 xc2a2   tp a2  cap_cmim w=11.9u l=11.9u
 xc2a3   tp a2  cap_cmim w=11.9u l=11.9u
 xc2a4   tp a2  cap_cmim w=11.9u l=11.9u

@@ -26,7 +26,7 @@ xs2   t2  g2  t4  vss  sg13_hv_nmos  w=10u  l=0.6u  ng=1  m=36  ad=1.9p  as=1.98
 xrg2  sw2 g2  vss      rppd          w=0.5u l=40u   b=0                                                   ; about 21 kohm
 
 * S3, primary end to secondary top
-xs3   t2  g3  t3  vss  sg13_hv_nmos  w=10u  l=0.6u  ng=1  m=44  ad=1.9p  as=1.968p  pd=10.38u  ps=10.85u  ; series-mode current against 10.7 ohm; off across the tank in the parallel mode
+xs3   t2  g3  t3  vss  sg13_hv_nmos  w=10u  l=0.6u  ng=1  m=22  ad=1.9p  as=1.968p  pd=10.38u  ps=10.85u  ; half of S1's width: the series mode has swing to spare, and the off capacitance sits across the parallel band top
 xrg3  sw3 g3  vss      rppd          w=0.5u l=40u   b=0                                                   ; about 21 kohm
 
 .ends tswitch

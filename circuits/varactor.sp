@@ -1,7 +1,7 @@
 * ============================================================================
 * varactor.sp  Inversion-mode PMOS varactor pair on the tuning pin
 * ============================================================================
-.subckt varactor tp tn vtune vss
+.subckt varactor tp tn vtune vdd vss
 
 * coupling capacitors
 * The bottom plate faces the tank, where its substrate parasitic is one more
@@ -19,8 +19,19 @@ XCN gn tn cap_cmim w=77.4u l=77.4u   ; as XCP
 XMP vtune gp vtune vtune sg13_lv_pmos w=2u l=0.35u ng=1 m=46 rfmode=1   ; l=0.35u halves the least C per fF of range, Q near 5 at threshold, 2 um as good as wider
 XMN vtune gn vtune vtune sg13_lv_pmos w=2u l=0.35u ng=1 m=46 rfmode=1   ; 46 cells give one 214 fF bank step plus about 38 MHz of code overlap
 
-* gate bias from vss
-XRP gp vss vss rppd w=0.5u l=19u b=3  ; 40 kohm, a sixth of the loss at least vtune, 80 kohm adds 1.7 fF
-XRN gn vss vss rppd w=0.5u l=19u b=3  ; as XRP
+* gate bias
+* Three diodes below vdd set vgb near vss at slow process and cold, where the
+* varactor needs all of vtune to reach inversion, and near 0.27 V at fast
+* process and hot, where it holds the gate oxide inside its rating at the
+* top of vtune and takes the least capacitance further into depletion.
+xpgb  gb1  gb1  vdd  vdd  sg13_lv_pmos  w=1u  l=1u  ng=1   ; tracks the varactor threshold
+xngb1 gb1  gb1  gb2  vss  sg13_lv_nmos  w=1u  l=1u  ng=1
+xngb2 gb2  gb2  vgb  vss  sg13_lv_nmos  w=1u  l=1u  ng=1
+xrgb  vgb  vss  vss       rppd          w=0.5u l=400u b=0   ; under 1.5 uA at ff_hot, diodes in weak inversion
+xcgb  vgb  vss            cap_cmim      w=58u  l=58u       ; 5 pF, the bias noise corner near 200 kHz
+
+* gate feeds
+XRP gp vgb vss rppd w=0.5u l=19u b=3  ; 40 kohm, a sixth of the loss at least vtune, 80 kohm adds 1.7 fF
+XRN gn vgb vss rppd w=0.5u l=19u b=3  ; as XRP
 
 .ends varactor

@@ -16,10 +16,11 @@ FEED      = dict(w=2.0,   l=3.5,  b=0)             # xrf1, xrf2
 
 SWITCH    = {"s1": dict(w=10.0,  l=0.6,  ng=1,  m=68),
              "s2": dict(w=10.0,  l=0.6,  ng=1,  m=36),
-             "s3": dict(w=10.0,  l=0.6,  ng=1,  m=44)}
+             "s3": dict(w=10.0,  l=0.6,  ng=1,  m=22)}
 GATE_FEED = dict(w=0.5,   l=40.0, b=0)             # xrg1 to xrg3
 
 UNIT      = dict(w=11.9,  l=11.9)                  # bank unit capacitor
+UNIT_W    = [12.57, 12.07, 11.9]                   # unit width of bits 0, 1, 2
 BANK_SW   = [dict(w=40.0,  l=0.13, ng=16, m=1),    # xsw0
              dict(w=80.0,  l=0.13, ng=32, m=1),    # xsw1
              dict(w=160.0, l=0.13, ng=64, m=1)]    # xsw2
@@ -299,7 +300,7 @@ grid_x1 = -grid_x0
 
 # inner tank buses at -XI and +XI, just clear of the pairs and the bank switches
 bank_half = max((p["right"] - p["left"]) / 2 for p in map(strap_plan, BANK_SW))
-XI = snap(max(grid_x1 + 5.0, bank_half + 1.0 + UNIT["w"] / 2 + 0.6))
+XI = snap(max(grid_x1 + 5.0, bank_half + 1.0 + max(UNIT_W) / 2 + 0.6))
 
 bits = [1, 2, 4]
 unit_pitch = UNIT["l"] + 1.2 + CAP_GAP
@@ -610,11 +611,11 @@ for bit, count in enumerate(bits):
         cx = sign * XI
         for k in range(count):
             my = y_hi - (k + 1) * unit_pitch + 0.6 + CAP_GAP / 2
-            place("cmim", {"w": um(UNIT["w"]), "l": um(UNIT["l"])}, cx - UNIT["w"] / 2, my)
+            place("cmim", {"w": um(UNIT_W[bit]), "l": um(UNIT["l"])}, cx - UNIT_W[bit] / 2, my)
             vias("tv2", cx - BUS / 2, my + 0.41, cx + BUS / 2, my + UNIT["l"] - 0.41)
         # one Metal5 plate for the group
-        box("m5", cx - UNIT["w"] / 2 - 0.6, y_lo + CAP_GAP / 2,
-            cx + UNIT["w"] / 2 + 0.6, y_hi - CAP_GAP / 2)
+        box("m5", cx - UNIT_W[bit] / 2 - 0.6, y_lo + CAP_GAP / 2,
+            cx + UNIT_W[bit] / 2 + 0.6, y_hi - CAP_GAP / 2)
     spec = BANK_SW[bit]
     ng, w = fingers(spec)
     wf = snap(w / ng)
@@ -624,7 +625,7 @@ for bit, count in enumerate(bits):
     for side, sign in (("L", -1), ("R", 1)):
         s = dev["spines"][side]
         stack("m4", "m5", *s)
-        edge = sign * (XI - UNIT["w"] / 2 - 0.6)
+        edge = sign * (XI - UNIT_W[bit] / 2 - 0.6)
         box("m5", min(s[0], edge), s[1], max(s[2], edge), s[3])
     # substrate strip under the switch, tied to the vss lane
     sy = y_sw - 2.6
