@@ -203,11 +203,16 @@ module band_search_tb;
   // --------------------------------------------------------------------------
   // Searches
   // --------------------------------------------------------------------------
-  int  target_khz [MAX_TARGETS];
-  int  targets;
-  int  failures     = 0;
-  int  least_margin = 1_000_000_000;
-  real longest_us   = 0.0;
+  int    target_khz [MAX_TARGETS];
+  int    targets;
+  int    failures         = 0;
+  int    held_targets     = 0;
+  int    least_margin     = 1_000_000_000;
+  int    least_khz        = 0;
+  real   longest_us       = 0.0;
+  int    all_least_margin = 1_000_000_000;
+  real   all_longest_us   = 0.0;
+  string corner_summary [MAX_CORNERS];
 
   function automatic string mode_name(int mode);
     case (mode)
@@ -275,7 +280,11 @@ module band_search_tb;
     if (mode >= 0) begin
       margin = khz - f_low[corner_now][band];
       if (f_high[corner_now][band] - khz < margin) margin = f_high[corner_now][band] - khz;
-      if (held && margin < least_margin) least_margin = margin;
+      if (held) held_targets++;
+      if (held && margin < least_margin) begin
+        least_margin = margin;
+        least_khz    = khz;
+      end
       $display("%-8s %8.3f  %-9s %0d  %8.3f %8.3f  %6.1f  %6.1f  %s", corner_name[corner_now],
                khz / 1.0e6, mode_name(mode), code, f_low[corner_now][band] / 1.0e6,
                f_high[corner_now][band] / 1.0e6, margin / 1.0e3, took_us, held ? "held" : "MISSED");
@@ -303,17 +312,29 @@ module band_search_tb;
 
     $display("corner   target    mode      code f_low    f_high   (GHz)  margin (MHz)  search (us)");
     for (int corner = 0; corner < corners; corner++) begin
-      corner_now = corner;
+      corner_now   = corner;
+      least_margin = 1_000_000_000;
+      longest_us   = 0.0;
       make_targets(corner);
       for (int index = 0; index < targets; index++) search(target_khz[index]);
+      if (least_margin < all_least_margin) all_least_margin = least_margin;
+      if (longest_us > all_longest_us) all_longest_us = longest_us;
+      corner_summary[corner] = $sformatf("%-8s %3d targets, least margin %5.1f MHz at %5.3f GHz, longest search %5.1f us",
+                                         corner_name[corner], targets, least_margin / 1.0e3,
+                                         least_khz / 1.0e6, longest_us);
     end
 
     count_unknown("after the searches");
-    $display("least margin of a held target to its band edge: %0.1f MHz", least_margin / 1.0e3);
-    $display("longest search: %0.1f us", longest_us);
+    foreach (corner_summary[corner]) if (corner < corners) $display("%s", corner_summary[corner]);
+    $display("held targets: %0d", held_targets);
+    $display("longest search: %0.1f us", all_longest_us);
     $display("illegal switch steps: %0d", illegal_steps);
     $display("failures = %0d", failures + illegal_steps);
     $display("unknown_outputs = %0d", unknown_outputs);
+
+    // with no target held there is no margin to give, and the line is left without a number
+    if (held_targets > 0) $display("least_margin_mhz = %0.1f", all_least_margin / 1.0e3);
+    else                  $display("least_margin_mhz = none held");
     $finish;
   end
 

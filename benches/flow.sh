@@ -2,7 +2,8 @@
 # ============================================================================
 # flow.sh  Band search through the stock OpenROAD flow
 # ============================================================================
-# Runs in $SIGNOFF_DIR when set, else in build/flow.
+# Runs in $SIGNOFF_DIR when set, else in build/flow, on FLOW_CORES cores
+# (4 when unset).
 set -euo pipefail
 : "${FLOW_HOME:?must point at the OpenROAD flow}"
 root="$(cd "$(dirname "$0")/.." && pwd)"
@@ -13,7 +14,7 @@ mkdir -p "$out"
 cd "$out"
 
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk"
-      WORK_HOME="$out/work" FLOW_VARIANT=base NUM_CORES=4)
+      WORK_HOME="$out/work" FLOW_VARIANT=base NUM_CORES="${FLOW_CORES:-4}")
 results="$out/work/results/ihp-sg13g2/band_search/base"
 reports="$out/work/reports/ihp-sg13g2/band_search/base"
 

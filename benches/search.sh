@@ -27,3 +27,7 @@ for figure in failures unknown_outputs; do
     exit 1
   fi
 done
+if ! grep -Eq "^least_margin_mhz = [0-9]+(\.[0-9]+)?$" search.log; then
+  echo "search: no least_margin_mhz line with a number in the testbench output" >&2
+  exit 1
+fi

@@ -125,52 +125,68 @@ module band_search #(
   // --------------------------------------------------------------------------
   // Search sequencer
   // --------------------------------------------------------------------------
-  // The search counts every band at mid-range, keeps the nearest, then counts
-  // that band at both ends of the varactor range. Where the mid-range point
-  // sits in the range moves with process, so the nearest band need not hold
-  // the target: a bottom above it steps one band down and a top below it one
-  // band up, at most three times and never back. An end that counts equal
-  // to the target counts as a miss, which keeps a count of margin.
+  // Every band is counted with vtune parked at its top and, where the top
+  // lies above the target, at its bottom too. A band's margin is the count
+  // from the target to its nearer end, negative where the target lies
+  // outside, and the band with the largest margin is chosen, the earlier
+  // band winning a tie. An end that counts equal to the target gives a
+  // margin of zero, which no band that holds the target by a count loses to.
   typedef enum logic [2:0] {IDLE, SETTLE, MOVE, COUNT, DECIDE, HOLD} state_t;
+  typedef logic signed [COUNT_BITS:0] margin_t;
 
   localparam logic [1:0] TUNE_MID    = 2'b00;
   localparam logic [1:0] TUNE_BOTTOM = 2'b01;
   localparam logic [1:0] TUNE_TOP    = 2'b10;
+  localparam margin_t    NO_MARGIN   = {1'b1, {COUNT_BITS{1'b0}}};
 
   state_t                state;
   logic                  final_move;
   logic [4:0]            band;
+  logic [1:0]            band_end;
   logic [4:0]            best_band;
-  logic [COUNT_BITS-1:0] best_distance;
+  margin_t               best_margin;
   logic [COUNT_BITS-1:0] target_count;
+  logic [COUNT_BITS-1:0] top_count;
   logic [COUNT_BITS-1:0] window_start;
   logic [COUNT_BITS-1:0] window_count;
   logic [TIMER_BITS-1:0] timer;
   logic [2:0]            place;
-  logic                  checking;
-  logic [1:0]            corrections;
-  logic                  stepped_down;
-  logic                  stepped_up;
 
   logic [4:0]            goal_band;
   logic [2:0]            goal_place;
   logic [2:0]            goal_code;
-  logic [COUNT_BITS-1:0] distance;
+  logic [1:0]            goal_tune;
+  margin_t               above_target;
+  margin_t               top_margin;
+  margin_t               band_margin;
+  logic                  count_above;
+  logic                  count_below;
 
-  assign goal_band  = final_move ? best_band : band;
-  assign goal_place = mode_place(goal_band[4:3]);
-  assign goal_code  = ~goal_band[2:0];
-  assign distance   = window_count > target_count ? window_count - target_count
-                                                  : target_count - window_count;
+  assign goal_band    = final_move ? best_band : band;
+  assign goal_place   = mode_place(goal_band[4:3]);
+  assign goal_code    = ~goal_band[2:0];
+  assign goal_tune    = final_move ? tune : band_end;
+  assign above_target = $signed({1'b0, window_count}) - $signed({1'b0, target_count});
+  assign top_margin   = $signed({1'b0, top_count}) - $signed({1'b0, target_count});
+  assign count_above  = window_count > target_count;
+  assign count_below  = window_count < target_count;
+
+  // margin of the band just counted, at its top alone or at both ends
+  always_comb
+    if (tune == TUNE_TOP)                band_margin = above_target;
+    else if (-above_target < top_margin) band_margin = -above_target;
+    else                                 band_margin = top_margin;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
       state         <= IDLE;
       final_move    <= 1'b0;
       band          <= '0;
+      band_end      <= TUNE_TOP;
       best_band     <= '0;
-      best_distance <= '1;
+      best_margin   <= NO_MARGIN;
       target_count  <= '0;
+      top_count     <= '0;
       window_start  <= '0;
       window_count  <= '0;
       timer         <= '0;
@@ -180,29 +196,22 @@ module band_search #(
       park          <= 1'b0;
       tune          <= TUNE_MID;
       done          <= 1'b0;
-      checking      <= 1'b0;
-      corrections   <= '0;
-      stepped_down  <= 1'b0;
-      stepped_up    <= 1'b0;
     end else begin
       case (state)
 
         // wait for a start, holding the last choice
         IDLE, HOLD:
           if (start_rise) begin
-            state         <= SETTLE;
-            final_move    <= 1'b0;
-            band          <= '0;
-            best_distance <= '1;
-            target_count  <= target;
-            timer         <= TIMER_BITS'(SETTLE_CYCLES);
-            park          <= 1'b1;
-            tune          <= TUNE_MID;
-            done          <= 1'b0;
-            checking      <= 1'b0;
-            corrections   <= '0;
-            stepped_down  <= 1'b0;
-            stepped_up    <= 1'b0;
+            state        <= SETTLE;
+            final_move   <= 1'b0;
+            band         <= '0;
+            band_end     <= TUNE_TOP;
+            best_margin  <= NO_MARGIN;
+            target_count <= target;
+            timer        <= TIMER_BITS'(SETTLE_CYCLES);
+            park         <= 1'b1;
+            tune         <= TUNE_TOP;
+            done         <= 1'b0;
           end
 
         // let the tank restart and vtune reach its park level
@@ -210,22 +219,23 @@ module band_search #(
           if (timer == 0) state <= MOVE;
           else            timer <= timer - 1'b1;
 
-        // one switch bit or the code per settle wait, then count or hold
+        // one switch bit, or the code and the park level, per settle wait
         MOVE:
           if (place != goal_place) begin
             place           <= place < goal_place ? place + 1'b1 : place - 1'b1;
             {sw1, sw2, sw3} <= path_setting(place < goal_place ? place + 1'b1 : place - 1'b1);
             timer           <= TIMER_BITS'(SETTLE_CYCLES);
             state           <= SETTLE;
-          end else if (code != goal_code) begin
+          end else if (code != goal_code || tune != goal_tune) begin
             code  <= goal_code;
+            tune  <= goal_tune;
             timer <= TIMER_BITS'(SETTLE_CYCLES);
             state <= SETTLE;
-          end else if (final_move && !checking) begin
-            checking <= 1'b1;
-            tune     <= TUNE_BOTTOM;
-            timer    <= TIMER_BITS'(SETTLE_CYCLES);
-            state    <= SETTLE;
+          end else if (final_move) begin
+            park  <= 1'b0;
+            tune  <= TUNE_MID;
+            done  <= 1'b1;
+            state <= HOLD;
           end else begin
             window_start <= edges_now;
             timer        <= TIMER_BITS'(WINDOW_CYCLES - 1);
@@ -241,53 +251,32 @@ module band_search #(
             timer <= timer - 1'b1;
           end
 
-        // keep the closest band, then step on, or check the chosen band
-        // Frequency rises with the band inside a mode, and the lowest band of
-        // each mode lies above that of the mode before. A count above the
-        // target therefore ends its mode, and in a mode's lowest band ends
-        // the search, because every band left would lie farther away.
-        DECIDE:
-          if (!checking) begin
-            if (distance < best_distance) begin
-              best_distance <= distance;
-              best_band     <= band;
+        // keep the largest margin, then count the bottom or step on
+        // Both ends rise with the band inside a mode, and the lowest band of
+        // each mode lies above that of the mode before. A bottom at or above
+        // the target therefore ends its mode, and in a mode's lowest band ends
+        // the search, because every band left would hold it by less.
+        DECIDE: begin
+          state <= MOVE;
+          if (tune == TUNE_TOP && count_above) begin
+            top_count <= window_count;
+            band_end  <= TUNE_BOTTOM;
+          end else begin
+            band_end <= TUNE_TOP;
+            if (band_margin > best_margin) begin
+              best_margin <= band_margin;
+              best_band   <= band;
             end
-            if (band == 5'd31 || (window_count > target_count && (band[2:0] == 3'd0 || band[4:3] == 2'd3)))
+            if (tune == TUNE_BOTTOM && !count_below && (band[2:0] == 3'd0 || band[4:3] == 2'd3))
               final_move <= 1'b1;
-            else if (window_count > target_count)
+            else if (tune == TUNE_BOTTOM && !count_below)
               band <= {band[4:3] + 2'd1, 3'd0};
+            else if (band == 5'd31)
+              final_move <= 1'b1;
             else
               band <= band + 1'b1;
-            state <= MOVE;
-
-          // bottom of the chosen band
-          end else if (tune == TUNE_BOTTOM) begin
-            if (window_count >= target_count && best_band != 5'd0 && !stepped_up && corrections != 2'd3) begin
-              best_band    <= best_band - 1'b1;
-              stepped_down <= 1'b1;
-              corrections  <= corrections + 1'b1;
-              state        <= MOVE;
-            end else begin
-              tune  <= TUNE_TOP;
-              timer <= TIMER_BITS'(SETTLE_CYCLES);
-              state <= SETTLE;
-            end
-
-          // top of the chosen band
-          end else begin
-            if (window_count <= target_count && best_band != 5'd31 && !stepped_down && corrections != 2'd3) begin
-              best_band   <= best_band + 1'b1;
-              stepped_up  <= 1'b1;
-              corrections <= corrections + 1'b1;
-              tune        <= TUNE_BOTTOM;
-              state       <= MOVE;
-            end else begin
-              park  <= 1'b0;
-              tune  <= TUNE_MID;
-              done  <= 1'b1;
-              state <= HOLD;
-            end
           end
+        end
 
         default: state <= IDLE;
       endcase
