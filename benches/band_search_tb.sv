@@ -212,6 +212,8 @@ module band_search_tb;
   real   longest_us       = 0.0;
   int    all_least_margin = 1_000_000_000;
   real   all_longest_us   = 0.0;
+  real   total_us         = 0.0;
+  int    searches         = 0;
   string corner_summary [MAX_CORNERS];
 
   function automatic string mode_name(int mode);
@@ -269,6 +271,8 @@ module band_search_tb;
     searching = 1'b0;
     took_us   = ($realtime - began) / 1000.0;
     if (took_us > longest_us) longest_us = took_us;
+    total_us += took_us;
+    searches++;
     repeat (2) @(negedge clk_ref);
 
     mode = mode_of({sw1, sw2, sw3});
@@ -327,7 +331,7 @@ module band_search_tb;
     count_unknown("after the searches");
     foreach (corner_summary[corner]) if (corner < corners) $display("%s", corner_summary[corner]);
     $display("held targets: %0d", held_targets);
-    $display("longest search: %0.1f us", all_longest_us);
+    $display("longest search: %0.1f us, mean %0.1f us", all_longest_us, total_us / searches);
     $display("illegal switch steps: %0d", illegal_steps);
     $display("failures = %0d", failures + illegal_steps);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -2,15 +2,15 @@
 Auric-tank start-up band search
 ================================
 
-The band search picks the transformer mode and bank code that bring the
-oscillator nearest to a target frequency, with vtune parked at mid-range.
-It counts the oscillator, divided by an external prescaler, over a window
-of reference cycles and compares the count with a target count. The 32
-sub-bands are tried in rising frequency order, and the one whose count
-lies nearest the target is then counted at both ends of its varactor
-range, moved to a neighbour if the target lies outside, and held until
-the next start. The block
-is synthesisable SystemVerilog (rtl/band_search.sv) in two clock domains,
+The band search picks the transformer mode and bank code whose varactor
+range holds a target frequency most centrally, so that the frequency can
+drift with temperature after the search before the loop runs out of
+tuning range. It counts the oscillator, divided by an external prescaler,
+over a window of reference cycles with vtune parked at an end of its
+range, and compares the count with a target count. The 32 sub-bands are
+tried in rising frequency order, and the band whose nearer end lies
+farthest from the target is held until the next start. The block is
+synthesisable SystemVerilog (rtl/band_search.sv) in two clock domains,
 the reference clock and the divided oscillator.
 
 The switch outputs are core-voltage logic. Level shifters outside the
@@ -96,8 +96,8 @@ reference and a prescaler of 32 are given below.
        frequency, and 5.0 GHz reads 1600.
    * - SETTLE_CYCLES
      - 64
-     - Wait of 1.28 us after every change of a switch bit or of the code,
-       and after the start while vtune moves to its park level
+     - Wait of 1.28 us after every change of a switch bit, of the code
+       or of the park level of vtune, and after the start
    * - COUNT_BITS
      - 12
      - Width of the free-running count and of the target. The count of
@@ -114,31 +114,42 @@ reference frequency times the prescaler ratio, rounded to an integer.
 
 Sub-band k (0 to 31) is mode k/8 and code 7 - k mod 8, so the bands rise
 in frequency within each mode, and the modes follow in the order series,
-primary, secondary, parallel. After a start the search raises park, waits
-one settle time, and then for each band in turn moves to it, waits, and
-counts one window. The band whose count lies nearest the target is kept,
-with the earlier band winning a tie.
+primary, secondary, parallel. After a start the search raises park with
+vtune parked at the top of its range (tune 10) and waits one settle time.
+Then for each band in turn it moves to the band, waits, and counts one
+window. A band whose top counts above the target is counted again with
+vtune parked at its bottom (tune 01), after its own settle wait.
 
-Two rules end the scan early. Frequency rises with k inside a mode, so a
-count above the target ends that mode and the scan goes on at code 7 of
-the next mode. The lowest band of each mode lies above that of the mode
-before, so a count above the target at code 7 ends the search. The chosen
-band is then set through the same moves.
+The margin of a band is the count from the target to the nearer end of
+the band, the smaller of target - bottom and top - target. A band whose
+top counts at or below the target is counted at its top alone, and its
+margin is top - target, which is zero or negative. The band with the
+largest margin is chosen, the earlier band winning a tie. The choice is
+therefore the band that holds the target most centrally, to within one
+count (3.125 MHz) of frequency. An end that counts equal to the target
+gives a margin of zero, so a band that holds the target by at least one
+count is always preferred. If no band holds the target, the band whose
+nearer end lies closest to it is chosen.
 
-Where mid-range sits inside a band's varactor range moves with process. At
-ff_hot the band's mid-range frequency lies 20 to 40 MHz above its bottom
-and 100 to 150 MHz below its top, and at ss_cold close to the centre
-(the tuning map of the model, doc/data/tuning_map.csv), so the nearest
-mid-range count does not always hold the target. The chosen band is
-therefore counted with vtune parked at its bottom and then at its top. A
-bottom that counts at or above the target moves the choice one band down
-(k - 1), and a top that counts at or below it one band up (k + 1). The
-check then starts again on the new band. At most three moves are made,
-and never back in the other direction. An end that counts equal to the
-target is taken as a miss, which keeps one count (3.125 MHz) of margin.
-Park then falls, tune returns to 00 and done rises. A search takes at
-most 408 us in the testbench (a target at the top of the parallel mode,
-where all 32 bands are counted) and about 280 us on average.
+Only the ends are counted, because where mid-range sits inside a band
+moves with process. At ff_hot the band's mid-range frequency lies 20 to
+40 MHz above its bottom and 100 to 150 MHz below its top, and at ss_cold
+close to the centre (the tuning map of the model,
+doc/data/tuning_map.csv).
+
+Two rules end the scan early. Both ends of a band rise with k inside a
+mode, so a bottom that counts at or above the target ends that mode,
+because every later band of the mode would hold the target by less. The
+scan goes on at code 7 of the next mode. The lowest band of each mode
+lies above that of the mode before, so a bottom at or above the target
+at code 7 ends the search. The chosen band is then set through the same
+moves, park falls, tune returns to 00 and done rises.
+
+Every band is counted at its top once, and at its bottom at most once.
+A search takes at most 419.2 us in the testbench (a target at the top of
+the parallel mode, where the top of every band is counted) and 305.7 us
+on average, against 407.5 us and about 280 us for the earlier search on
+mid-range counts.
 
 3.2 Switch path
 ---------------
@@ -178,7 +189,9 @@ and 000 and 111 never appear. The chain is shown below.
      -
 
 A code change is one step of its own, taken after the switches have
-reached the new mode.
+reached the new mode. A change of the park level of vtune is made
+together with a code change, or alone, and is followed by a settle wait
+in either case.
 
 3.3 Settle wait and window
 --------------------------
@@ -217,7 +230,11 @@ For each corner in the table the testbench searches for 23 targets every
 between neighbouring sub-bands. It counts as failures each target whose
 chosen band does not hold it within f_low to f_high (or whose search did
 not keep park up until done), and each switch setting that is 000 or 111
-or differs from the last in more than one bit. A reset test counts every
+or differs from the last in more than one bit. For every held target it
+takes the distance to the nearer end of the chosen band, and it prints
+the least of these over every corner and target as least_margin_mhz. If
+no target is held, the line carries no number, and benches/search.sh
+fails, as it does when any of the three figures is missing. A reset test counts every
 output bit that is x or z while rst_n is low, before and after the first
 clock edges, and after the first edges out of reset. A missing table, a
 line that does not parse, an unknown corner or a corner without exactly
@@ -233,38 +250,47 @@ The figures below come from ``signoff sim signoff/auric_tank.toml search
    * - Corner
      - Targets
      - Held
-     - Least margin to a band edge (MHz)
+     - Least margin to a band end (MHz)
      - Longest search (us)
    * - tt
      - 54
      - 54
-     - 2.7 (2.631 GHz)
-     - 407.5
+     - 12.2 (2.329 GHz)
+     - 419.2
    * - ss_cold
      - 54
      - 54
      - 9.0 (2.332 GHz)
-     - 407.5
+     - 419.2
    * - ss_hot
      - 54
      - 54
-     - 6.4 (3.805 GHz)
-     - 407.5
+     - 7.3 (2.228 GHz)
+     - 419.2
    * - ff_hot
      - 54
      - 54
-     - 5.2 (4.200 GHz)
-     - 407.5
+     - 6.6 (4.010 GHz)
+     - 419.2
 
-The run gave failures = 0 (no illegal switch step) and unknown_outputs =
-0. Before the edge check was added, the nearest mid-range band missed 7
+The run gave failures = 0 (no illegal switch step), unknown_outputs = 0
+and least_margin_mhz = 6.6. Each of the least margins lies at the middle
+of an overlap, where no band can hold the target by more than half the
+overlap. At ff_hot the secondary code 0 and the parallel code 7 overlap
+by 13.3 MHz in this table, and at ss_hot the series codes 3 and 4 by
+14.6 MHz, so least_margin_mhz follows the narrowest overlap of the table.
+Five of the 216 targets are held by less than 12 MHz, all of them at the
+middle of an overlap. The search on mid-range counts had left 18 under
+12 MHz and the least at 2.7 MHz, and held the 2.900 GHz target at tt in
+primary code 2 by 9.5 MHz, where code 3 now holds it by 51.0 MHz.
+
+Before the end counts were added, the nearest mid-range band missed 7
 of the 216 targets on this table (4.400 GHz at tt, for example, lay
-0.1 MHz below the bottom of parallel code 3), and a single count of
-margin at the ends still left 2 misses.
+0.1 MHz below the bottom of parallel code 3).
 
 The planted fault tests/faults/path_make_before_break.patch writes the
 passing setting as 111 in place of 100. Applied to a copy with this
-table, it gave failures = 289, all of them steps into or out of 111.
+table, it gave failures = 293, each of them an entry into 111.
 
 5 Layout flow
 =============
@@ -272,6 +298,7 @@ table, it gave failures = 289, all of them steps into or out of 111.
 benches/flow.sh takes rtl/band_search.sv through the kit's stock OpenROAD
 flow for ihp-sg13g2 with the settings in flow/config.mk, in a folder of
 its own outside the repository (build/flow, or the sign-off run's folder).
+It runs the flow on FLOW_CORES cores, 4 when the variable is unset.
 The SDC (flow/band_search.sdc) sets clk_ref at 20 ns and clk_div at 6 ns
 (5.33 GHz over 32), 0.1 ns of uncertainty and derates of 0.95 early and
 1.05 late. The clocks are asynchronous. The Gray count is their only
@@ -289,9 +316,10 @@ KLayout markers, the antenna violations and the slew, capacitance and
 fanout violators at both corners. slack_ns is the least setup or hold
 slack over both corners.
 
-The figures below come from ``signoff sim signoff/auric_tank.toml flow
---corner tt --samples 0`` on the design with its edge check, which took
-about 4 min 40 s of wall time on a loaded machine.
+The figures below come from ``FLOW_CORES=2 signoff sim
+signoff/auric_tank.toml flow --corner tt --samples 0`` on the search that
+chooses the most central band. It took 2 min 25 s of wall time and 211 s
+of CPU time on 2 cores of a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -302,17 +330,17 @@ about 4 min 40 s of wall time on a loaded machine.
      - Hold slack (ns)
      - Library
    * - slow
-     - 2.488
-     - 0.610
+     - 2.438
+     - 0.601
      - sg13g2_stdcell_slow_1p08V_125C
    * - fast
-     - 4.466
-     - 0.194
+     - 4.448
+     - 0.189
      - sg13g2_stdcell_fast_1p32V_m40C
 
-The run gave violations = 0 and slack_ns = 0.1939. Synthesis gave 1004
-cells and 15,716 um\ :sup:`2`, and the placed design holds 19,459
-um\ :sup:`2` at 44 % utilisation of the core.
+The run gave violations = 0 and slack_ns = 0.1887. Synthesis gave 1229
+cells and 18,328 um\ :sup:`2`, and the placed design holds 22,390
+um\ :sup:`2` at 43 % utilisation of the core.
 
 6 What was not run
 ==================

@@ -486,7 +486,58 @@ transformer connects to them off the cell.
 
    The drawn core (``make layout``), tank ports at the top.
 
-13 Limits of the design
+13 Band search and temperature drift
+====================================
+
+The start-up band search chooses the mode and code whose varactor range
+holds the target most centrally (Auric-tank start-up band search,
+section 3.1). The loop then holds the frequency with vtune while the
+temperature moves the band, and the frequency falls as the temperature
+rises. The table below gives each mode's drift from the model's tuning
+map at the ss_cold and ss_hot corners (doc/data/tuning_map.csv, ``make
+map``). The two corners share process (ss) and supply (1.08 V) and
+differ only in temperature, -40 and 85 C. The drift is the change of
+frequency between them at the same code and vtune, over 125 K. The
+centre is code 4 at mid-tuning, and the steepest is the largest drift
+over every code and vtune of the mode. The covered change is the search's
+least margin of 6.6 MHz (least_margin_mhz of ``signoff sim
+signoff/auric_tank.toml search --corner tt --samples 0``) over the
+steepest drift. The table comes from ``python3
+python/auric_tank/drift.py --margin 6.6``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Mode
+     - Centre drift (MHz/K)
+     - Steepest drift (MHz/K)
+     - Covered change (K)
+   * - series
+     - -0.923
+     - -1.022
+     - 6.5
+   * - primary
+     - -1.209
+     - -1.299
+     - 5.1
+   * - secondary
+     - -0.997
+     - -1.083
+     - 6.1
+   * - parallel
+     - -0.768
+     - -0.792
+     - 8.3
+
+Every target is held at least 6.6 MHz from the ends of its band, which
+covers 5.1 K of drift in the primary mode and 8.3 K in the parallel mode,
+a small part of the 125 K between the corners. The least margin is set by
+targets at the middle of an overlap of two bands, and a margin of 10 MHz
+would cover 7.7 to 12.6 K. After a larger change of temperature the
+target can leave its band, and the search must be run again.
+
+14 Limits of the design
 =======================
 
 The following were not simulated, or stay open:
@@ -519,7 +570,8 @@ The following were not simulated, or stay open:
   simulated. The power-up order is covered by the ratings bench.
 - The start-up band search was run in Icarus around the model's table and
   through the stock OpenROAD flow, but not against the transistor-level
-  oscillator (Auric-tank start-up band search, section 6).
+  oscillator (Auric-tank start-up band search, section 6). Its least
+  margin of 6.6 MHz covers 5.1 to 8.3 K of drift (section 13).
 - Frequency pushing by the supply, pulling by the load and the noise of
   vtune were not simulated.
 - The specification sets the power limit at typical only. At ff_hot the

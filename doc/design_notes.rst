@@ -668,8 +668,72 @@ band down or up if the target lies outside (Auric-tank start-up band
 search, section 3.1). With one count of margin at the ends every target
 is held, the least by 2.7 MHz.
 
+A target held 2.7 MHz from the end of its band leaves little room for the
+drift with temperature after the search, about 0.5 to 1.3 MHz/K in the
+model's map. On the same table 18 of the 216 targets were held by less
+than 12 MHz, because a neighbouring band that held the target by more was
+never compared. The search now counts every band at its top, and at its
+bottom where the top lies above the target, and keeps the band with the
+largest distance from the target to its nearer end (Auric-tank start-up
+band search, section 3.1). Every target is then held within a count of
+the most central band, the least by 6.6 MHz at the middle of the 13.3 MHz
+overlap of secondary code 0 and parallel code 7 at ff_hot, and 5 of the
+216 by less than 12 MHz, each at the middle of an overlap (``signoff sim
+signoff/auric_tank.toml search --corner tt --samples 0``).
+
 A further hazard was met while running ``make map`` and ``make map-time``
 in two checkouts at once: the kit's PCell library writes a scratch file
 under /tmp (rfnmos_code_pre.py) while loading, and one of the two layout
 builds stopped with FileNotFoundError. Layout builds are run one at a
 time.
+
+21 Loss budget of the tank
+==========================
+
+The tank's loss at each mode's centre (code 4, vtune at vdd/2) is split
+by block in the table below. It comes from benches/loss_budget.sp, run
+with ``signoff sim signoff/auric_tank.toml loss_budget --corner tt
+--samples 0`` and with ``--corner ss_hot``. A 1 A differential AC current
+drives the whole oscillator at its operating point, and a 0 V probe sits
+in every tank terminal of every block (tp, tn, and t2 and t3 for the
+windings and the switches). A block's conductance is the power that it
+takes through these terminals over half the squared differential
+voltage, so the blocks add up to the real part of the admittance between
+tp and tn. The pair's own gain, gm times the gate voltage of each of its
+four devices at the operating point, is taken out of the pair, and the
+loss G is the real part of the admittance without it. Every value is
+read at the resonance of the whole, where the imaginary part of that
+admittance is zero, and Q is f0 dB/df / (2 G) there.
+
+The core is extracted in one piece, so the pair with its gate feeds, the
+switches and the bank are the schematics of xcore, tswitch and bank. They
+are driven by ideal copies of every pin voltage of the extracted core in
+the same sweep, so they sit at its operating point and load nothing.
+What the extracted core takes beyond its three schematics, through the
+parasitic capacitance on its inner nets, is listed as extraction. The
+split is small-signal. In oscillation the pair's devices switch and the
+varactor's capacitance follows the swing, which the model bench takes
+into account and this deck does not.
+
+The shares in percent of G are listed below.
+
+======  =========  ========  ======  ====  ========  ========  ====  ====  ========  ======  =======  ==========  =====
+Corner  Mode       f0 (GHz)  G (mS)  Q     Windings  Switches  Pair  Bank  Varactor  Buffer  Replica  Extraction  Total
+======  =========  ========  ======  ====  ========  ========  ====  ====  ========  ======  =======  ==========  =====
+tt      series     2.255     8.52    2.04  43.5      22.2      23.6  2.0   2.5       1.2     0.4      4.7         100.0
+tt      primary    2.724     10.55   2.25  43.7      26.5      19.3  2.3   2.9       1.1     0.3      3.9         100.0
+tt      secondary  3.360     10.62   2.82  44.1      22.9      19.7  3.5   4.3       1.3     0.3      3.8         100.0
+tt      parallel   4.266     10.62   3.78  42.4      20.5      19.2  5.2   6.7       1.6     0.3      4.0         100.0
+ss_hot  series     2.159     10.45   1.52  44.5      25.3      20.6  2.4   2.4       0.8     0.3      3.7         100.0
+ss_hot  primary    2.603     12.63   1.72  44.5      28.4      17.2  2.8   2.9       0.8     0.3      3.1         100.0
+ss_hot  secondary  3.249     12.97   2.17  44.7      25.4      17.3  4.3   4.2       0.9     0.3      3.0         100.0
+ss_hot  parallel   4.174     13.04   2.99  43.1      22.4      16.7  6.7   6.6       1.0     0.3      3.1         100.0
+======  =========  ========  ======  ====  ========  ========  ====  ====  ========  ======  =======  ==========  =====
+
+The windings take 42 to 45 % of the loss in every mode, and the switches
+20 to 28 %, the most in the primary mode. The pair's own loss (output
+conductance, junctions and gate feeds) is 17 to 24 %, and the bank and the varactor grow
+towards the parallel mode to about 7 % each. The buffer and the replica
+take under 2 % together. Without the pair's own loss, Q at ss_hot would
+be 1.91 to 3.59, close to the 1.98 to 3.64 of the model bench, which
+leaves the pair out of its loss. Each run took about 6 s of CPU time.

@@ -130,7 +130,7 @@ module band_search #(
   // from the target to its nearer end, negative where the target lies
   // outside, and the band with the largest margin is chosen, the earlier
   // band winning a tie. An end that counts equal to the target gives a
-  // margin of zero, which no band that holds the target by a count loses to.
+  // margin of zero, so a band that holds the target by a count wins over it.
   typedef enum logic [2:0] {IDLE, SETTLE, MOVE, COUNT, DECIDE, HOLD} state_t;
   typedef logic signed [COUNT_BITS:0] margin_t;
 

@@ -21,7 +21,7 @@ and tuning gain of every mode, code and tuning voltage from the loaded
 two-node tank and the block simulations at the same corner, with a
 Leeson phase-noise estimate from .noise and the figure of merit FoM_T. A
 start-up band search in SystemVerilog (rtl/band_search.sv) picks the
-mode and bank code for a target frequency. The datasheet is
+mode and bank code that hold a target frequency most centrally. The datasheet is
 doc/datasheet.rst.
 
 ## 1 Block diagram
