@@ -66,7 +66,7 @@ xbias      iref  en  rp  rn  vbn  vbn  vdd  0  bias
 vqrp       tp  rp  0
 vqrn       tn  rn  0
 
-xvaractor  ap  an  vtune  0  varactor
+xvaractor  ap  an  vtune  vdd  0  varactor
 vqap       tp  ap  0
 vqan       tn  an  0
 
@@ -81,6 +81,8 @@ cwtank  tp   tn   10f
 cwt2    t2   0    20f
 cwt3    t3   0    20f
 cwvbn   vbn  0    20f
+cplatep tp   0    {7.8e-6*77.4u*77.4u + 53e-12*4*77.4u}
+cplaten tn   0    {7.8e-6*77.4u*77.4u + 53e-12*4*77.4u}
 
 * differential test current, 1 A into tp
 idrive  tn  tp  dc 0  ac 1

@@ -720,20 +720,20 @@ The shares in percent of G are listed below.
 ======  =========  ========  ======  ====  ========  ========  ====  ====  ========  ======  =======  ==========  =====
 Corner  Mode       f0 (GHz)  G (mS)  Q     Windings  Switches  Pair  Bank  Varactor  Buffer  Replica  Extraction  Total
 ======  =========  ========  ======  ====  ========  ========  ====  ====  ========  ======  =======  ==========  =====
-tt      series     2.255     8.52    2.04  43.5      22.2      23.6  2.0   2.5       1.2     0.4      4.7         100.0
-tt      primary    2.724     10.55   2.25  43.7      26.5      19.3  2.3   2.9       1.1     0.3      3.9         100.0
-tt      secondary  3.360     10.62   2.82  44.1      22.9      19.7  3.5   4.3       1.3     0.3      3.8         100.0
-tt      parallel   4.266     10.62   3.78  42.4      20.5      19.2  5.2   6.7       1.6     0.3      4.0         100.0
-ss_hot  series     2.159     10.45   1.52  44.5      25.3      20.6  2.4   2.4       0.8     0.3      3.7         100.0
-ss_hot  primary    2.603     12.63   1.72  44.5      28.4      17.2  2.8   2.9       0.8     0.3      3.1         100.0
-ss_hot  secondary  3.249     12.97   2.17  44.7      25.4      17.3  4.3   4.2       0.9     0.3      3.0         100.0
-ss_hot  parallel   4.174     13.04   2.99  43.1      22.4      16.7  6.7   6.6       1.0     0.3      3.1         100.0
+tt      series     2.173     10.50   1.49  35.6      36.0      19.1  1.5   2.8       0.9     0.3      3.8         100.0
+tt      primary    2.760     10.87   2.17  41.7      28.0      18.7  2.3   4.2       1.1     0.3      3.8         100.0
+tt      secondary  3.400     10.87   2.73  42.3      23.7      19.1  3.4   6.2       1.3     0.3      3.8         100.0
+tt      parallel   4.342     11.09   3.53  39.2      22.3      18.4  5.2   9.3       1.5     0.3      3.8         100.0
+ss_hot  series     2.007     13.12   0.99  35.9      40.3      16.4  1.6   2.1       0.6     0.2      2.9         100.0
+ss_hot  primary    2.638     13.09   1.65  42.5      30.6      16.6  2.8   3.4       0.8     0.3      3.0         100.0
+ss_hot  secondary  3.288     13.18   2.13  43.2      26.6      16.8  4.3   5.0       0.9     0.3      3.0         100.0
+ss_hot  parallel   4.241     13.45   2.84  40.5      24.8      16.2  6.8   7.5       1.0     0.3      3.1         100.0
 ======  =========  ========  ======  ====  ========  ========  ====  ====  ========  ======  =======  ==========  =====
 
-The windings take 42 to 45 % of the loss in every mode, and the switches
-20 to 28 %, the most in the primary mode. The pair's own loss (output
-conductance, junctions and gate feeds) is 17 to 24 %, and the bank and the varactor grow
-towards the parallel mode to about 7 % each. The buffer and the replica
-take under 2 % together. Without the pair's own loss, Q at ss_hot would
-be 1.91 to 3.59, close to the 1.98 to 3.64 of the model bench, which
-leaves the pair out of its loss. Each run took about 6 s of CPU time.
+The windings take 36 to 43 % of the loss, and the switches 22 to 40 %, the
+most in the series mode, where S3 at half its former width carries the
+whole tank current (section 22). The pair's own loss (output conductance,
+junctions and gate feeds) is 16 to 19 %, and the bank and the varactor
+grow towards the parallel mode to 5 to 9 % each. The buffer and the
+replica take under 2 % together. The table is from the final circuit.
+Each run took about 6 s of CPU time.
