@@ -296,7 +296,8 @@ def by_corner(rows, value):
 def model_rows(specs, reference, noise, tuning_map, data):
     rows = []
     if reference:
-        points = [row for row in reference if row["code"] == 4]
+        points = [row for row in reference
+                  if row["code"] == 4 and row.get("point", "centre") == "centre"]
         if points:
             error = by_corner(points, lambda row: abs(row["f_model_ghz"] / row["f_tran_ghz"] - 1) * 100)
             rows.append(model_row("model_agreement", specs["model_agreement"], error,

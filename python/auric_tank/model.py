@@ -234,6 +234,64 @@ def leeson(noise_a2_hz, amplitude, susceptance_slope, offset_hz):
     return 10 * math.log10(noise_a2_hz / (amplitude * susceptance_slope * offset_hz) ** 2)
 
 
+def gate_sensitivity(kvco_hz_v):
+    """df/dV of one varactor gate from the tuning gain df/dvtune.
+
+    Each side's varactor sees its gate against vtune, so a gate moves its
+    own side as vtune would with the sign reversed. vtune moves both sides,
+    and each side holds half of the tank's varactor capacitance, so
+
+        df/dV_gate = -(1/2) df/dvtune
+    """
+    return -kvco_hz_v / 2
+
+
+def frequency_noise(terms, cross=None):
+    """Frequency noise S_f in Hz^2/Hz of the nodes that tune the tank.
+
+        S_f = sum_i (df/dV_i)^2 S_i + 2 sum_(i<j) (df/dV_i)(df/dV_j) Re S_ij
+
+    terms maps each node to (df/dV in Hz/V, S in V^2/Hz, one-sided), and
+    cross maps a pair of nodes to the real part of their cross spectrum.
+    Uncorrelated nodes need no cross entry.
+    """
+    if not terms:
+        raise ModelError("no nodes for the frequency noise")
+    total = 0.0
+    for node, (sensitivity, density) in terms.items():
+        if not (math.isfinite(sensitivity) and math.isfinite(density)) or density <= 0:
+            raise ModelError(f"{node}: df/dV {sensitivity!r} Hz/V and S {density!r} V^2/Hz "
+                             "are not a sensitivity and a noise density")
+        total += sensitivity ** 2 * density
+    for (first, second), density in (cross or {}).items():
+        if first not in terms or second not in terms or first == second:
+            raise ModelError(f"cross spectrum of {first} and {second}: not two of the nodes")
+        bound = math.sqrt(terms[first][1] * terms[second][1])
+        if not math.isfinite(density) or abs(density) > bound * (1 + 1e-6):
+            raise ModelError(f"cross spectrum {density!r} V^2/Hz of {first} and {second} "
+                             f"exceeds their densities")
+        total += 2 * terms[first][0] * terms[second][0] * density
+    return total
+
+
+def fm_noise(frequency_noise_hz2_hz, offset_hz):
+    """Phase noise of a frequency noise, L_FM(fm) = S_f / (2 fm^2), in dBc/Hz.
+
+    S_f is one-sided, so the phase noise is S_phi = S_f / fm^2, and L is half
+    of S_phi.
+    """
+    if not frequency_noise_hz2_hz > 0 or not offset_hz > 0:
+        raise ModelError("FM noise needs a positive frequency noise and offset")
+    return 10 * math.log10(frequency_noise_hz2_hz / (2 * offset_hz ** 2))
+
+
+def power_sum(*levels_dbc):
+    """Uncorrelated noise levels added in power, 10 log10(sum 10^(L/10))."""
+    if not levels_dbc or not all(math.isfinite(level) for level in levels_dbc):
+        raise ModelError(f"levels {levels_dbc!r} are not noise levels")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels_dbc))
+
+
 def tuning_range_pct(f_low_hz, f_high_hz):
     """Tuning range 200 (f_high - f_low) / (f_high + f_low) in percent."""
     if not 0 < f_low_hz < f_high_hz:

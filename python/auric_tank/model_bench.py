@@ -11,6 +11,7 @@ specification's rows read. It writes the tuning map, the sub-band table and
 the reference points into $SIGNOFF_DIR.
 """
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -46,11 +47,26 @@ SWEEP_POINTS = 241
 VARACTOR_HZ = 4e9
 AMPLITUDES = (0.01, 0.3, 0.6, 0.9, 1.2, 1.5)
 
-# reference transients
+# reference transients: frequency over whole cycles from the start of the
+# window, swing and supply current over its settled end
 REFERENCE_CODE = 4
-OVERLAP_CODES = (0, 1)
-OFFSET_HZ = 1e6
+TRAN_STEP = 5e-12
+TRAN_STOP = 15e-9
+FREQUENCY_START = 8e-9
+SWING_START = 11e-9
+POWER_START = 9e-9
 MODE_NUMBER = {mode: number for number, (mode, _) in enumerate(MODES)}
+
+# FM noise at the offset, and the push into vbn that gives df/dvbn
+OFFSET_HZ = 1e6
+FM_NODES = (
+    ("gp",        "xdut.xvaractor.gp"),
+    ("gn",        "xdut.xvaractor.gn"),
+    ("vbn",       "xdut.vbn"),
+    ("gate_mean", "gate_mean"),
+    ("gate_vbn",  "gate_vbn"),
+)
+PUSH_A = 50e-6
 
 # pair drive, settled for the bias loop, then whole cycles over about 2 ns
 PAIR_SETTLE = 8e-9
@@ -107,43 +123,93 @@ class Deck:
                 ".end\n")
 
 
-def run(corner, decks):
-    """Run decks side by side, one thread each, and return their logs by name.
+def pool_size(environ):
+    """Decks of one corner that run at once.
 
-    Any deck that exits non-zero or logs an error fails the bench.
+    Sign-off runs four corners side by side, so each corner takes a quarter
+    of the usable cores, at least one. MODEL_BENCH_JOBS overrides it.
     """
-    started = []
-    for deck in decks:
-        folder = corner.folder / deck.name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(deck.text(corner), encoding="ascii")
-        with open(folder / "deck.log", "w", encoding="ascii") as log:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                       stdout=log, stderr=subprocess.STDOUT)
-        started.append((deck, folder, process))
-
-    logs, failures = {}, []
-    for deck, folder, process in started:
-        status = process.wait()
-        text = (folder / "deck.log").read_text(encoding="ascii", errors="replace")
-        logs[deck.name] = text
-        if status != 0:
-            failures.append(f"{deck.name}: ngspice exited with {status}")
-        for line in text.splitlines():
-            if re.match(r"\s*(Error|ERROR)", line) or "aborted" in line or "interrupted" in line:
-                failures.append(f"{deck.name}: {line.strip()}")
-                break
-    if failures:
-        raise BenchError(f"{'; '.join(failures)} (logs in {corner.folder})")
-    return logs
+    if "MODEL_BENCH_JOBS" in environ:
+        text = environ["MODEL_BENCH_JOBS"]
+        if not text.strip().isdigit() or int(text) < 1:
+            raise BenchError(f"MODEL_BENCH_JOBS = {text!r} is not a positive whole number")
+        return int(text)
+    if hasattr(os, "sched_getaffinity"):
+        cores = len(os.sched_getaffinity(0))
+    else:
+        cores = os.cpu_count() or 1
+    return max(1, cores // 4)
 
 
-def setting(mode_pins, code=None, vtune=None):
+def run_deck(corner, deck):
+    """Run one deck in its own folder: its log, why it failed (or None) and its user CPU seconds."""
+    folder = corner.folder / deck.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck.text(corner), encoding="ascii")
+    with open(folder / "deck.log", "w", encoding="ascii") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / "deck.log").read_text(encoding="ascii", errors="replace")
+    failure = None
+    if process.returncode != 0:
+        failure = f"{deck.name}: ngspice exited with {process.returncode}"
+    for line in text.splitlines():
+        if failure:
+            break
+        if (re.match(r"\s*(Error|ERROR)", line) or "aborted" in line or "interrupted" in line
+                or "Timestep too small" in line):
+            failure = f"{deck.name}: {line.strip()}"
+    return text, failure, usage.ru_utime
+
+
+class Pool:
+    """A bounded pool of ngspice runs, one thread each.
+
+    Every deck started is waited for. Any deck that exits non-zero or logs
+    an error fails the bench, and the decks still queued are then dropped.
+    """
+
+    def __init__(self, corner, size):
+        self.corner = corner
+        self.size = size
+        self.executor = concurrent.futures.ThreadPoolExecutor(max_workers=size)
+        self.started = {}
+        self.cpu = {}
+
+    def start(self, decks):
+        for deck in decks:
+            if deck.name in self.started:
+                raise BenchError(f"deck {deck.name} started twice")
+            self.started[deck.name] = self.executor.submit(run_deck, self.corner, deck)
+
+    def logs(self, names):
+        """Wait for the named decks and return their logs by name."""
+        logs, failures = {}, []
+        for name in names:
+            text, failure, seconds = self.started[name].result()
+            logs[name] = text
+            self.cpu[name] = seconds
+            if failure:
+                failures.append(failure)
+        if failures:
+            self.close(cancel=True)
+            raise BenchError(f"{'; '.join(failures)} (logs in {self.corner.folder})")
+        return logs
+
+    def close(self, cancel=False):
+        self.executor.shutdown(wait=True, cancel_futures=cancel)
+
+
+def setting(mode_pins, code=None, vtune=None, push_a=None):
     lines = [f"alterparam sw{k + 1}_on = {pin}" for k, pin in enumerate(mode_pins)]
     if code is not None:
         lines.append(f"alterparam code = {code}")
     if vtune is not None:
         lines.append(f"alterparam vtune_v = {vtune}")
+    if push_a is not None:
+        lines.append(f"alterparam push_a = {push_a:g}")
     lines.append("reset")
     return "\n".join(lines)
 
@@ -376,57 +442,154 @@ def read_noise(corner, feeds):
 
 
 # ----------------------------------------------------------------------------
+# Low-frequency noise of the nodes that tune the tank
+# ----------------------------------------------------------------------------
+def fm_noise_deck(corner):
+    """Noise voltage at the offset on each varactor gate and on vbn, per mode.
+
+    Most of the gates' noise is the tank's common mode, which vbn drives,
+    so the gates and vbn are correlated. Noiseless bench VCVSs give the
+    mean of the gates, and that mean plus vbn, whose noise gives the real
+    part of the cross spectrum.
+    """
+    control = ["alterparam en_ns = 0", "alterparam kick_a = 0"]
+    for number, (mode, pins) in enumerate(MODES):
+        control.append(setting(pins, REFERENCE_CODE, corner.vtune_mid))
+        for index, (_, vector) in enumerate(FM_NODES):
+            control += [
+                f"noise v({vector}) idrive lin 3 {OFFSET_HZ / 2:g} {1.5 * OFFSET_HZ:g} 1",
+                "setplot noise1",
+                "let offset = frequency[1]",
+                "let density = onoise_spectrum[1]^2",
+                f"echo \"fm {number} {index} $&offset $&density\"",
+                "destroy all",
+            ]
+    body = (fixture_text()
+            + "\n* test current for the noise analysis, and the mean of the gates\n"
+            "idrive xdut.tn xdut.tp dc 0 ac 1\n"
+            "egatep gate_half 0 xdut.xvaractor.gp 0 0.5\n"
+            "egaten gate_mean gate_half xdut.xvaractor.gn 0 0.5\n"
+            "egatev gate_vbn gate_mean xdut.vbn 0 1\n")
+    return Deck("fm_noise", body, "\n".join(control))
+
+
+def read_fm_noise(logs):
+    """Noise density in V^2/Hz at the offset, by mode and node."""
+    rows = tagged(logs["fm_noise"], "fm", 4)
+    if len(rows) != len(MODES) * len(FM_NODES):
+        raise BenchError(f"fm_noise: {len(rows)} of {len(MODES) * len(FM_NODES)} densities read")
+    densities = {}
+    for number, index, offset, density in rows:
+        if abs(offset - OFFSET_HZ) > 1:
+            raise BenchError(f"fm_noise: read at {offset:g} Hz, not at the offset")
+        densities[MODES[int(number)][0], FM_NODES[int(index)][0]] = density
+    return densities
+
+
+# ----------------------------------------------------------------------------
 # Transistor reference
 # ----------------------------------------------------------------------------
+class Case:
+    """One transient of the whole oscillator, and the deck that runs it.
+
+    The centre deck holds code 4 at mid-tuning, plain and with the push
+    into vbn. The overlap decks hold codes 0 to 6 at the most
+    varactor capacitance (vtune high) and codes 1 to 7 at the least.
+    """
+
+    def __init__(self, number, mode, pins, code, vtune, group, push_a=0.0):
+        self.number = number
+        self.mode = mode
+        self.pins = pins
+        self.code = code
+        self.vtune = vtune
+        self.group = group
+        self.push_a = push_a
+
+    @property
+    def deck(self):
+        return f"reference_{self.mode}_{self.group}"
+
+
 def reference_cases(corner):
-    cases = []
+    plan = []
     for mode, pins in MODES:
-        cases.append((mode, pins, REFERENCE_CODE, corner.vtune_mid))
-        for code in OVERLAP_CODES:
-            for vtune in (corner.vtunes[0], corner.vtunes[-1]):
-                cases.append((mode, pins, code, vtune))
-    return cases
+        plan += [(mode, pins, code, corner.vtunes[-1], "most", 0.0) for code in CODES[:-1]]
+        plan += [(mode, pins, code, corner.vtunes[0], "least", 0.0) for code in CODES[1:]]
+        plan += [(mode, pins, REFERENCE_CODE, corner.vtune_mid, "centre", push)
+                 for push in (0.0, PUSH_A)]
+    return [Case(number, *entry) for number, entry in enumerate(plan)]
 
 
 def reference_decks(cases):
-    """The whole oscillator at each case, one deck per mode."""
-    decks = []
-    for mode, _ in MODES:
-        control = []
-        for number, (case_mode, pins, code, vtune) in enumerate(cases):
-            if case_mode != mode:
-                continue
-            control += [
-                setting(pins, code, vtune),
-                "tran 5p 15n 0 5p",
-                "linearize",
-                "let vd = v(xdut.tp) - v(xdut.tn)",
-                "let isupply = vsupply#branch",
-                f"wrdata reference_{number}.txt vd isupply",
-                "destroy all",
-            ]
-        decks.append(Deck(f"reference_{mode}", fixture_text(), "\n".join(control)))
-    return decks
+    """The whole oscillator at each case, one deck per mode and group."""
+    control = {}
+    for case in cases:
+        control.setdefault(case.deck, []).extend([
+            setting(case.pins, case.code, case.vtune, case.push_a),
+            f"tran {TRAN_STEP:g} {TRAN_STOP:g} 0 {TRAN_STEP:g}",
+            "linearize",
+            "let vd = v(xdut.tp) - v(xdut.tn)",
+            "let isupply = vsupply#branch",
+            "let vbn = v(xdut.vbn)",
+            f"wrdata reference_{case.number}.txt vd isupply vbn",
+            "destroy all",
+        ])
+    body = (fixture_text()
+            + "\n* current pushed into vbn from the bench\n"
+            ".param push_a = 0\n"
+            "ipush 0 xdut.vbn dc {push_a}\n")
+    return [Deck(name, body, "\n".join(lines)) for name, lines in control.items()]
 
 
 def read_reference(corner, cases):
-    """Frequency, swing and power of the whole oscillator at each case."""
+    """Frequency, swing, power and vbn at the operating point, at each case."""
     results = []
-    for number, (mode, _, _, _) in enumerate(cases):
-        columns = waveform.read_columns(corner.folder / f"reference_{mode}" / f"reference_{number}.txt")
-        time, vd, isupply = columns["time"], columns["vd"], columns["isupply"]
+    for case in cases:
+        columns = waveform.read_columns(corner.folder / case.deck / f"reference_{case.number}.txt")
+        time, vd = columns["time"], columns["vd"]
+        if time[0] != 0:
+            raise BenchError(f"{case.deck}: reference_{case.number}.txt does not start at time zero")
         results.append((
-            waveform.frequency(time, vd, 8e-9, 15e-9),
-            waveform.peak_to_peak(time, vd, 11e-9, 15e-9),
-            -waveform.mean(time, isupply, 9e-9, 15e-9) * corner.vdd,
+            waveform.frequency(time, vd, FREQUENCY_START, TRAN_STOP),
+            waveform.peak_to_peak(time, vd, SWING_START, TRAN_STOP),
+            -waveform.mean(time, columns["isupply"], POWER_START, TRAN_STOP) * corner.vdd,
+            columns["vbn"][0],
         ))
     return results
+
+
+def vbn_sensitivity(plain, pushed):
+    """df/dvbn from (frequency, vbn at the operating point) of the plain and pushed run.
+
+    In oscillation the replica loop holds vbn within a few mV of where it
+    was, by either sign, so the push is counted as a current, and vbn's
+    noise from the operating point as the current that gives it there.
+    """
+    (f_plain, v_plain), (f_pushed, v_pushed) = plain, pushed
+    if abs(v_pushed - v_plain) < 1e-3:
+        raise BenchError(f"the push moved vbn by {abs(v_pushed - v_plain) * 1e3:.2f} mV, under 1 mV")
+    return (f_pushed - f_plain) / (v_pushed - v_plain)
+
+
+def overlaps(found, modes, least, most):
+    """Overlap of each adjacent code pair: f(c + 1, least C) - f(c, most C)."""
+    return {(mode, code): found[mode, code + 1, least] - found[mode, code, most]
+            for mode in modes for code in CODES[:-1]}
 
 
 # ----------------------------------------------------------------------------
 # Written results
 # ----------------------------------------------------------------------------
 GENERATED = "# written by python/auric_tank/model_bench.py, the model bench, at {corner}\n"
+
+
+def tuning_gain(corner, solutions, mode, code, vtune):
+    """df/dvtune of the model's map by central differences, one-sided at the ends."""
+    k = corner.vtunes.index(vtune)
+    low = corner.vtunes[max(k - 1, 0)]
+    high = corner.vtunes[min(k + 1, len(corner.vtunes) - 1)]
+    return (solutions[mode, code, high][0] - solutions[mode, code, low][0]) / (high - low)
 
 
 def write_map(corner, solutions):
@@ -436,11 +599,9 @@ def write_map(corner, solutions):
         out.write("corner,mode,code,vtune_v,f_ghz,swing_mvpp,kvco_mhz_v\n")
         for mode, _ in MODES:
             for code in CODES:
-                points = [(v, solutions[mode, code, v]) for v in corner.vtunes]
-                for k, (vtune, (freq, amplitude, _)) in enumerate(points):
-                    low = points[max(k - 1, 0)]
-                    high = points[min(k + 1, len(points) - 1)]
-                    gain = (high[1][0] - low[1][0]) / (high[0] - low[0])
+                for vtune in corner.vtunes:
+                    freq, amplitude, _ = solutions[mode, code, vtune]
+                    gain = tuning_gain(corner, solutions, mode, code, vtune)
                     out.write(f"{corner.name},{mode},{code},{vtune:.4f},{freq / 1e9:.5f},"
                               f"{2 * amplitude * 1e3:.1f},{gain / 1e6:.1f}\n")
 
@@ -467,17 +628,29 @@ def main():
     corner.folder.mkdir(parents=True, exist_ok=True)
     figures = []
 
-    # the sweeps first, which set the drive of the blocks, then the rest side by side
-    vcm, sweeps = read_sweeps(corner, run(corner, [sweep_deck(corner)]))
-    drive = {mode: model.resonance(sweeps[mode, REFERENCE_CODE]) for mode, _ in MODES}
+    # the sweeps set the drive of the blocks, so those wait for them
     cases = reference_cases(corner)
     feeds = feed_resistors(corner.netlist)
-    logs = run(corner, pair_decks(drive) + varactor_decks(corner, vcm)
-               + reference_decks(cases) + [noise_deck(corner, feeds)])
+    pool = Pool(corner, pool_size(os.environ))
+    try:
+        first = ([sweep_deck(corner)] + reference_decks(cases)
+                 + [noise_deck(corner, feeds), fm_noise_deck(corner)])
+        pool.start(first)
+        vcm, sweeps = read_sweeps(corner, pool.logs(["sweep"]))
+        drive = {mode: model.resonance(sweeps[mode, REFERENCE_CODE]) for mode, _ in MODES}
+        second = pair_decks(drive) + varactor_decks(corner, vcm)
+        pool.start(second)
+        logs = pool.logs([deck.name for deck in first + second])
+    finally:
+        pool.close(cancel=True)
+    longest = max(pool.cpu, key=pool.cpu.get)
+    print(f"ngspice user time {sum(pool.cpu.values()):.0f} s in {len(pool.cpu)} decks, "
+          f"{pool.size} at once, longest {longest} {pool.cpu[longest]:.0f} s")
     pairs = read_pair(logs, drive)
     varactor = read_varactor(corner, logs)
     measured = read_reference(corner, cases)
     spectra = read_noise(corner, feeds)
+    fm_densities = read_fm_noise(logs)
     tanks = {(mode, code): model.Tank(sweep, *pairs[mode], varactor, corner.vtune_mid)
              for (mode, code), sweep in sweeps.items()}
 
@@ -490,40 +663,55 @@ def main():
     write_map(corner, solutions)
     write_band_table(corner, solutions)
 
+    # reference points, the pushed runs aside
+    plain = [(case, result) for case, result in zip(cases, measured) if case.push_a == 0]
     with open(corner.folder / "reference.csv", "w", encoding="ascii") as out:
         out.write(GENERATED.format(corner=corner.name))
-        out.write("corner,mode,code,vtune_v,f_model_ghz,f_tran_ghz,swing_model_mvpp,swing_tran_mvpp\n")
-        for (mode, _, code, vtune), (f_tran, swing_tran, _) in zip(cases, measured):
-            f_model, amplitude, _ = solutions[mode, code, vtune]
-            out.write(f"{corner.name},{mode},{code},{vtune:.3f},{f_model / 1e9:.5f},"
-                      f"{f_tran / 1e9:.5f},{2 * amplitude * 1e3:.1f},{swing_tran * 1e3:.1f}\n")
+        out.write("corner,mode,code,vtune_v,point,f_model_ghz,f_tran_ghz,swing_model_mvpp,swing_tran_mvpp\n")
+        for case, (f_tran, swing_tran, _, _) in plain:
+            f_model, amplitude, _ = solutions[case.mode, case.code, case.vtune]
+            out.write(f"{corner.name},{case.mode},{case.code},{case.vtune:.3f},{case.group},"
+                      f"{f_model / 1e9:.5f},{f_tran / 1e9:.5f},{2 * amplitude * 1e3:.1f},"
+                      f"{swing_tran * 1e3:.1f}\n")
 
-    errors = {}
+    # model against transistors at each mode's centre
     power = {}
-    for (mode, _, code, vtune), (f_tran, swing_tran, p_w) in zip(cases, measured):
-        if code == REFERENCE_CODE:
-            f_model, amplitude, _ = solutions[mode, code, vtune]
-            errors[mode] = abs(f_model - f_tran) / f_tran * 100
-            power[mode] = p_w
-            figures.append(f"f_error_pct = {errors[mode]:.3f}")
-            print(f"{mode}: model {f_model / 1e9:.4f} GHz, transistors {f_tran / 1e9:.4f} GHz, "
+    for case, (f_tran, swing_tran, p_w, _) in plain:
+        if case.group == "centre":
+            f_model, amplitude, _ = solutions[case.mode, case.code, case.vtune]
+            power[case.mode] = p_w
+            figures.append(f"f_error_pct = {abs(f_model - f_tran) / f_tran * 100:.3f}")
+            print(f"{case.mode}: model {f_model / 1e9:.4f} GHz, transistors {f_tran / 1e9:.4f} GHz, "
                   f"swing model {2 * amplitude * 1e3:.0f} mVpp, transistors {swing_tran * 1e3:.0f} mVpp")
 
-    # overlap of codes 0 and 1 in oscillation
-    low_v, high_v = corner.vtunes[0], corner.vtunes[-1]
-    found = {(mode, code, vtune): f for (mode, _, code, vtune), (f, _, _) in zip(cases, measured)}
-    for mode, _ in MODES:
-        overlap = found[mode, 1, low_v] - found[mode, 0, high_v]
-        overlap_model = solutions[mode, 1, low_v][0] - solutions[mode, 0, high_v][0]
-        figures.append(f"osc_code_overlap_mhz = {overlap / 1e6:.2f}")
-        print(f"{mode}: codes 0 and 1 overlap {overlap / 1e6:.1f} MHz in oscillation, "
-              f"{overlap_model / 1e6:.1f} MHz in the model")
+    # overlap of every adjacent code pair in oscillation
+    least, most = corner.vtunes[0], corner.vtunes[-1]
+    modes = [mode for mode, _ in MODES]
+    found = {(case.mode, case.code, case.vtune): result[0] for case, result in plain}
+    solved = {key: solution[0] for key, solution in solutions.items()}
+    transistor_overlap = overlaps(found, modes, least, most)
+    model_overlap = overlaps(solved, modes, least, most)
+    for mode in modes:
+        print(f"{mode}: overlap of codes c and c + 1 in oscillation, c = 0 to 6: "
+              + " ".join(f"{transistor_overlap[mode, code] / 1e6:.1f}" for code in CODES[:-1])
+              + " MHz")
+    (mode, code), overlap = model.worst(transistor_overlap, largest=False)
+    print(f"least overlap in oscillation: {mode} codes {code} and {code + 1}, "
+          f"{overlap / 1e6:.1f} MHz, {model_overlap[mode, code] / 1e6:.1f} MHz in the model")
+    for key in transistor_overlap:
+        figures.append(f"osc_code_overlap_mhz = {transistor_overlap[key] / 1e6:.2f}")
 
-    # phase noise at each mode's centre
+    # frequency sensitivity of vbn, from the pushed runs
+    centre = {(case.mode, case.push_a): (result[0], result[3])
+              for case, result in zip(cases, measured) if case.group == "centre"}
+    vbn_gain = {mode: vbn_sensitivity(centre[mode, 0.0], centre[mode, PUSH_A]) for mode in modes}
+
+    # phase noise at each mode's centre, AM part from the tank and FM part
+    # from the nodes that tune it
     f_all = [solutions[key][0] for key in solutions]
     tuning = model.tuning_range_pct(min(f_all), max(f_all))
     noise_rows = []
-    for mode, _ in MODES:
+    for mode in modes:
         f0, amplitude, loss = solutions[mode, REFERENCE_CODE, corner.vtune_mid]
         total, feed = spectra[mode]
         noise = model.interpolate(total, f0)
@@ -533,21 +721,49 @@ def main():
         tank = tanks[mode, REFERENCE_CODE]
         correction = tank.correction(corner.vtune_mid, amplitude)
         slope = model.slope(tank.sweep, f0, correction)
-        pn = model.leeson(noise, amplitude, slope, OFFSET_HZ)
+        pn_tank = model.leeson(noise, amplitude, slope, OFFSET_HZ)
+
+        # The two gates move the frequency by s (v_gp + v_gn) = 2 s v_mean,
+        # so the noise of their mean counts whatever the gates share.
+        kvco = tuning_gain(corner, solutions, mode, REFERENCE_CODE, corner.vtune_mid)
+        density = {node: fm_densities[mode, node] for node, _ in FM_NODES}
+        terms = {"gates": (2 * model.gate_sensitivity(kvco), density["gate_mean"]),
+                 "vbn":   (vbn_gain[mode], density["vbn"])}
+        cross = {("gates", "vbn"): (density["gate_vbn"] - density["gate_mean"] - density["vbn"]) / 2}
+        pn_gates = model.fm_noise(model.frequency_noise({"gates": terms["gates"]}), OFFSET_HZ)
+        pn_vbn = model.fm_noise(model.frequency_noise({"vbn": terms["vbn"]}), OFFSET_HZ)
+        pn_fm = model.fm_noise(model.frequency_noise(terms, cross), OFFSET_HZ)
+        pn = model.power_sum(pn_tank, pn_fm)
+        fm_share = 100 * (1 - 10 ** ((pn_tank - pn) / 10))
+
+        # correlation of the two gates, and of their mean with vbn
+        s_p, s_n = density["gp"], density["gn"]
+        gates_common = (2 * density["gate_mean"] - (s_p + s_n) / 2) / math.sqrt(s_p * s_n)
+        vbn_common = cross["gates", "vbn"] / math.sqrt(density["gate_mean"] * density["vbn"])
+
         fom = model.fom_t(pn, f0, tuning, power[mode], OFFSET_HZ)
         factor = model.noise_factor(noise, loss, corner.temp)
         q = model.loaded_q(f0, slope, loss)
         noise_rows.append(f"{corner.name},{mode},{f0 / 1e9:.5f},{q:.3f},{factor:.3f},"
-                          f"{2 * amplitude * 1e3:.1f},{power[mode] * 1e3:.3f},{pn:.2f},{fom:.2f}\n")
+                          f"{2 * amplitude * 1e3:.1f},{power[mode] * 1e3:.3f},{pn:.2f},{fom:.2f},"
+                          f"{pn_tank:.2f},{pn_gates:.2f},{pn_vbn:.2f},{pn_fm:.2f},{fm_share:.1f}\n")
         figures.append(f"pn_1mhz_dbc = {pn:.2f}")
         figures.append(f"fom_t_dbc = {fom:.2f}")
         print(f"{mode}: f0 {f0 / 1e9:.4f} GHz, Q {q:.2f}, F {factor:.2f}, "
               f"feed {feed_noise / noise * 100:.1f} % of the noise, L(1 MHz) {pn:.1f} dBc/Hz, "
               f"P {power[mode] * 1e3:.2f} mW, FoM_T {fom:.1f} dBc/Hz")
+        print(f"{mode}: L(1 MHz) tank {pn_tank:.1f}, FM {pn_fm:.1f} (gates {pn_gates:.1f}, "
+              f"vbn {pn_vbn:.1f}, with their correlation) dBc/Hz, FM {fm_share:.0f} % of the total")
+        print(f"{mode}: df/dvtune {kvco / 1e6:.0f} MHz/V, df/dvbn {vbn_gain[mode] / 1e6:.1f} MHz/V, "
+              f"noise at 1 MHz gp {math.sqrt(s_p) * 1e9:.1f}, gn {math.sqrt(s_n) * 1e9:.1f}, "
+              f"gate mean {math.sqrt(density['gate_mean']) * 1e9:.1f}, "
+              f"vbn {math.sqrt(density['vbn']) * 1e9:.1f} nV/rtHz, correlation gp to gn "
+              f"{gates_common:.2f}, gate mean to vbn {vbn_common:.2f}")
     print(f"tuning range {tuning:.1f} %")
     with open(corner.folder / "noise.csv", "w", encoding="ascii") as out:
         out.write(GENERATED.format(corner=corner.name))
-        out.write("corner,mode,f0_ghz,q,noise_factor,swing_mvpp,power_mw,pn_1mhz_dbc,fom_t_dbc\n")
+        out.write("corner,mode,f0_ghz,q,noise_factor,swing_mvpp,power_mw,pn_1mhz_dbc,fom_t_dbc,"
+                  "pn_tank_dbc,pn_fm_gates_dbc,pn_fm_vbn_dbc,pn_fm_dbc,fm_share_pct\n")
         out.writelines(noise_rows)
 
     for line in figures:

@@ -166,6 +166,89 @@ def test_leeson_refuses_a_negative_offset_or_slope():
         model.leeson(1e-22, 1.0, -1e-11, 1e6)
 
 
+# ----------------------------------------------------------------------------
+# FM terms
+# ----------------------------------------------------------------------------
+def test_fm_noise_against_a_hand_worked_number():
+    # 100 MHz/V on 10 nV/rtHz: S_f = 1e16 * 1e-16 = 1 Hz^2/Hz
+    # L = 1 / (2 * (1e6)^2) = 5e-13, so -123.01 dBc/Hz
+    s_f = model.frequency_noise({"gp": (100e6, 1e-16)})
+    assert s_f == pytest.approx(1.0, rel=1e-9)
+    assert model.fm_noise(s_f, 1e6) == pytest.approx(-123.01, abs=0.01)
+
+    # ten times the offset is 20 dB lower
+    assert model.fm_noise(s_f, 1e7) == pytest.approx(-143.01, abs=0.01)
+
+
+def test_fm_noise_sums_the_nodes_in_power():
+    # 1 + 1 + 0.5 = 2.5 Hz^2/Hz
+    terms = {"gp": (100e6, 1e-16), "gn": (-50e6, 4e-16), "vbn": (20e6, 1.25e-15)}
+    assert model.frequency_noise(terms) == pytest.approx(2.5, rel=1e-9)
+    one = model.fm_noise(model.frequency_noise({"gp": terms["gp"]}), 1e6)
+    two = model.fm_noise(model.frequency_noise({"gp": terms["gp"], "gn": terms["gn"]}), 1e6)
+    assert two - one == pytest.approx(3.01, abs=0.01)
+
+
+def test_correlated_nodes_add_in_amplitude():
+    # two equal, fully correlated nodes: (1e8 * 1e-8 + 1e8 * 1e-8)^2 = 4 Hz^2/Hz
+    terms = {"gp": (100e6, 1e-16), "gn": (100e6, 1e-16)}
+    assert model.frequency_noise(terms, {("gp", "gn"): 1e-16}) == pytest.approx(4.0, rel=1e-9)
+    # uncorrelated, 2 Hz^2/Hz; opposite sensitivities on correlated nodes cancel
+    assert model.frequency_noise(terms) == pytest.approx(2.0, rel=1e-9)
+    opposite = {"gp": (100e6, 1e-16), "vbn": (-100e6, 1e-16)}
+    assert model.frequency_noise(opposite, {("gp", "vbn"): 1e-16}) == pytest.approx(0.0, abs=1e-9)
+    # half correlated, unequal: 1 + 4 + 2 * 1e8 * 2e8 * 0.5 * 1e-16 = 7
+    unequal = {"gp": (100e6, 1e-16), "vbn": (200e6, 1e-16)}
+    assert model.frequency_noise(unequal, {("gp", "vbn"): 0.5e-16}) == pytest.approx(7.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("cross", [
+    {("gp", "gn"): 2e-16},
+    {("gp", "absent"): 1e-17},
+    {("gp", "gp"): 1e-17},
+    {("gp", "gn"): float("nan")},
+])
+def test_impossible_cross_spectrum_fails(cross):
+    with pytest.raises(ModelError):
+        model.frequency_noise({"gp": (100e6, 1e-16), "gn": (100e6, 1e-16)}, cross)
+
+
+def test_gate_carries_half_the_tuning_gain():
+    assert model.gate_sensitivity(-364e6) == pytest.approx(182e6)
+    assert model.gate_sensitivity(100e6) == pytest.approx(-50e6)
+
+
+@pytest.mark.parametrize("terms", [
+    {},
+    {"gp": (100e6, float("nan"))},
+    {"gp": (float("inf"), 1e-16)},
+    {"gp": (100e6, -1e-16)},
+    {"gp": (100e6, 0.0)},
+])
+def test_garbled_or_missing_fm_input_fails(terms):
+    with pytest.raises(ModelError):
+        model.frequency_noise(terms)
+
+
+def test_fm_noise_refuses_no_noise_or_offset():
+    with pytest.raises(ModelError):
+        model.fm_noise(0.0, 1e6)
+    with pytest.raises(ModelError):
+        model.fm_noise(1.0, 0.0)
+    with pytest.raises(ModelError):
+        model.fm_noise(float("nan"), 1e6)
+
+
+def test_power_sum():
+    assert model.power_sum(-120.0, -120.0) == pytest.approx(-116.99, abs=0.01)
+    assert model.power_sum(-110.0, -120.0) == pytest.approx(-109.59, abs=0.01)
+    assert model.power_sum(-120.0, -110.0) == pytest.approx(-109.59, abs=0.01)
+    with pytest.raises(ModelError):
+        model.power_sum()
+    with pytest.raises(ModelError):
+        model.power_sum(-120.0, float("nan"))
+
+
 def test_fom_t_against_a_hand_worked_number():
     # -120 - 20 log10(4e9 * 10 / 10 / 1e6) + 10 log10(10) = -182.04
     assert model.fom_t(-120.0, 4e9, 10.0, 10e-3) == pytest.approx(-182.04, abs=0.01)

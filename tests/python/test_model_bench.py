@@ -107,3 +107,106 @@ def test_corner_needs_signoff():
     assert corner.vtunes[0] == pytest.approx(0.15)
     assert corner.vtunes[-1] == pytest.approx(0.93)
     assert corner.vtune_mid in corner.vtunes
+
+
+# ----------------------------------------------------------------------------
+# Pool
+# ----------------------------------------------------------------------------
+def test_pool_takes_a_quarter_of_the_cores(monkeypatch):
+    monkeypatch.setattr(model_bench.os, "sched_getaffinity", lambda pid: set(range(8)), raising=False)
+    assert model_bench.pool_size({}) == 2
+    monkeypatch.setattr(model_bench.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    assert model_bench.pool_size({}) == 1
+    assert model_bench.pool_size({"MODEL_BENCH_JOBS": "3"}) == 3
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", ""])
+def test_pool_override_must_be_a_count(text):
+    with pytest.raises(BenchError):
+        model_bench.pool_size({"MODEL_BENCH_JOBS": text})
+
+
+def fake_corner(tmp_path):
+    return model_bench.Corner({
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+        "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_a_failed_deck_fails_the_bench_and_none_is_skipped(tmp_path, monkeypatch):
+    ran = []
+
+    def fake_run(corner, deck):
+        ran.append(deck.name)
+        failure = f"{deck.name}: ngspice exited with 1" if deck.name == "b" else None
+        return "log", failure, 1.0
+
+    monkeypatch.setattr(model_bench, "run_deck", fake_run)
+    pool = model_bench.Pool(fake_corner(tmp_path), 2)
+    decks = [model_bench.Deck(name, "", "") for name in "abcde"]
+    pool.start(decks)
+    with pytest.raises(BenchError, match="b: ngspice exited"):
+        pool.logs([deck.name for deck in decks])
+    assert sorted(ran) == list("abcde")
+
+
+# ----------------------------------------------------------------------------
+# Overlap in oscillation and the push into vbn
+# ----------------------------------------------------------------------------
+def test_every_adjacent_pair_is_run_at_both_ends(tmp_path):
+    corner = fake_corner(tmp_path)
+    cases = model_bench.reference_cases(corner)
+    assert len(cases) == 4 * (7 + 7 + 2)
+    series = [case for case in cases if case.mode == "series"]
+    assert sorted(c.code for c in series if c.group == "most") == list(range(7))
+    assert sorted(c.code for c in series if c.group == "least") == list(range(1, 8))
+    assert {c.vtune for c in series if c.group == "most"} == {corner.vtunes[-1]}
+    assert {c.vtune for c in series if c.group == "least"} == {corner.vtunes[0]}
+    assert len({case.number for case in cases}) == len(cases)
+
+
+def test_overlap_of_each_pair():
+    # band c spans [f(c, most), f(c, least)], lower with each code
+    found = {}
+    for code in range(8):
+        found["series", code, 0.9] = 3000e6 - 100e6 * code
+        found["series", code, 0.15] = 3130e6 - 100e6 * code
+    found["series", 4, 0.15] = 2725e6
+    found["series", 5, 0.9] = 2400e6
+    result = model_bench.overlaps(found, ["series"], 0.15, 0.9)
+    assert result["series", 0] == pytest.approx(30e6)
+    assert result["series", 3] == pytest.approx(25e6)
+    assert result["series", 5] == pytest.approx(130e6)
+    assert len(result) == 7
+    assert model_bench.model.worst(result, largest=False) == (("series", 3), pytest.approx(25e6))
+
+
+def test_vbn_sensitivity():
+    # 2 MHz up for 10 mV up is 200 MHz/V, in either order of the runs
+    assert model_bench.vbn_sensitivity((4.000e9, 0.480), (4.002e9, 0.490)) == pytest.approx(200e6)
+    assert model_bench.vbn_sensitivity((4.002e9, 0.490), (4.000e9, 0.480)) == pytest.approx(200e6)
+    assert model_bench.vbn_sensitivity((4.000e9, 0.480), (3.998e9, 0.490)) == pytest.approx(-200e6)
+    with pytest.raises(BenchError):
+        model_bench.vbn_sensitivity((4.000e9, 0.4800), (4.002e9, 0.4805))
+
+
+def fm_log(rows):
+    return "".join(f"fm {number} {index} {offset:g} {density:g}\n" for number, index, offset, density in rows)
+
+
+def test_fm_noise_is_read_by_mode_and_node():
+    nodes = len(model_bench.FM_NODES)
+    rows = [(m, n, 1e6, (m + 1) * 1e-18 + n * 1e-19) for m in range(4) for n in range(nodes)]
+    densities = model_bench.read_fm_noise({"fm_noise": fm_log(rows)})
+    assert densities["parallel", "gp"] == pytest.approx(4e-18)
+    assert densities["series", "vbn"] == pytest.approx(1.2e-18)
+
+
+def test_missing_or_misplaced_fm_noise_fails():
+    nodes = len(model_bench.FM_NODES)
+    rows = [(m, n, 1e6, 1e-18) for m in range(4) for n in range(nodes)]
+    with pytest.raises(BenchError):
+        model_bench.read_fm_noise({"fm_noise": fm_log(rows[:-1])})
+    with pytest.raises(BenchError):
+        model_bench.read_fm_noise({"fm_noise": fm_log(rows[:-1] + [(3, nodes - 1, 1.5e6, 1e-18)])})
+    with pytest.raises(BenchError):
+        model_bench.read_fm_noise({"fm_noise": fm_log(rows[:-1]) + f"fm 3 {nodes - 1} 1e6 nan\n"})
