@@ -655,6 +655,87 @@ loss of gate drive. The planted fault kept is a varactor coupling cap a
 tenth of its size, which takes codes 0 and 1 out of overlap in oscillation
 (-9.0 to 0.8 MHz at tt).
 
+The code overlap in oscillation is now run on every adjacent code pair of
+every mode. For codes c and c + 1 it is f(c + 1) at the least varactor
+capacitance (vtune = 0.15 V) less f(c) at the most (vtune = vdd - 0.15 V),
+so each mode runs codes 0 to 6 at the top of vtune and codes 1 to 7 at
+the bottom. With code 4 at mid-tuning, plain and with a push into vbn,
+that is 64 transients at each corner, each the 15 ns run of before with
+the frequency over whole cycles from 8 ns. A larger maximum step saved
+no CPU time (the step is held by the truncation error) and moved the
+frequency by up to 5.6 MHz. A 12 ns run read from 8 ns differed by up to
+1.25 MHz at tt and ss_cold, because the frequency still drifts after the
+swing has settled: the varactor pumps vtune during start-up through the
+bench's 10 kohm, and vtune takes about 8 ns to return. The 15 ns run is
+kept. The tightest pair is series codes 3 and 4, 33.0 MHz at tt and
+22.2 MHz at ss_hot, where the row fails (model 24.3 and 14.6 MHz). The
+planted fault gives -30.5 MHz at tt (parallel codes 3 and 4).
+
+The frequency at 15 ns is not yet the steady state. Start-up moves each
+varactor gate's mean about 90 mV above vss, and the 40 kohm feeds with
+the 9 pF coupling caps take about 0.4 us to return it. In an 800 ns run
+at tt the secondary mode at code 4 and mid-tuning fell from 3.4299 GHz
+(the 15 ns run) to 3.4103 GHz at 780 ns, still falling by about
+1.4 MHz per 100 ns, and code 0 at the top of vtune from 3.8702 to
+3.8666 GHz. Every 15 ns transient of the project reads high by this
+much.
+
+The phase-noise estimate now adds the FM of the nodes that tune the tank.
+Low-frequency noise at the offset on the gates and on vbn is taken from
+.noise of the whole oscillator at each mode's centre, and the FM term
+below is added in power to the Leeson estimate::
+
+    S_f = sum (df/dV_i)^2 S_i + 2 sum (df/dV_i)(df/dV_j) Re S_ij
+
+    L_FM(fm) = S_f / (2 fm^2)
+
+ A gate moves its own side as
+vtune would, with the sign reversed, and each side holds half the tank's
+varactor capacitance, so df/dV of a gate is -1/2 df/dvtune from the
+model's map. The two gates are not independent: their noise is 0.68
+correlated at tt and 0.84 at ss_hot, being mostly the tank's common mode
+above the feeds' 420 kHz corner, which vbn drives (the gates' mean is
+-0.80 correlated with vbn at tt). The bench therefore reads the noise of
+the gates' mean, which moves the frequency by -df/dvtune whatever the
+correlation, and of that mean plus vbn for the cross spectrum, from
+noiseless bench VCVSs. In oscillation the replica loop holds vbn within
+0.4 to 4.5 mV for a 20 uA push, of either sign, so df/dvbn is taken from
+the shift of the frequency against the operating-point shift of vbn for
+a 50 uA push from the bench. That figure is uncertain to a factor of
+about two: 20 and 50 uA gave -42 and -68 MHz/V in the series mode and
+49 and 16 MHz/V in the primary.
+
+The table below gives the terms at 1 MHz from ``signoff sim
+signoff/auric_tank.toml model --corner tt --samples 0`` (and
+``--corner ss_hot``).
+
+======  =========  =============  ==============  ============  ===========  ==============
+Corner  Mode       Tank (dBc/Hz)  Gates (dBc/Hz)  vbn (dBc/Hz)  FM (dBc/Hz)  Total (dBc/Hz)
+======  =========  =============  ==============  ============  ===========  ==============
+tt      series     -116.0         -114.1          -122.1        -111.5       -110.2
+tt      primary    -115.2         -112.4          -134.8        -112.9       -110.9
+tt      secondary  -114.7         -110.6          -112.8        -106.0       -105.5
+tt      parallel   -116.0         -109.1          -124.2        -107.9       -107.3
+ss_hot  series     -112.8         -109.6          -121.6        -107.8       -106.6
+ss_hot  primary    -112.0         -107.9          -116.6        -111.0       -108.5
+ss_hot  secondary  -111.7         -106.0          -125.8        -106.8       -105.6
+ss_hot  parallel   -112.8         -104.6          -113.6        -107.6       -106.5
+======  =========  =============  ==============  ============  ===========  ==============
+
+The FM column holds the gates, vbn and their cross term. The phase-noise
+row holds with 0.5 dB at tt and 0.6 dB at ss_hot, and both stretch rows
+now miss. A larger gate feed would not pay. Only the part of each gate's
+noise that is its own (about 10 nV/rtHz of the 18 to 24) falls as 1/R,
+and taking it away entirely lowers the gates' term by 0.4 to 0.9 dB. The
+common-mode part comes from vbn's noise at 1 MHz, the mirror's flicker
+noise included (16 nV/rtHz at tt, 24 at ss_hot).
+
+The bench runs its decks in a pool of a quarter of the usable cores (at
+least one, MODEL_BENCH_JOBS overrides it), since sign-off runs four
+corners side by side. One corner took 648 s of ngspice user time at tt
+(2 at once) and 488 s at ss_hot (1 at once), with no single deck over
+80 s.
+
 20 Band search on the model's table
 ===================================
 

@@ -96,8 +96,8 @@ are the project's own rows: the buffer output at both band ends of every
 mode, the device voltages against the ratings of the SG13G2 Process
 Specification (sections 2.1, 2.2 and 2.4) in every switch setting and
 through a power-up in the documented order (vdd, then en, then vhv), and
-the overlap of codes 0 and 1 in oscillation, from the model bench's
-transistor runs at both tuning ends.
+the overlap of every adjacent code pair in oscillation, from the model
+bench's transistor runs at both tuning ends.
 
 ## 3 Block figures
 
@@ -180,10 +180,9 @@ The whole CI run (`bash .ci/run` on a clean clone with an empty HOME,
 both configurations, 2026-12-23) ended SIGNOFF PASS for both. It took
 45.8 minutes of wall time on this machine, which `nproc` gives as 8
 cores, while the transistor tuning map below ran on three more cores, and
-270 minutes of CPU (268 user, 2 system). The model bench runs its decks
-side by side, one thread each, and took 2.7 minutes of wall time and 10
-minutes of CPU at ss_cold in a run of its own while other jobs shared
-the machine. Its planted fault
+270 minutes of CPU (268 user, 2 system). The model bench then ran its decks
+side by side; it now runs them in a pool of a quarter of the usable
+cores, and its 64 transients took 648 s of ngspice CPU at tt. Its planted fault
 runs it again at every corner. The loop bench is the longest single run,
 about 4 minutes alone and 15 minutes in that loaded run. `make pex`
 merges the extracted core's 604 fingers into 36 instances, which brings
