@@ -234,7 +234,11 @@ def tagged(log, tag, fields):
 # Tank sweeps
 # ----------------------------------------------------------------------------
 def sweep_deck(corner):
-    """Y between tp and tn for every mode and code, varactor at mid-tuning."""
+    """Y between tp and tn for every mode and code, varactor at mid-tuning.
+
+    Each mode's centre is swept once more with a current pushed into vbn
+    from the bench, by either sign, for the core's own df/dvbn.
+    """
     control = [
         "alterparam en_ns = 0",
         "alterparam kick_a = 0",
@@ -254,20 +258,44 @@ def sweep_deck(corner):
                 f"wrdata sweep_{mode}_{code}.txt y",
                 "destroy all",
             ]
-    body = fixture_text() + "\n* differential test current, 1 A into tp\nidrive xdut.tn xdut.tp dc 0 ac 1\n"
+        for sign, push in (("minus", -PUSH_A), ("plus", PUSH_A)):
+            control += [
+                setting(pins, REFERENCE_CODE, push_a=push),
+                "op",
+                "let vbn = v(xdut.vbn)",
+                f"echo \"push {MODE_NUMBER[mode]} {push:g} $&vbn\"",
+                "destroy all",
+                f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
+                "let y = 1/(v(xdut.tp) - v(xdut.tn))",
+                f"wrdata sweep_{mode}_{sign}.txt y",
+                "destroy all",
+            ]
+        control.append("alterparam push_a = 0")
+    body = (fixture_text()
+            + "\n* differential test current, 1 A into tp\nidrive xdut.tn xdut.tp dc 0 ac 1\n"
+            + "\n* current pushed into vbn from the bench\n.param push_a = 0\n"
+            "ipush 0 xdut.vbn dc {push_a}\n")
     return Deck("sweep", body, "\n".join(control))
 
 
 def read_sweeps(corner, logs):
-    """Common mode at the operating point, and the sweeps by mode and code."""
+    """Common mode at the operating point, the sweeps by mode and code, and
+    each mode's centre with vbn pushed down and up, as (vbn, sweep) pairs."""
     rows = tagged(logs["sweep"], "op", 1)
     if len(rows) != 1:
         raise BenchError(f"sweep: {len(rows)} operating points, not 1")
-    sweeps = {}
+    pushes = tagged(logs["sweep"], "push", 3)
+    if len(pushes) != 2 * len(MODES):
+        raise BenchError(f"sweep: {len(pushes)} pushed operating points, not {2 * len(MODES)}")
+    sweeps, pushed = {}, {}
     for mode, _ in MODES:
         for code in CODES:
             sweeps[mode, code] = acsweep.read_wrdata(corner.folder / "sweep" / f"sweep_{mode}_{code}.txt")
-    return rows[0][0], sweeps
+        vbn = {push: v for number, push, v in pushes if int(number) == MODE_NUMBER[mode]}
+        pushed[mode] = [(vbn[sign * PUSH_A],
+                         acsweep.read_wrdata(corner.folder / "sweep" / f"sweep_{mode}_{name}.txt"))
+                        for sign, name in ((-1, "minus"), (1, "plus"))]
+    return rows[0][0], sweeps, pushed
 
 
 # ----------------------------------------------------------------------------
@@ -353,7 +381,8 @@ def varactor_decks(corner, vcm, parts=3):
     """Shunt of the varactor pair at each tuning voltage and amplitude."""
     body = ("vtu vtune 0 dc {vtune_v}\n"
             ".param vtune_v = 0.6\n"
-            "xvar tp tn vtune 0 varactor\n"
+            "vvar vdd 0 dc {vdd}\n"
+            "xvar tp tn vtune vdd 0 varactor\n"
             + DRIVE.format(freq=f"{VARACTOR_HZ:g}", common=HELD.format(vcm=vcm)))
     decks = []
     for part in range(parts):
@@ -516,8 +545,7 @@ def reference_cases(corner):
     for mode, pins in MODES:
         plan += [(mode, pins, code, corner.vtunes[-1], "most", 0.0) for code in CODES[:-1]]
         plan += [(mode, pins, code, corner.vtunes[0], "least", 0.0) for code in CODES[1:]]
-        plan += [(mode, pins, REFERENCE_CODE, corner.vtune_mid, "centre", push)
-                 for push in (0.0, PUSH_A)]
+        plan.append((mode, pins, REFERENCE_CODE, corner.vtune_mid, "centre", 0.0))
     return [Case(number, *entry) for number, entry in enumerate(plan)]
 
 
@@ -560,11 +588,12 @@ def read_reference(corner, cases):
 
 
 def vbn_sensitivity(plain, pushed):
-    """df/dvbn from (frequency, vbn at the operating point) of the plain and pushed run.
+    """df/dvbn from (frequency, vbn) of two operating points, vbn pushed apart.
 
-    In oscillation the replica loop holds vbn within a few mV of where it
-    was, by either sign, so the push is counted as a current, and vbn's
-    noise from the operating point as the current that gives it there.
+    The frequencies are the AC resonances of the tank at each operating
+    point. A shift of vbn at DC leaves the varactor gates where their feeds
+    hold them, so this is the core's own sensitivity, and the path through
+    the tank common mode to the gates is left to the gates' own noise.
     """
     (f_plain, v_plain), (f_pushed, v_pushed) = plain, pushed
     if abs(v_pushed - v_plain) < 1e-3:
@@ -636,7 +665,7 @@ def main():
         first = ([sweep_deck(corner)] + reference_decks(cases)
                  + [noise_deck(corner, feeds), fm_noise_deck(corner)])
         pool.start(first)
-        vcm, sweeps = read_sweeps(corner, pool.logs(["sweep"]))
+        vcm, sweeps, pushed = read_sweeps(corner, pool.logs(["sweep"]))
         drive = {mode: model.resonance(sweeps[mode, REFERENCE_CODE]) for mode, _ in MODES}
         second = pair_decks(drive) + varactor_decks(corner, vcm)
         pool.start(second)
@@ -701,10 +730,9 @@ def main():
     for key in transistor_overlap:
         figures.append(f"osc_code_overlap_mhz = {transistor_overlap[key] / 1e6:.2f}")
 
-    # frequency sensitivity of vbn, from the pushed runs
-    centre = {(case.mode, case.push_a): (result[0], result[3])
-              for case, result in zip(cases, measured) if case.group == "centre"}
-    vbn_gain = {mode: vbn_sensitivity(centre[mode, 0.0], centre[mode, PUSH_A]) for mode in modes}
+    # the core's own frequency sensitivity to vbn, from the pushed sweeps
+    vbn_gain = {mode: vbn_sensitivity(*[(model.resonance(sweep), vbn) for vbn, sweep in pushed[mode]])
+                for mode in modes}
 
     # phase noise at each mode's centre, AM part from the tank and FM part
     # from the nodes that tune it

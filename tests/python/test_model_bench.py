@@ -155,7 +155,7 @@ def test_a_failed_deck_fails_the_bench_and_none_is_skipped(tmp_path, monkeypatch
 def test_every_adjacent_pair_is_run_at_both_ends(tmp_path):
     corner = fake_corner(tmp_path)
     cases = model_bench.reference_cases(corner)
-    assert len(cases) == 4 * (7 + 7 + 2)
+    assert len(cases) == 4 * (7 + 7 + 1)
     series = [case for case in cases if case.mode == "series"]
     assert sorted(c.code for c in series if c.group == "most") == list(range(7))
     assert sorted(c.code for c in series if c.group == "least") == list(range(1, 8))
