@@ -12,8 +12,10 @@
 * where it is an unstable oscillator, so its tank may show in T above 2 GHz.
 * Every downward unity crossing up to 20 GHz is taken and the worst margin
 * kept. A case with no crossing, or with positive feedback at low frequency,
-* voids pm_deg. This linearised loop holds no swing, so it cannot see the
-* envelope path from the tank through the replica.
+* voids the small-signal part, which then prints pm_deg = 0 so that the row
+* fails rather than resting on the step part alone. This linearised loop
+* holds no swing, so it cannot see the envelope path from the tank through
+* the replica.
 *
 * Large signal. With the loop closed and the oscillator running, iref steps
 * by 5 % and the core supply current, averaged over each carrier period
@@ -203,7 +205,8 @@ if voided = 0
   echo "ugf_mhz = $&ugf_worst"
   echo "dc_gain_db = $&dc_worst"
 else
-  echo "loop: pm_deg voided"
+  echo "loop: small-signal part voided"
+  echo "pm_deg = 0"
 end
 
 * ============================================================================

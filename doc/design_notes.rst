@@ -673,3 +673,83 @@ in two checkouts at once: the kit's PCell library writes a scratch file
 under /tmp (rfnmos_code_pre.py) while loading, and one of the two layout
 builds stopped with FileNotFoundError. Layout builds are run one at a
 time.
+
+21 Restart after a mode change
+==============================
+
+The band search walks the switch settings one place at a time and waits
+1.28 us at each place before it counts (Auric-tank start-up band search,
+sections 3.2 and 3.3), and its testbench stops the oscillator for 200 ns
+after every change. The modewalk bench runs that path on the whole
+oscillator, with the core extracted, at code 4 and mid-tuning. The switch
+pins step through the fixture's 1 kohm sources with 100 ps edges along
+011, 001, 101, 100, 110 and back, in four runs of two steps each
+(walk_leg 0 to 3). Each run starts in its first setting from the
+fixture's kick. A mode is held 80 ns, the secondary mode 160 ns and the
+passing setting 100 for 60 ns, and a seeded noise current keeps the noise
+floor of the startup bench.
+
+The restart time runs from the middle of the pin edge to the end of the
+last 0.5 ns window whose peak-to-peak swing lies below 90 % of the final
+swing, which is the swing over the last 2 ns of the hold. Only a step into
+one of the four modes gets a restart time, because the search counts only
+there and its wait starts at that step. The passing setting prints its
+swing alone. A setting that stops can never read as a fast restart. A mode
+that ends its hold below 400 mVpp, or still moving by more than 2 % over
+10 ns, reads 1000 ns. A mode entered from a setting that ended its hold
+neither settled nor below 50 mVpp also reads 1000 ns, because its restart
+would then depend on the hold. A mode entered from a stopped setting
+regrows from the noise floor, as it would after the search's wait.
+
+The restart times of every step are listed below (``signoff sim
+signoff/auric_tank.toml modewalk --corner CORNER --samples 0 -j 2 --out
+build/walk-CORNER``).
+
+====================  ======  =======  ======  ======
+Step                  tt      ss_cold  ss_hot  ff_hot
+====================  ======  =======  ======  ======
+011 to 001            15.5    15.0     16.5    15.5
+001 to 101            40.5    33.5     52.0    38.0
+101 to 100 to 110     10.0    10.0     16.5    9.0
+110 to 100 to 101     7.0     0.0      8.0     0.0
+101 to 001            34.0    35.5     37.5    33.5
+001 to 011            14.5    0.0      0.0     0.0
+====================  ======  =======  ======  ======
+
+The final swings of the same runs, in mVpp, are listed below, with the
+lowest where a setting was held in more than one run.
+
+=========  ======  =======  ======  ======
+Setting    tt      ss_cold  ss_hot  ff_hot
+=========  ======  =======  ======  ======
+011        1710    1803     1381    1798
+001        2050    1992     1665    2182
+101        1597    1742     1266    1683
+100        1493    1688     1125    1561
+110        1755    1834     1381    1813
+=========  ======  =======  ======  ======
+
+The passing setting 100 keeps oscillating at every corner. The slow
+steps are those between the series and secondary modes, where sw1
+changes. Into the secondary mode the swing falls to 207 to 841 mVpp
+14 to 17 ns after the step before it regrows, and its last 5 % takes
+about 100 ns. Into the series mode it falls to 663 to 1077 mVpp 26 to
+28 ns after the step. A trial at tt with every setting held only 15 ns
+(a copy of the first run's deck) showed that collapse falling just after
+the step into 100, at 210 mVpp, so a walk faster than the restart sees
+the oscillation dip in the passing setting. The first version of the
+bench held the secondary mode 80 ns and allowed 5 % of movement, and read
+44.5 ns at ss_hot with the swing still 5 % short of its final value.
+
+The longest restart is 52.0 ns (ss_hot, series to secondary). The
+testbench's 200 ns stop lies about four times above it, and the search's
+1.28 us settle wait far above both.
+
+The bench runs with trtol at 30 in place of 7. At tt the first and third
+runs with trtol at 7 gave 41.5 and 7.0 ns against 40.5 and 7.0 ns, with
+every swing within 0.3 % (the same command with ``--corner tt --at
+walk_trtol=7 --at walk_leg=0,2 --out build/walk-tt-fine2``). A longer
+maximum step gains nothing, because the truncation error sets the step.
+One run with 5 ps and 20 ps maximum steps took 60,657 and 60,426 points
+in the same CPU time. Each run takes 63 to 121 s of ngspice CPU, and the
+four corners 24.2 minutes in all.

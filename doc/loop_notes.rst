@@ -42,6 +42,15 @@ sources of the fixture. A 0 V source between vbn and vfb opens the loop
 for the AC part and closes it for the transient part. The core pair is
 fed through its own sense source, so that its supply current is measured
 alone. Both parts print pm_deg, and the bias_stability row judges both.
+An AC part that is voided (a case with no unity crossing, or with positive
+feedback at low frequency) prints pm_deg = 0, so the row fails and is never
+judged on the transient part alone. A scratch copy of the bench with
+300 dB taken off T voided every AC case and gave 0 and 55.47 deg at tt,
+and the row missed (``signoff sim`` of that copy with ``--corner tt
+--samples 0``). The bench itself gave 115.78 deg from the AC part and
+55.47 deg from the transient part, and met the row (``signoff sim
+signoff/auric_tank.toml loop --corner tt --samples 0 --out
+build/walk-loop``, 252 s of CPU).
 
 The AC part keeps the Middlebrook double injection at the DC point (every
 mode, codes 0 and 7, mid tuning). It holds no swing, so it sees only the
