@@ -16,13 +16,17 @@ xmie    enb  en    vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
 xpie    enb  en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
 
 * reference input and x2 copy
-xmref   iref iref  vss  vss  sg13_lv_nmos  w=4u     l=1u     ng=2   ; 50 uA diode, long for matching
-xmcopy  mcd  iref  vss  vss  sg13_lv_nmos  w=8u     l=1u     ng=4   ; 100 uA
+xmref   iref iref  sref vss  sg13_lv_nmos  w=4u     l=1u     ng=2   ; 50 uA diode, long for matching
+xmcopy  mcd  iref  scop vss  sg13_lv_nmos  w=8u     l=1u     ng=4   ; 100 uA
+xrsref  sref vss   vss       rppd          w=0.5u   l=8u     b=0    ; 4.2 kohm, 0.2 V, a fifth of the copy's noise current
+xrscop  scop vss   vss       rppd          w=1u     l=8u     b=0    ; half of xrsref
 xmcen   pg   en    mcd  vss  sg13_lv_nmos  w=4u     l=0.13u  ng=2   ; opens the copy when disabled
 
 * pmos mirror, x3.1 into the replica
-xpdio   pg   pg    vdd  vdd  sg13_lv_pmos  w=32u    l=0.5u   ng=8   ; 100 uA diode, low overdrive for headroom at 1.08 V
-xpsrc   vbn  pg    vdd  vdd  sg13_lv_pmos  w=100u   l=0.5u   ng=25  ; 313 uA into the replica, saturated down to 0.3 V
+xpdio   pg   pg    sdio vdd  sg13_lv_pmos  w=32u    l=0.5u   ng=8   ; 100 uA diode, low overdrive for headroom at 1.08 V
+xpsrc   vbn  pg    ssrc vdd  sg13_lv_pmos  w=100u   l=0.5u   ng=25  ; 313 uA into the replica, saturated down to 0.35 V
+xrsdio  vdd  sdio  vss       rppd          w=1u     l=3u     b=0    ; 0.84 kohm, 84 mV, half of the mirror's noise current
+xrssrc  vdd  ssrc  vss       rppd          w=3.2u   l=3u     b=0    ; xrsdio over the mirror ratio
 xpoff   pg   en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; holds the mirror off when disabled
 
 * slow-corner boost
@@ -30,9 +34,10 @@ xpoff   pg   en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; holds the 
 * falls with supply and slow process as the core's headroom does. The part
 * of the threshold current it cannot sink goes x7.5 into vbn: about 110 uA
 * at ss_hot and 145 uA at ss_cold, under 1 uA at tt and a few uA at ff_hot.
-xpthr   thr  pg    vdd  vdd  sg13_lv_pmos  w=8u     l=0.5u   ng=2   ; 25 uA threshold
+xpthr   thr  pg    sthr vdd  sg13_lv_pmos  w=8u     l=0.5u   ng=2   ; 25 uA threshold
+xrsthr  vdd  sthr  vss       rppd          w=1u     l=12u    b=0    ; the mirror's 84 mV
 xmsw    thr  en    sen  vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   ; opens the sense when disabled
-xmsen   sen  pg    vss  vss  sg13_lv_nmos  w=1.6u   l=1u     ng=1   ; can sink 1.5 x the threshold at tt, 0.3 to 0.5 x at ss
+xmsen   sen  pg    vss  vss  sg13_lv_nmos  w=2.8u   l=1u     ng=1   ; can sink 1.5 x the threshold at tt, 0.3 to 0.5 x at ss, with pg 84 mV lower
 xmex    thr  thr   vss  vss  sg13_lv_nmos  w=2u     l=1u     ng=1   ; takes the shortfall, off at tt
 xmbo    pb   thr   vss  vss  sg13_lv_nmos  w=5u     l=1u     ng=1   ; shortfall x2.5
 xpbd    pb   pb    vdd  vdd  sg13_lv_pmos  w=8u     l=0.5u   ng=2   ; diode for xpbo

@@ -898,3 +898,80 @@ maximum step gains nothing, because the truncation error sets the step.
 One run with 5 ps and 20 ps maximum steps took 60,657 and 60,426 points
 in the same CPU time. Each run takes 63 to 121 s of ngspice CPU, and the
 four corners 24.2 minutes in all.
+
+23 Varactor plates, gate rating and code overlap in oscillation
+===============================================================
+
+The varactor's coupling capacitors are not drawn yet, but each carries a
+Metal5 bottom plate on its tank node. The top level now counts it beside
+the wiring estimate, from the extraction rules' highest area coefficient
+(7.8 aF/um2) and 53 aF/um of edge, which is 63 fF on each tank node for
+the 77.4 um plates. With the plates counted, the circuit of section 17
+missed two rows at ff_hot. The top of the band fell to 4.990 GHz (5.008
+at ss_hot, 5.052 at tt), and the parallel mode overlapped the secondary
+by only 28.7 MHz (``signoff sim signoff/auric_core.toml coverage`` and
+``signoff sim signoff/auric_tank.toml coverage``, each with ``--corner``
+and ``--samples 0``).
+
+Every adjacent code pair in oscillation (the model bench's transistor
+runs, section 19) showed the same pattern in every mode and corner. The
+carry steps 1 to 2, 3 to 4 and 5 to 6 overlapped 15 to 25 MHz less than
+their neighbours, and series codes 3 and 4 overlapped by 19.0 MHz at
+ss_cold. The AC overlaps of the tuning bench show the same pattern, so it
+is the bank and not the swing. The drawn bits switch more capacitance
+than their share of units, the most in bit 2. The large swing narrows
+the varactor's range by a further 20 to 27 MHz against the AC figures at
+ss_cold.
+
+Three changes were tried in turn, each on scratch decks of one pair or
+one mode's seven pairs, run through ``signoff sim`` on a copy of the
+project, with an ideal source on the varactor gate bias where a bias is
+named. The decks were not kept.
+
+1. A smaller coupling capacitor (6 pF) takes 17 fF of plate off each
+   node but needs 2.6 fF more least capacitance at equal range. The net
+   gain is about 0.3 % in frequency, too little to be worth the gate
+   noise of a smaller node, so it was not taken.
+2. A fixed gate bias above vss moves the varactor's threshold into the
+   middle of the tuning range. At ff_hot the top of the band rose by 30
+   and 46 MHz for 0.15 and 0.3 V, and series codes 3 and 4 overlapped by
+   41.8 MHz at 0.2 V against 26.2 MHz at 0 V. At ss_cold the same pair
+   fell from 19.0 MHz to 11.6 and 1.9 MHz at 0.05 and 0.1 V, because the
+   varactor there needs all of vtune to reach inversion. The bias must
+   therefore follow the threshold.
+3. S3 at half its width. S3 carries the tank current only in the series
+   mode, which has swing to spare, and its off capacitance lies across
+   the tank in the parallel mode. With 22 fingers the top of the band
+   rose to 5.119 GHz at ff_hot and 5.145 GHz at ss_hot, and the lower
+   series swing gave series codes 3 and 4 at ss_cold 25.0 MHz. The
+   series band fell by about 80 MHz, which its 165 MHz overlap with the
+   primary mode absorbs.
+
+The varactor gates are now fed from a chain of one PMOS and two NMOS
+diodes below vdd into a 400 um rppd, filtered by 5 pF. The chain sits in
+weak inversion and tracks the threshold, so vgb is 0.013 V at ss_cold,
+0.075 V at ss_hot, 0.122 V at tt and 0.27 V at ff_hot (operating points of
+the chain alone). It draws under 1.5 uA. Bits 0 and 1 of the bank have
+wider units (226 and 217 fF against 214 fF) so that the carry steps match
+the others, which brought series codes 3 and 4 at ss_cold to 32.1 MHz.
+
+The results of the final circuit are given below. The top of the band,
+the mode overlap and the ratings come from ``signoff sim
+signoff/auric_tank.toml coverage`` and ``ratings`` with ``--corner`` and
+``--samples 0``. The code overlaps come from the model bench at the four
+corners (``signoff sim signoff/auric_tank.toml model --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4``).
+
+==========================================  =====  =======  ======  ======
+Figure                                      tt     ss_cold  ss_hot  ff_hot
+==========================================  =====  =======  ======  ======
+top of the band (GHz)                       5.207  5.225    5.152   5.166
+least mode overlap (MHz)                    207.2  266.0    263.1   71.5
+least code overlap in oscillation (MHz)     50.4   31.3     37.1    59.8
+largest sg13_lv voltage (V)                                         1.562
+==========================================  =====  =======  ======  ======
+
+The top of the band keeps 1.0 % over 5.10 GHz at ss_hot and 3.0 % over
+the specification's 5.0 GHz. The varactor gate to channel voltage at the
+top of vtune is now inside the 1.65 V rating at ff_hot, and the ratings
+bench runs both ends of vtune in every switch setting.

@@ -308,3 +308,115 @@ between the parts (V7 to V10, by reading and arithmetic).
        or 111.
      - search.failures (search_function) and the planted fault
        path_make_before_break
+
+4 Review after the specification was built
+==========================================
+
+The landed design, with both configurations signed off, was read and run
+at review. W1 to W3 and W8 were seen in simulations of the landed circuit
+with the core extracted, W4 in the search testbench's own log, W5 to W7
+by reading and arithmetic, and W9 in simulations at three reference
+currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - The varactor's 77.4 um coupling capacitors carry 52 to 59 fF of
+       Metal5 plate to substrate on each tank node, which the kit's
+       cap_cmim model leaves out. With 52 fF more on each node the top of
+       the band fell to 5.002 GHz at ff_hot.
+     - serious
+     - Fixed. The top level counts 63 fF of plate on each tank node (the
+       highest area coefficient), which took the old circuit to 4.990 GHz
+       and the secondary to parallel overlap to 28.7 MHz at ff_hot. S3 at
+       half its width and a varactor gate bias that rises at fast process
+       give 5.152 GHz at ss_hot, 5.166 GHz at ff_hot and a 71.5 MHz mode
+       overlap (design notes, section 23).
+     - coverage.f_max_ghz (f_max) and coverage.mode_overlap_mhz at every
+       corner
+   * - W2
+     - The varactor gates sit at vss while the channel sits on vtune. At
+       ff_hot with vtune at vdd - 0.15 V, code 0, series mode, the gate to
+       channel voltage reached 1.73 V against 1.65 V. The ratings bench
+       ran vtune at 0.15 V only.
+     - serious
+     - Fixed. The gates are fed from a diode chain that gives 0.27 V at
+       ff_hot and near vss at ss_cold, and the ratings bench runs both
+       ends of vtune in every switch setting: 1.562 V at ff_hot.
+     - ratings.v_lv_max_v (lv_rating) at every corner
+   * - W3
+     - The code overlap in oscillation was judged on codes 0 and 1 only.
+       Series codes 3 and 4 gave 13.9 MHz at ss_cold, 21.5 MHz at ss_hot
+       and 25.7 MHz at ff_hot.
+     - serious
+     - Fixed. The model bench runs every adjacent pair of every mode at
+       both tuning ends. The drawn bank switched more than its share in
+       bits 1 and 2, so bits 0 and 1 have wider units, and the lower
+       series swing with S3 at half width and the tracking gate bias
+       recover the rest: at least 31.3 MHz (ss_cold, series 3 and 4).
+     - model.osc_code_overlap_mhz (code_overlap_oscillation) at every
+       corner, and the planted fault varactor_coupling_tenth
+   * - W4
+     - The search left a held target 2.7 MHz from its band's end, and 18
+       of 216 targets under 12 MHz, against about 80 MHz of temperature
+       drift over the range after calibration.
+     - serious
+     - Fixed in the logic. The search counts every band at its top and,
+       where needed, at its bottom, and keeps the most central band. The
+       margin of a target in the overlap of two bands can be no more than
+       half that overlap, so the row rests on the model's band table
+       (design notes, section 20). The datasheet gives each mode's drift.
+     - search.least_margin_mhz (search_margin)
+   * - W5
+     - The Leeson estimate had no FM term. Each 40 kohm varactor gate feed
+       alone gives about -114 dBc/Hz at 1 MHz at ss_hot, and vbn's noise
+       pushes the frequency too.
+     - serious
+     - Fixed in the model. The gates' noise at the offset counts through
+       the tuning gain, and vbn's noise through the frequency's
+       sensitivity to a current pushed into vbn in oscillation. Most of
+       the gates' noise is the tank common mode that vbn drives, so the
+       gates count only their part that vbn does not explain (design
+       notes, section 19). A larger feed resistor would take off under
+       1 dB.
+     - model.pn_1mhz_dbc (phase_noise), pytest cases of the FM term
+   * - W6
+     - The model bench started every deck at once, over 30 ngspice
+       processes on 8 cores under the sign-off run's parallel corners.
+     - moderate
+     - Fixed. The decks run in a pool of a quarter of the usable cores,
+       at least one.
+     - model bench log, CI time
+   * - W7
+     - A voided small-signal part of the loop bench printed no pm_deg, so
+       the row was judged on the step part alone.
+     - moderate
+     - Fixed. A voided part prints pm_deg = 0.
+     - loop.pm_deg (bias_stability), a scratch run with the part voided
+   * - W8
+     - A walk 011, 001, 101, 100, 110 at 15 ns steps seemed to stop the
+       oscillation in the passing setting 100, and the parallel mode took
+       31.8 ns at tt to regrow. No transistor run backed the search's
+       200 ns testbench stop time.
+     - moderate
+     - Held in part. 001 is the series mode, and 100 oscillated at every
+       corner once each setting was held to settle. The deepest dip is
+       in the step from series to secondary. A transistor run of the
+       whole path gives the longest restart, 54.5 ns at ss_hot, under the
+       200 ns stop time and the 1.28 us settle wait (design notes,
+       section 22).
+     - modewalk.t_restart_ns (mode_restart) at every corner
+   * - W9
+     - Power at tt is 7.41, 7.81 and 8.29 mW at iref 45, 50 and 55 uA,
+       2.4 % of margin at the nominal reference.
+     - moderate
+     - Not fixed. The power at tt is 7.80 mW with the new circuit, and
+       the aim of 5 % over mismatch stays listed (power_margin).
+     - coverage.p_mw (power, power_mismatch)

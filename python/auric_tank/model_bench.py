@@ -234,11 +234,7 @@ def tagged(log, tag, fields):
 # Tank sweeps
 # ----------------------------------------------------------------------------
 def sweep_deck(corner):
-    """Y between tp and tn for every mode and code, varactor at mid-tuning.
-
-    Each mode's centre is swept once more with a current pushed into vbn
-    from the bench, by either sign, for the core's own df/dvbn.
-    """
+    """Y between tp and tn for every mode and code, varactor at mid-tuning."""
     control = [
         "alterparam en_ns = 0",
         "alterparam kick_a = 0",
@@ -258,44 +254,20 @@ def sweep_deck(corner):
                 f"wrdata sweep_{mode}_{code}.txt y",
                 "destroy all",
             ]
-        for sign, push in (("minus", -PUSH_A), ("plus", PUSH_A)):
-            control += [
-                setting(pins, REFERENCE_CODE, push_a=push),
-                "op",
-                "let vbn = v(xdut.vbn)",
-                f"echo \"push {MODE_NUMBER[mode]} {push:g} $&vbn\"",
-                "destroy all",
-                f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
-                "let y = 1/(v(xdut.tp) - v(xdut.tn))",
-                f"wrdata sweep_{mode}_{sign}.txt y",
-                "destroy all",
-            ]
-        control.append("alterparam push_a = 0")
-    body = (fixture_text()
-            + "\n* differential test current, 1 A into tp\nidrive xdut.tn xdut.tp dc 0 ac 1\n"
-            + "\n* current pushed into vbn from the bench\n.param push_a = 0\n"
-            "ipush 0 xdut.vbn dc {push_a}\n")
+    body = fixture_text() + "\n* differential test current, 1 A into tp\nidrive xdut.tn xdut.tp dc 0 ac 1\n"
     return Deck("sweep", body, "\n".join(control))
 
 
 def read_sweeps(corner, logs):
-    """Common mode at the operating point, the sweeps by mode and code, and
-    each mode's centre with vbn pushed down and up, as (vbn, sweep) pairs."""
+    """Common mode at the operating point, and the sweeps by mode and code."""
     rows = tagged(logs["sweep"], "op", 1)
     if len(rows) != 1:
         raise BenchError(f"sweep: {len(rows)} operating points, not 1")
-    pushes = tagged(logs["sweep"], "push", 3)
-    if len(pushes) != 2 * len(MODES):
-        raise BenchError(f"sweep: {len(pushes)} pushed operating points, not {2 * len(MODES)}")
-    sweeps, pushed = {}, {}
+    sweeps = {}
     for mode, _ in MODES:
         for code in CODES:
             sweeps[mode, code] = acsweep.read_wrdata(corner.folder / "sweep" / f"sweep_{mode}_{code}.txt")
-        vbn = {push: v for number, push, v in pushes if int(number) == MODE_NUMBER[mode]}
-        pushed[mode] = [(vbn[sign * PUSH_A],
-                         acsweep.read_wrdata(corner.folder / "sweep" / f"sweep_{mode}_{name}.txt"))
-                        for sign, name in ((-1, "minus"), (1, "plus"))]
-    return rows[0][0], sweeps, pushed
+    return rows[0][0], sweeps
 
 
 # ----------------------------------------------------------------------------
@@ -493,9 +465,22 @@ def fm_noise_deck(corner):
                 f"echo \"fm {number} {index} $&offset $&density\"",
                 "destroy all",
             ]
+        control += [
+            "alterparam zac = 1",
+            "reset",
+            f"ac lin 1 {OFFSET_HZ:g} {OFFSET_HZ:g}",
+            "let zvbn = mag(v(xdut.vbn))",
+            f"echo \"zvbn {number} $&zvbn\"",
+            "destroy all",
+            "alterparam zac = 0",
+            "reset",
+        ]
     body = (fixture_text()
             + "\n* test current for the noise analysis, and the mean of the gates\n"
-            "idrive xdut.tn xdut.tp dc 0 ac 1\n"
+            "idrive xdut.tn xdut.tp dc 0 ac {1 - zac}\n"
+            "\n* 1 A into vbn alone, for its impedance at the offset\n"
+            ".param zac = 0\n"
+            "izvbn 0 xdut.vbn dc 0 ac {zac}\n"
             "egatep gate_half 0 xdut.xvaractor.gp 0 0.5\n"
             "egaten gate_mean gate_half xdut.xvaractor.gn 0 0.5\n"
             "egatev gate_vbn gate_mean xdut.vbn 0 1\n")
@@ -503,7 +488,11 @@ def fm_noise_deck(corner):
 
 
 def read_fm_noise(logs):
-    """Noise density in V^2/Hz at the offset, by mode and node."""
+    """Noise density in V^2/Hz at the offset, by mode and node, and vbn's
+    impedance in ohm at the offset, by mode."""
+    impedance = {MODES[int(number)][0]: z for number, z in tagged(logs["fm_noise"], "zvbn", 2)}
+    if len(impedance) != len(MODES) or not all(z > 0 for z in impedance.values()):
+        raise BenchError(f"fm_noise: vbn's impedance read in {len(impedance)} of {len(MODES)} modes")
     rows = tagged(logs["fm_noise"], "fm", 4)
     if len(rows) != len(MODES) * len(FM_NODES):
         raise BenchError(f"fm_noise: {len(rows)} of {len(MODES) * len(FM_NODES)} densities read")
@@ -512,7 +501,7 @@ def read_fm_noise(logs):
         if abs(offset - OFFSET_HZ) > 1:
             raise BenchError(f"fm_noise: read at {offset:g} Hz, not at the offset")
         densities[MODES[int(number)][0], FM_NODES[int(index)][0]] = density
-    return densities
+    return densities, impedance
 
 
 # ----------------------------------------------------------------------------
@@ -545,7 +534,8 @@ def reference_cases(corner):
     for mode, pins in MODES:
         plan += [(mode, pins, code, corner.vtunes[-1], "most", 0.0) for code in CODES[:-1]]
         plan += [(mode, pins, code, corner.vtunes[0], "least", 0.0) for code in CODES[1:]]
-        plan.append((mode, pins, REFERENCE_CODE, corner.vtune_mid, "centre", 0.0))
+        plan += [(mode, pins, REFERENCE_CODE, corner.vtune_mid, "centre", push)
+                 for push in (0.0, PUSH_A)]
     return [Case(number, *entry) for number, entry in enumerate(plan)]
 
 
@@ -587,18 +577,24 @@ def read_reference(corner, cases):
     return results
 
 
-def vbn_sensitivity(plain, pushed):
-    """df/dvbn from (frequency, vbn) of two operating points, vbn pushed apart.
+def vbn_sensitivity(plain_hz, pushed_hz, push_a):
+    """df/dI in Hz/A of a current pushed into vbn in oscillation.
 
-    The frequencies are the AC resonances of the tank at each operating
-    point. A shift of vbn at DC leaves the varactor gates where their feeds
-    hold them, so this is the core's own sensitivity, and the path through
-    the tank common mode to the gates is left to the gates' own noise.
+    The replica loop holds vbn within a few mV of where it was, so the push
+    is counted as the current that it is, and vbn's noise as the current
+    that gives it through vbn's impedance at the offset.
     """
-    (f_plain, v_plain), (f_pushed, v_pushed) = plain, pushed
-    if abs(v_pushed - v_plain) < 1e-3:
-        raise BenchError(f"the push moved vbn by {abs(v_pushed - v_plain) * 1e3:.2f} mV, under 1 mV")
-    return (f_pushed - f_plain) / (v_pushed - v_plain)
+    if not push_a > 0:
+        raise BenchError(f"push of {push_a!r} A into vbn is not a current")
+    return (pushed_hz - plain_hz) / push_a
+
+
+def incoherent(density, other, cross):
+    """Part of a noise density not coherent with another node, S (1 - rho^2)."""
+    if not (density > 0 and other > 0) or cross ** 2 > density * other * (1 + 1e-6):
+        raise BenchError(f"densities {density!r}, {other!r} V^2/Hz and cross {cross!r} "
+                         "are not two noise spectra")
+    return max(density - cross ** 2 / other, 0.0)
 
 
 def overlaps(found, modes, least, most):
@@ -665,7 +661,7 @@ def main():
         first = ([sweep_deck(corner)] + reference_decks(cases)
                  + [noise_deck(corner, feeds), fm_noise_deck(corner)])
         pool.start(first)
-        vcm, sweeps, pushed = read_sweeps(corner, pool.logs(["sweep"]))
+        vcm, sweeps = read_sweeps(corner, pool.logs(["sweep"]))
         drive = {mode: model.resonance(sweeps[mode, REFERENCE_CODE]) for mode, _ in MODES}
         second = pair_decks(drive) + varactor_decks(corner, vcm)
         pool.start(second)
@@ -679,7 +675,7 @@ def main():
     varactor = read_varactor(corner, logs)
     measured = read_reference(corner, cases)
     spectra = read_noise(corner, feeds)
-    fm_densities = read_fm_noise(logs)
+    fm_densities, vbn_impedance = read_fm_noise(logs)
     tanks = {(mode, code): model.Tank(sweep, *pairs[mode], varactor, corner.vtune_mid)
              for (mode, code), sweep in sweeps.items()}
 
@@ -730,8 +726,10 @@ def main():
     for key in transistor_overlap:
         figures.append(f"osc_code_overlap_mhz = {transistor_overlap[key] / 1e6:.2f}")
 
-    # the core's own frequency sensitivity to vbn, from the pushed sweeps
-    vbn_gain = {mode: vbn_sensitivity(*[(model.resonance(sweep), vbn) for vbn, sweep in pushed[mode]])
+    # frequency sensitivity to a current into vbn, from the pushed runs
+    centre = {(case.mode, case.push_a): result[0]
+              for case, result in zip(cases, measured) if case.group == "centre"}
+    vbn_gain = {mode: vbn_sensitivity(centre[mode, 0.0], centre[mode, PUSH_A], PUSH_A)
                 for mode in modes}
 
     # phase noise at each mode's centre, AM part from the tank and FM part
@@ -752,22 +750,27 @@ def main():
         pn_tank = model.leeson(noise, amplitude, slope, OFFSET_HZ)
 
         # The two gates move the frequency by s (v_gp + v_gn) = 2 s v_mean,
-        # so the noise of their mean counts whatever the gates share.
+        # so the noise of their mean counts whatever the gates share. Most of
+        # it is the tank's common mode that vbn drives, which the push into
+        # vbn already carries, so the gates count only what vbn does not
+        # explain, and vbn counts as the current that gives its noise.
         kvco = tuning_gain(corner, solutions, mode, REFERENCE_CODE, corner.vtune_mid)
         density = {node: fm_densities[mode, node] for node, _ in FM_NODES}
-        terms = {"gates": (2 * model.gate_sensitivity(kvco), density["gate_mean"]),
-                 "vbn":   (vbn_gain[mode], density["vbn"])}
-        cross = {("gates", "vbn"): (density["gate_vbn"] - density["gate_mean"] - density["vbn"]) / 2}
+        cross = (density["gate_vbn"] - density["gate_mean"] - density["vbn"]) / 2
+        gates_own = incoherent(density["gate_mean"], density["vbn"], cross)
+        vbn_current = density["vbn"] / vbn_impedance[mode] ** 2
+        terms = {"gates": (2 * model.gate_sensitivity(kvco), gates_own),
+                 "vbn":   (vbn_gain[mode], vbn_current)}
         pn_gates = model.fm_noise(model.frequency_noise({"gates": terms["gates"]}), OFFSET_HZ)
         pn_vbn = model.fm_noise(model.frequency_noise({"vbn": terms["vbn"]}), OFFSET_HZ)
-        pn_fm = model.fm_noise(model.frequency_noise(terms, cross), OFFSET_HZ)
+        pn_fm = model.fm_noise(model.frequency_noise(terms), OFFSET_HZ)
         pn = model.power_sum(pn_tank, pn_fm)
         fm_share = 100 * (1 - 10 ** ((pn_tank - pn) / 10))
 
         # correlation of the two gates, and of their mean with vbn
         s_p, s_n = density["gp"], density["gn"]
         gates_common = (2 * density["gate_mean"] - (s_p + s_n) / 2) / math.sqrt(s_p * s_n)
-        vbn_common = cross["gates", "vbn"] / math.sqrt(density["gate_mean"] * density["vbn"])
+        vbn_common = cross / math.sqrt(density["gate_mean"] * density["vbn"])
 
         fom = model.fom_t(pn, f0, tuning, power[mode], OFFSET_HZ)
         factor = model.noise_factor(noise, loss, corner.temp)
@@ -781,8 +784,9 @@ def main():
               f"feed {feed_noise / noise * 100:.1f} % of the noise, L(1 MHz) {pn:.1f} dBc/Hz, "
               f"P {power[mode] * 1e3:.2f} mW, FoM_T {fom:.1f} dBc/Hz")
         print(f"{mode}: L(1 MHz) tank {pn_tank:.1f}, FM {pn_fm:.1f} (gates {pn_gates:.1f}, "
-              f"vbn {pn_vbn:.1f}, with their correlation) dBc/Hz, FM {fm_share:.0f} % of the total")
-        print(f"{mode}: df/dvtune {kvco / 1e6:.0f} MHz/V, df/dvbn {vbn_gain[mode] / 1e6:.1f} MHz/V, "
+              f"vbn {pn_vbn:.1f}, the gates' part not coherent with vbn) dBc/Hz, FM {fm_share:.0f} % of the total")
+        print(f"{mode}: df/dvtune {kvco / 1e6:.0f} MHz/V, df/dI into vbn {vbn_gain[mode] / 1e9:.2f} MHz/mA, "
+              f"vbn {vbn_impedance[mode]:.0f} ohm at 1 MHz, "
               f"noise at 1 MHz gp {math.sqrt(s_p) * 1e9:.1f}, gn {math.sqrt(s_n) * 1e9:.1f}, "
               f"gate mean {math.sqrt(density['gate_mean']) * 1e9:.1f}, "
               f"vbn {math.sqrt(density['vbn']) * 1e9:.1f} nV/rtHz, correlation gp to gn "

@@ -155,7 +155,7 @@ def test_a_failed_deck_fails_the_bench_and_none_is_skipped(tmp_path, monkeypatch
 def test_every_adjacent_pair_is_run_at_both_ends(tmp_path):
     corner = fake_corner(tmp_path)
     cases = model_bench.reference_cases(corner)
-    assert len(cases) == 4 * (7 + 7 + 1)
+    assert len(cases) == 4 * (7 + 7 + 2)
     series = [case for case in cases if case.mode == "series"]
     assert sorted(c.code for c in series if c.group == "most") == list(range(7))
     assert sorted(c.code for c in series if c.group == "least") == list(range(1, 8))
@@ -181,24 +181,48 @@ def test_overlap_of_each_pair():
 
 
 def test_vbn_sensitivity():
-    # 2 MHz up for 10 mV up is 200 MHz/V, in either order of the runs
-    assert model_bench.vbn_sensitivity((4.000e9, 0.480), (4.002e9, 0.490)) == pytest.approx(200e6)
-    assert model_bench.vbn_sensitivity((4.002e9, 0.490), (4.000e9, 0.480)) == pytest.approx(200e6)
-    assert model_bench.vbn_sensitivity((4.000e9, 0.480), (3.998e9, 0.490)) == pytest.approx(-200e6)
+    # 2 MHz up for 50 uA pushed in is 40 MHz/mA, and down gives the sign
+    assert model_bench.vbn_sensitivity(4.000e9, 4.002e9, 50e-6) == pytest.approx(40e9)
+    assert model_bench.vbn_sensitivity(4.002e9, 4.000e9, 50e-6) == pytest.approx(-40e9)
+    assert model_bench.vbn_sensitivity(4.000e9, 4.002e9, 100e-6) == pytest.approx(20e9)
     with pytest.raises(BenchError):
-        model_bench.vbn_sensitivity((4.000e9, 0.4800), (4.002e9, 0.4805))
+        model_bench.vbn_sensitivity(4.000e9, 4.002e9, 0.0)
 
 
-def fm_log(rows):
-    return "".join(f"fm {number} {index} {offset:g} {density:g}\n" for number, index, offset, density in rows)
+def test_incoherent_part():
+    # a node half coherent in power with another keeps half of its density
+    assert model_bench.incoherent(4e-18, 1e-18, 1e-18 * 2 ** 0.5) == pytest.approx(2e-18)
+    assert model_bench.incoherent(4e-18, 1e-18, -(1e-18 * 2 ** 0.5)) == pytest.approx(2e-18)
+    assert model_bench.incoherent(4e-18, 1e-18, 0.0) == pytest.approx(4e-18)
+    assert model_bench.incoherent(1e-18, 4e-18, 1e-18 * 2 ** 0.5) == pytest.approx(0.5e-18)
+    with pytest.raises(BenchError):
+        model_bench.incoherent(4e-18, 1e-18, 3e-18)
+    with pytest.raises(BenchError):
+        model_bench.incoherent(0.0, 1e-18, 0.0)
+
+
+def fm_log(rows, impedances=(200.0, 210.0, 220.0, 230.0)):
+    text = "".join(f"fm {number} {index} {offset:g} {density:g}\n" for number, index, offset, density in rows)
+    return text + "".join(f"zvbn {number} {z:g}\n" for number, z in enumerate(impedances))
 
 
 def test_fm_noise_is_read_by_mode_and_node():
     nodes = len(model_bench.FM_NODES)
     rows = [(m, n, 1e6, (m + 1) * 1e-18 + n * 1e-19) for m in range(4) for n in range(nodes)]
-    densities = model_bench.read_fm_noise({"fm_noise": fm_log(rows)})
+    densities, impedance = model_bench.read_fm_noise({"fm_noise": fm_log(rows)})
     assert densities["parallel", "gp"] == pytest.approx(4e-18)
     assert densities["series", "vbn"] == pytest.approx(1.2e-18)
+    assert impedance["series"] == pytest.approx(200.0)
+    assert impedance["parallel"] == pytest.approx(230.0)
+
+
+def test_missing_vbn_impedance_fails():
+    nodes = len(model_bench.FM_NODES)
+    rows = [(m, n, 1e6, 1e-18) for m in range(4) for n in range(nodes)]
+    with pytest.raises(BenchError):
+        model_bench.read_fm_noise({"fm_noise": fm_log(rows, (200.0, 210.0, 220.0))})
+    with pytest.raises(BenchError):
+        model_bench.read_fm_noise({"fm_noise": fm_log(rows, (200.0, 210.0, 220.0, 0.0))})
 
 
 def test_missing_or_misplaced_fm_noise_fails():
