@@ -37,7 +37,7 @@ xpoff   pg   en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; holds the 
 xpthr   thr  pg    sthr vdd  sg13_lv_pmos  w=8u     l=0.5u   ng=2   ; 25 uA threshold
 xrsthr  vdd  sthr  vss       rppd          w=1u     l=12u    b=0    ; the mirror's 84 mV
 xmsw    thr  en    sen  vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   ; opens the sense when disabled
-xmsen   sen  pg    vss  vss  sg13_lv_nmos  w=2.8u   l=1u     ng=1   ; can sink 1.5 x the threshold at tt, 0.3 to 0.5 x at ss, with pg 84 mV lower
+xmsen   sen  pg    vss  vss  sg13_lv_nmos  w=2.4u   l=1u     ng=1   ; can sink 1.5 x the threshold at tt, 0.3 to 0.5 x at ss, with pg 84 mV lower
 xmex    thr  thr   vss  vss  sg13_lv_nmos  w=2u     l=1u     ng=1   ; takes the shortfall, off at tt
 xmbo    pb   thr   vss  vss  sg13_lv_nmos  w=5u     l=1u     ng=1   ; shortfall x2.5
 xpbd    pb   pb    vdd  vdd  sg13_lv_pmos  w=8u     l=0.5u   ng=2   ; diode for xpbo

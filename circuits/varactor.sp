@@ -26,16 +26,9 @@ XMN vtune gn vtune vtune sg13_lv_pmos w=2u l=0.35u ng=1 m=46 rfmode=1   ; 46 cel
 * top of vtune and takes the least capacitance further into depletion.
 xpgb  gb1  gb1  vdd  vdd  sg13_lv_pmos  w=1u  l=1u  ng=1   ; tracks the varactor threshold
 xngb1 gb1  gb1  gb2  vss  sg13_lv_nmos  w=1u  l=1u  ng=1
-xngb2 gb2  gb2  gb3  vss  sg13_lv_nmos  w=1u  l=1u  ng=1
-xrgb  gb3  vss  vss       rppd          w=0.5u l=400u b=0   ; under 1.5 uA at ff_hot, diodes in weak inversion
-
-* bias filter
-* The diodes in weak inversion are noisy, and their noise at the offset
-* reaches both gates alike, which moves the frequency, and the tank common
-* mode through the coupling caps, which moves vbn. The gates draw no DC,
-* so a large series resistor costs no bias.
-xrgf  gb3  vgb  vss       rppd          w=0.5u l=1000u b=0 ; about 0.5 Mohm, 60 kHz with xcgb
-xcgb  vgb  vss            cap_cmim      w=58u  l=58u       ; 5 pF
+xngb2 gb2  gb2  vgb  vss  sg13_lv_nmos  w=1u  l=1u  ng=1
+xrgb  vgb  vss  vss       rppd          w=0.5u l=400u b=0   ; under 1.5 uA at ff_hot, diodes in weak inversion
+xcgb  vgb  vss            cap_cmim      w=58u  l=58u       ; 5 pF, holds vgb against the gates' swing
 
 * gate feeds
 XRP gp vgb vss rppd w=0.5u l=19u b=3  ; 40 kohm, a sixth of the loss at least vtune, 80 kohm adds 1.7 fF

@@ -199,7 +199,10 @@ in either case.
 After each step the oscillator restarts, and a window opened at once
 would read low (Auric-tank design review, section 3, case V10). The count window opens only
 after SETTLE_CYCLES, which at 1.28 us is far above the worst start-up
-time of 30 ns.
+time of 30 ns and above the longest restart after a step along the
+search's switch path on transistors, which the row mode_restart holds
+under the testbench's 200 ns stop time (Auric-tank design notes,
+section 22).
 
 The divided oscillator drives a free-running binary count whose Gray
 code is registered in its own domain. The reference domain reads the Gray

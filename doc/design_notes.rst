@@ -621,6 +621,9 @@ floating common-mode node with 1 pF to ground, which forces the PMOS and
 NMOS currents to match as the tank does. The model's swing at code 4 is
 then 3 to 7 % below the transistors at every corner and 1 to 2 % above at
 ff_hot.
+With the bias of section 24 the pair's drive at 1.5 V stopped with a
+timestep too small at ss_cold, so each leg of the drive now has 1 ohm in
+series, which moves the drive by under 0.5 %.
 
 Past about vdd of peak drive the pair's mean current falls steeply, and
 at ss_cold, ss_hot and ff_hot the fixed-point iteration for the swing
@@ -667,9 +670,11 @@ frequency by up to 5.6 MHz. A 12 ns run read from 8 ns differed by up to
 1.25 MHz at tt and ss_cold, because the frequency still drifts after the
 swing has settled: the varactor pumps vtune during start-up through the
 bench's 10 kohm, and vtune takes about 8 ns to return. The 15 ns run is
-kept. The tightest pair is series codes 3 and 4, 33.0 MHz at tt and
-22.2 MHz at ss_hot, where the row fails (model 24.3 and 14.6 MHz). The
-planted fault gives -30.5 MHz at tt (parallel codes 3 and 4).
+kept. On the circuit of section 17 the tightest pair was series codes 3
+and 4, 33.0 MHz at tt and 22.2 MHz at ss_hot, where the row failed (model
+24.3 and 14.6 MHz). The circuit was then changed (section 23). The
+planted fault gave -30.5 MHz at tt (parallel codes 3 and 4) on that
+circuit.
 
 The frequency at 15 ns is not yet the steady state. Start-up moves each
 varactor gate's mean about 90 mV above vss, and the 40 kohm feeds with
@@ -681,54 +686,67 @@ at tt the secondary mode at code 4 and mid-tuning fell from 3.4299 GHz
 much.
 
 The phase-noise estimate now adds the FM of the nodes that tune the tank.
-Low-frequency noise at the offset on the gates and on vbn is taken from
-.noise of the whole oscillator at each mode's centre, and the FM term
-below is added in power to the Leeson estimate::
+Low-frequency noise at the offset on the varactor gates and on vbn is
+taken from .noise of the whole oscillator at each mode's centre, and the
+FM term below is added in power to the Leeson estimate::
 
-    S_f = sum (df/dV_i)^2 S_i + 2 sum (df/dV_i)(df/dV_j) Re S_ij
+    S_f = sum (df/dX_i)^2 S_i
 
     L_FM(fm) = S_f / (2 fm^2)
 
- A gate moves its own side as
-vtune would, with the sign reversed, and each side holds half the tank's
-varactor capacitance, so df/dV of a gate is -1/2 df/dvtune from the
-model's map. The two gates are not independent: their noise is 0.68
-correlated at tt and 0.84 at ss_hot, being mostly the tank's common mode
-above the feeds' 420 kHz corner, which vbn drives (the gates' mean is
--0.80 correlated with vbn at tt). The bench therefore reads the noise of
-the gates' mean, which moves the frequency by -df/dvtune whatever the
-correlation, and of that mean plus vbn for the cross spectrum, from
-noiseless bench VCVSs. In oscillation the replica loop holds vbn within
-0.4 to 4.5 mV for a 20 uA push, of either sign, so df/dvbn is taken from
-the shift of the frequency against the operating-point shift of vbn for
-a 50 uA push from the bench. That figure is uncertain to a factor of
-about two: 20 and 50 uA gave -42 and -68 MHz/V in the series mode and
-49 and 16 MHz/V in the primary.
+A gate moves its own side as vtune would, with the sign reversed, and
+each side holds half the tank's varactor capacitance, so df/dV of a gate
+is -1/2 df/dvtune from the model's map, and the two gates together move
+the frequency by -df/dvtune times their mean. The gates are not
+independent. Their noise is mostly the tank's common mode above the
+feeds' corner, which vbn drives (the gates' mean is -0.9 correlated with
+vbn), and that path is already in vbn's own term below. The gates
+therefore count only the part of their mean's noise that vbn does not
+explain, S (1 - rho^2), with rho from the noise of the mean plus vbn,
+read through noiseless bench VCVSs.
 
-The table below gives the terms at 1 MHz from ``signoff sim
-signoff/auric_tank.toml model --corner tt --samples 0`` (and
-``--corner ss_hot``).
+In oscillation the replica loop holds vbn within a few mV of where it
+was, so a frequency shift divided by the shift of vbn is at the mercy of
+the frequency's measurement error, and such a figure changed sign
+between corners. vbn's term is therefore taken as a current. A 50 uA
+push into vbn from the bench in oscillation gives df/dI, and vbn's noise
+voltage over vbn's impedance at the offset (an AC run at the operating
+point) gives the noise current that causes it. A 50 uA push moves the
+frequency by 0.3 to 8 MHz, well above the run's measurement error. df/dI
+is -162 to +72 MHz/mA, with either sign between modes and corners and
+the largest magnitude in the secondary and parallel modes at ff_hot, and
+vbn's impedance at 1 MHz is about 310 to 320 ohm.
 
-======  =========  =============  ==============  ============  ===========  ==============
-Corner  Mode       Tank (dBc/Hz)  Gates (dBc/Hz)  vbn (dBc/Hz)  FM (dBc/Hz)  Total (dBc/Hz)
-======  =========  =============  ==============  ============  ===========  ==============
-tt      series     -116.0         -114.1          -122.1        -111.5       -110.2
-tt      primary    -115.2         -112.4          -134.8        -112.9       -110.9
-tt      secondary  -114.7         -110.6          -112.8        -106.0       -105.5
-tt      parallel   -116.0         -109.1          -124.2        -107.9       -107.3
-ss_hot  series     -112.8         -109.6          -121.6        -107.8       -106.6
-ss_hot  primary    -112.0         -107.9          -116.6        -111.0       -108.5
-ss_hot  secondary  -111.7         -106.0          -125.8        -106.8       -105.6
-ss_hot  parallel   -112.8         -104.6          -113.6        -107.6       -106.5
-======  =========  =============  ==============  ============  ===========  ==============
+The table below gives the terms at 1 MHz on the final circuit from ``make
+map`` (the model bench at the four corners).
 
-The FM column holds the gates, vbn and their cross term. The phase-noise
-row holds with 0.5 dB at tt and 0.6 dB at ss_hot, and both stretch rows
-now miss. A larger gate feed would not pay. Only the part of each gate's
-noise that is its own (about 10 nV/rtHz of the 18 to 24) falls as 1/R,
-and taking it away entirely lowers the gates' term by 0.4 to 0.9 dB. The
-common-mode part comes from vbn's noise at 1 MHz, the mirror's flicker
-noise included (16 nV/rtHz at tt, 24 at ss_hot).
+=======  =========  =============  ==============  ============  ===========  ==============
+Corner   Mode       Tank (dBc/Hz)  Gates (dBc/Hz)  vbn (dBc/Hz)  FM (dBc/Hz)  Total (dBc/Hz)
+=======  =========  =============  ==============  ============  ===========  ==============
+tt       series     -113.25        -120.46         -123.56       -118.73      -112.17
+tt       primary    -114.21        -119.30         -124.60       -118.18      -112.75
+tt       secondary  -113.95        -117.29         -110.77       -109.90      -108.46
+tt       parallel   -114.55        -115.61         -112.77       -110.95      -109.38
+ss_cold  series     -115.28        -122.64         -118.39       -117.01      -113.05
+ss_cold  primary    -116.17        -121.33         -115.76       -114.70      -112.36
+ss_cold  secondary  -115.87        -119.29         -107.53       -107.25      -106.69
+ss_cold  parallel   -116.13        -117.40         -126.20       -116.86      -113.47
+ss_hot   series     -108.79        -117.91         -110.45       -109.74      -106.23
+ss_hot   primary    -110.90        -117.41         -115.22       -113.17      -108.88
+ss_hot   secondary  -110.77        -115.45         -118.62       -113.74      -108.99
+ss_hot   parallel   -111.50        -113.82         -116.80       -112.05      -108.75
+ff_hot   series     -112.05        -119.67         -121.37       -117.42      -110.95
+ff_hot   primary    -113.22        -118.53         -114.13       -112.78      -109.98
+ff_hot   secondary  -113.12        -116.54         -107.03       -106.57      -105.70
+ff_hot   parallel   -113.75        -114.88         -106.18       -105.63      -105.01
+=======  =========  =============  ==============  ============  ===========  ==============
+
+The FM column holds the gates and vbn. vbn's term sets the worst case in
+the secondary and parallel modes at ff_hot, where the tank's own term is
+near -114 dBc/Hz (section 24). Both stretch rows miss. A larger gate feed
+would not pay: only each gate's own part falls as 1/R, and an 8 kohm feed
+(corner above 1 MHz) left the estimate within 0.3 dB of the 40 kohm one
+(a trial run of the model bench at ff_hot).
 
 The bench runs its decks in a pool of a quarter of the usable cores (at
 least one, MODEL_BENCH_JOBS overrides it), since sign-off runs four
@@ -975,3 +993,52 @@ The top of the band keeps 1.0 % over 5.10 GHz at ss_hot and 3.0 % over
 the specification's 5.0 GHz. The varactor gate to channel voltage at the
 top of vtune is now inside the 1.65 V rating at ff_hot, and the ratings
 bench runs both ends of vtune in every switch setting.
+
+24 Noise of vbn and the phase-noise row
+=======================================
+
+With its FM terms (section 19) the phase-noise estimate of the circuit of
+section 23 was -103.85 dBc/Hz at ff_hot in the parallel mode, outside the
+specification's -105 dBc/Hz. Nearly all of it was vbn's noise, which
+moves the core current and so the frequency by about -150 MHz per mA
+pushed into vbn in the parallel mode. The noise of vbn at 1 MHz was
+17.1 nV/rtHz. Split by device with .noise at ff_hot (parallel mode, a
+scratch deck), the PMOS mirror's diode gave 28 %, the reference diode and
+its copy 30 %, the two replica halves 32 %, nearly all of it flicker
+noise, and the mirror's output device 8 %.
+
+Three changes were tried, each judged by the model bench at ff_hot
+(``signoff sim signoff/auric_tank.toml model --corner ff_hot --samples
+0``).
+
+1. A 200 kHz low-pass (400 kohm, 2 pF) in the gate of the mirror's
+   output device, bypassed for 20 ns after en rises. The noise of vbn
+   rose to 18.5 nV/rtHz, because the filter's own resistor, at 16 nV/rtHz
+   on the gate at 1 MHz, is as noisy as what it removes, and the bypass
+   was too weak at ss_hot for the oscillator to start. Taken out.
+2. Source resistors of 40 mV on the PMOS mirror and 0.1 V on the
+   reference diode and its copy. The noise of vbn fell to 14.8 nV/rtHz
+   and the estimate to -104.84 dBc/Hz.
+3. Source resistors of 84 mV on the PMOS mirror and 0.2 V on the
+   reference pair. The threshold source of the slow-corner boost gets the
+   same 84 mV, and its sense device is widened from 1.6 to 2.4 um, since
+   pg now sits 84 mV lower (3.6 um took the start-up at ss_hot to 27.7 ns,
+   and 2.8 um failed the loop bench at ss_cold). The estimate is
+   -105.01 dBc/Hz at ff_hot (``make map``). The
+   power at tt fell from 7.80 to 7.55 mW and the start-up at ss_hot rose
+   from 17.9 to 21.8 ns (``coverage`` and ``startup`` at tt and ss_hot).
+
+A 500 kohm and 5 pF filter on the varactor gate bias was tried at the
+same time. It took 0.3 dB off the gates' term, but the gates' bias then
+relaxed after start-up with a time constant of several microseconds, and
+the per-period core current drifted by 7 to 8 uA over the loop period
+before the step of the loop bench at ss_cold. The loop bench counts that
+as an unsettled case, 0 deg, so the filter was taken out, which gave
+63.3 deg (``signoff sim signoff/auric_tank.toml loop --corner ss_cold
+--samples 0``).
+
+The row is met, with 0.01 dB to spare at ff_hot, which is listed as a
+finding (phase_noise_margin). The two replica halves now make half of
+vbn's noise, as flicker noise of their 6.5 um by 0.13 um gates, which
+are drawn as the core's NMOS unit for tracking. A larger replica at the
+same ratio costs current, and a longer one no longer tracks the core.

@@ -110,6 +110,11 @@ class Deck:
         self.control = control
 
     def text(self, corner):
+        # Figures go to a file of their own: ngspice's notes on stderr can
+        # land inside a line of stdout in the log.
+        control = "\n".join(line + " >> values.txt" if line.lstrip().startswith("echo \"")
+                             and ">" not in line.rsplit("\"", 1)[-1] else line
+                             for line in self.control.splitlines())
         return (f"* model bench: {self.name} at {corner.name}\n"
                 f".include {corner.header}\n"
                 f".include {corner.netlist}\n"
@@ -118,7 +123,8 @@ class Deck:
                 "set num_threads=1\n"
                 "set wr_singlescale\n"
                 "set wr_vecnames\n"
-                f"{self.control}\n"
+                f"echo \"* figures of {self.name}\" > values.txt\n"
+                f"{control}\n"
                 ".endc\n"
                 ".end\n")
 
@@ -155,13 +161,17 @@ def run_deck(corner, deck):
     failure = None
     if process.returncode != 0:
         failure = f"{deck.name}: ngspice exited with {process.returncode}"
+    values = folder / "values.txt"
+    figures = values.read_text(encoding="ascii", errors="replace") if values.exists() else ""
+    if not figures and not failure:
+        failure = f"{deck.name}: no values.txt written"
     for line in text.splitlines():
         if failure:
             break
         if (re.match(r"\s*(Error|ERROR)", line) or "aborted" in line or "interrupted" in line
                 or "Timestep too small" in line):
             failure = f"{deck.name}: {line.strip()}"
-    return text, failure, usage.ru_utime
+    return figures, failure, usage.ru_utime
 
 
 class Pool:
@@ -273,10 +283,15 @@ def read_sweeps(corner, logs):
 # ----------------------------------------------------------------------------
 # Block sweeps under a sine drive
 # ----------------------------------------------------------------------------
+# The 1 ohm in each leg keeps the solver off two ideal sources in series
+# with a block driven past its rails (timestep too small in the pair at
+# ss_cold and 1.5 V), and costs under 0.5 % of the drive.
 DRIVE = """
 .param amp  = 0.01
-vtp tp  cm dc 0 sin(0 {{amp/2}} {freq})
-vtn cm  tn dc 0 sin(0 {{amp/2}} {freq})
+vtp tpd cm dc 0 sin(0 {{amp/2}} {freq})
+vtn cm  tnd dc 0 sin(0 {{amp/2}} {freq})
+rtp tpd tp 1
+rtn tnd tn 1
 {common}
 .option method=gear reltol=1e-4
 """
