@@ -500,10 +500,11 @@ differ only in temperature, -40 and 85 C. The drift is the change of
 frequency between them at the same code and vtune, over 125 K. The
 centre is code 4 at mid-tuning, and the steepest is the largest drift
 over every code and vtune of the mode. The covered change is the search's
-least margin of 6.6 MHz (least_margin_mhz of ``signoff sim
+least margin of 17.1 MHz (least_margin_mhz of ``signoff sim
 signoff/auric_tank.toml search --corner tt --samples 0``) over the
 steepest drift. The table comes from ``python3
-python/auric_tank/drift.py --margin 6.6``.
+python/auric_tank/drift.py --margin 17.1`` on the map of the final
+circuit.
 
 .. list-table::
    :header-rows: 1
@@ -514,28 +515,28 @@ python/auric_tank/drift.py --margin 6.6``.
      - Steepest drift (MHz/K)
      - Covered change (K)
    * - series
-     - -0.923
-     - -1.022
-     - 6.5
+     - -1.728
+     - -1.978
+     - 8.6
    * - primary
-     - -1.209
-     - -1.299
-     - 5.1
+     - -1.174
+     - -1.311
+     - 13.0
    * - secondary
-     - -0.997
-     - -1.083
-     - 6.1
+     - -0.933
+     - -1.065
+     - 16.1
    * - parallel
-     - -0.768
-     - -0.792
-     - 8.3
+     - -0.709
+     - -0.796
+     - 21.5
 
-Every target is held at least 6.6 MHz from the ends of its band, which
-covers 5.1 K of drift in the primary mode and 8.3 K in the parallel mode,
+Every target is held at least 17.1 MHz from the ends of its band, which
+covers 8.6 K of drift in the series mode and 21.5 K in the parallel mode,
 a small part of the 125 K between the corners. The least margin is set by
-targets at the middle of an overlap of two bands, and a margin of 10 MHz
-would cover 7.7 to 12.6 K. After a larger change of temperature the
-target can leave its band, and the search must be run again.
+targets at the middle of an overlap of two bands. After a larger change
+of temperature the target can leave its band, and the search must be run
+again.
 
 14 Limits of the design
 =======================

@@ -514,3 +514,16 @@ resistance: most of a strap's capacitance is the stack's sidewall to the
 substrate and the strap's overlap with the other net's columns and the
 gate fingers, which no narrowing of the upper levels removes. Trial d
 adds 0.3 fF to trial 5 and costs 6 MHz of f_max.
+
+7 Half-width S3 and trimmed bank units
+======================================
+
+S3 is drawn with 22 fingers of 10 um in place of 44, with the same
+strap plan, and the bank units of bits 0 and 1 are 12.57 um and 12.07 um
+wide against 11.9 um for bit 2, all 11.9 um tall (Auric-tank design
+notes, section 23). The inner tank buses keep their place, because the
+widest unit still fits inside the bank switches' half width. Each bit's
+Metal5 plate follows its own unit width. DRC and LVS pass on the new
+drawing (``signoff run signoff/auric_core.toml --only drc,lvs``). The
+strap resistance of section 4 was worked out for the 44-finger S3 and
+has not been worked out again.
