@@ -54,57 +54,72 @@ by the static switch pins as below.
 
 ## 2 Results
 
-The table below gives each row as the whole sign-off run (`make test`,
-clean clone with an empty HOME, 2026-12-23) measured it. Every row is
-simulated with the core extracted from its layout and the bias, varactor
-and buffer as schematics with estimated wire loads outside the core. The
-worst figure is over the four corners (tt, ss_cold, ss_hot, ff_hot), and
-the mismatch rows over 10 fixed-seed samples at tt. f_max_drawn comes from
-the drawn core's own configuration, which ended SIGNOFF PASS.
+The table below gives each row as the whole sign-off run (`bash .ci/run`
+on a clean clone with an empty HOME, 2026-12-24) measured it. Every row
+is simulated with the core extracted from its layout and the bias,
+varactor and buffer as schematics with estimated wire loads outside the
+core, the varactor's coupling-cap plates included. The worst figure is
+over the four corners (tt, ss_cold, ss_hot, ff_hot), and the mismatch
+rows over 10 fixed-seed samples at tt. The margin is the distance of the
+worst figure from its limit as a share of the limit. f_max_drawn comes
+from the drawn core's own configuration.
 
-| Row | Limit | Worst | At | Source | Status |
-|---|---|---|---|---|---|
-| f_min (GHz) | at most 2.8 | 2.028 | ff_hot | extracted core | met |
-| f_max (GHz) | at least 5.0 | 5.061 | ff_hot | extracted core | met |
-| f_max_drawn (GHz) | at least 5.0 | 5.061 | ff_hot | extracted core | met |
-| mode_overlap (MHz) | at least 30 | 54.2 | ff_hot | extracted core | met |
-| code_overlap (MHz) | at least 30 | 38.0 | ss_hot | extracted core | met |
-| swing (mVpp) | at least 400 | 1025.5 | ss_hot | extracted core | met |
-| startup (ns) | at most 30 | 17.1 | ss_hot | extracted core | met |
-| startup_mismatch (ns) | at most 30 | 13.1 | tt, sample 2 | extracted core | met |
-| power (mW, tt) | at most 8 | 7.85 | tt | extracted core | met |
-| power_mismatch (mW) | at most 8 | 7.92 | tt, sample 3 | extracted core | met |
-| function_typical (% of vdd) | at least 90 | 107.0 | tt | extracted core | met |
-| function (% of vdd) | at least 90 | 103.3 | ff_hot | extracted core | met |
-| function_mismatch (% of vdd) | at least 90 | 106.7 | tt, sample 8 | extracted core | met |
-| bias_stability (deg) | at least 45 | 55.5 | tt | extracted core | met |
-| band_end_output (% of vdd) | at least 90 | 102.9 | ff_hot | extracted core | met |
-| lv_rating (V) | at most 1.65 | 1.50 | ff_hot | extracted core | met |
-| hv_gate_rating (V) | at most 3.3 | 2.89 | ff_hot | extracted core | met |
-| code_overlap_oscillation (MHz) | at least 30 | 50.5 | ss_cold | extracted core | met |
-| model_agreement (%) | at most 2 | 1.925 | ss_cold | model against extracted core | met |
-| phase_noise (dBc/Hz) | at most -105 | -111.75 | ss_hot | model | met |
-| phase_noise_stretch (dBc/Hz) | at most -110 | -111.75 | ss_hot | model | met (stretch) |
-| fom_t_stretch (dBc/Hz) | at most -190 | -190.74 | ss_hot | model | met (stretch) |
-| search_function (targets) | at most 0 | 0 | | Icarus | met |
-| search_reset (outputs) | at most 0 | 0 | | Icarus | met |
-| search_routed (violations) | at most 0 | 0 | | OpenROAD flow | met |
-| search_slack (ns) | at least 0 | 0.194 | fast corner, hold | OpenROAD flow | met |
+| Row | Limit | Worst | Margin | At | Source | Status |
+|---|---|---|---|---|---|---|
+| f_min (GHz) | at most 2.8 | 1.931 | 31 % | ss_cold | extracted core | met |
+| f_max (GHz) | at least 5.0 | 5.159 | 3.2 % | ss_hot | extracted core | met |
+| f_max_drawn (GHz) | at least 5.0 | FMAXDRAWN | FMAXMARGIN | FMAXAT | extracted core | met |
+| mode_overlap (MHz) | at least 30 | 81.3 | 171 % | ff_hot | extracted core | met |
+| code_overlap (MHz) | at least 30 | 42.4 | 41 % | ss_hot | extracted core | met |
+| swing (mVpp) | at least 400 | 882 | 120 % | ss_hot | extracted core | met |
+| startup (ns) | at most 30 | 21.8 | 27 % | ss_hot | extracted core | met |
+| startup_mismatch (ns) | at most 30 | 13.6 | 55 % | tt, sample 10 | extracted core | met |
+| power (mW, tt) | at most 8 | 7.55 | 5.6 % | tt | extracted core | met |
+| power_mismatch (mW) | at most 8 | 7.72 | 3.5 % | tt, sample 7 | extracted core | met |
+| function_typical (% of vdd) | at least 90 | 106.2 | 18 % | tt | extracted core | met |
+| function (% of vdd) | at least 90 | 102.8 | 14 % | ff_hot | extracted core | met |
+| function_mismatch (% of vdd) | at least 90 | 105.8 | 18 % | tt, sample 6 | extracted core | met |
+| bias_stability (deg) | at least 45 | 57.9 | 29 % | ss_hot | extracted core | met |
+| band_end_output (% of vdd) | at least 90 | 100.0 | 11 % | ss_hot | extracted core | met |
+| lv_rating (V) | at most 1.65 | 1.567 | 5.0 % | ff_hot | extracted core | met |
+| hv_gate_rating (V) | at most 3.3 | 2.918 | 12 % | ff_hot | extracted core | met |
+| code_overlap_oscillation (MHz) | at least 30 | 31.5 | 5.1 % | ss_cold | extracted core | met |
+| mode_restart (ns) | at most 200 | 57.5 | 71 % | ss_hot | extracted core | met |
+| search_margin (MHz) | at least 10 | 17.1 | 71 % | | Icarus on the model's table | met |
+| model_agreement (%) | at most 2 | 1.049 | 48 % | ss_cold | model against extracted core | met |
+| phase_noise (dBc/Hz) | at most -105 | -105.01 | 0.01 % | ff_hot | model | met |
+| phase_noise_stretch (dBc/Hz) | at most -110 | -105.01 | | ff_hot | model | missed (stretch) |
+| fom_t_stretch (dBc/Hz) | at most -190 | -184.43 | | ss_hot | model | missed (stretch) |
+| search_function (targets) | at most 0 | 0 | | | Icarus | met |
+| search_reset (outputs) | at most 0 | 0 | | | Icarus | met |
+| search_routed (violations) | at most 0 | 0 | | | OpenROAD flow | met |
+| search_slack (ns) | at least 0 | 0.189 | | fast corner, hold | OpenROAD flow | met |
 
-band_end_output, lv_rating, hv_gate_rating and code_overlap_oscillation
-are the project's own rows: the buffer output at both band ends of every
-mode, the device voltages against the ratings of the SG13G2 Process
-Specification (sections 2.1, 2.2 and 2.4) in every switch setting and
-through a power-up in the documented order (vdd, then en, then vhv), and
-the overlap of every adjacent code pair in oscillation, from the model
-bench's transistor runs at both tuning ends.
+band_end_output, lv_rating, hv_gate_rating, code_overlap_oscillation,
+mode_restart and search_margin are the project's own rows: the buffer
+output at both band ends of every mode, the device voltages against the
+ratings of the SG13G2 Process Specification (sections 2.1, 2.2 and 2.4)
+in every switch setting at both ends of vtune and through a power-up in
+the documented order (vdd, then en, then vhv), the overlap of every
+adjacent code pair in oscillation from the model bench's transistor runs
+at both tuning ends, the longest restart along the band search's switch
+path, and the band search's least distance from a target to the end of
+its band. The phase-noise estimate now carries the FM of the varactor
+gates and of vbn (design notes, section 19). It holds the -105 dBc/Hz
+row by 0.01 dB at ff_hot, and both stretch rows miss. Both stand in the
+pending list with the power margin over mismatch, the tank Q and the
+strap resistance.
 
 ## 3 Block figures
 
 The block benches size the blocks. Their figures below come from one run
 of each block bench at tt and ss_hot (`make blocks`, 2026-12-23), each on
 its block's schematic, with the bias of the final circuit in the xcore
-bench. q_tank is the switched tank's Q once a lossless capacitor tunes it
+bench. They predate the changes of the design notes, sections 23 and
+24 (half-width S3, trimmed bank bits, varactor gate bias, degenerated
+bias mirrors), and `make blocks` has not been run again since. The
+tswitch bench at tt now gives q_tank of 3.78, 4.81, 4.92 and 4.99
+(`signoff sim signoff/auric_tank.toml tswitch --corner tt`). q_tank is the switched tank's Q once a lossless capacitor tunes it
 to 4 GHz.
 
 | Block | Figure | tt | ss_hot |
@@ -223,7 +238,7 @@ ratio shows.
 |---|---|
 | circuits/ | one subcircuit per block, and the top level |
 | benches/ | ngspice decks, one per bench |
-| python/auric_tank/ | closed forms of the coupled windings, the AC-sweep readers and the tuning map bookkeeping |
+| python/auric_tank/ | closed forms of the coupled windings, the model and its bench, the AC-sweep readers, the tuning map bookkeeping, the restart reader of the mode walk and the temperature drift of the map |
 | tests/python/ | pytest tests of the Python package |
 | tests/cases/ | decks the tests simulate |
 | tests/faults/ | planted faults, applied to a copy by the sign-off run |
