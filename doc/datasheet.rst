@@ -14,7 +14,12 @@ oscillates, and an AC-coupled two-stage inverter buffer drives the
 divider.
 
 Every figure below names the run that produced it and whether it comes
-from the extracted layout, a schematic or the Python model. The core
+from the extracted layout, a schematic or the Python model. Sections 1,
+10, 11 and 13 and the characteristics table of section 5 are from the
+final circuit (the sign-off run and ``make map`` of 2026-12-24). The
+prose figures of sections 2 and 6 to 9 and the block figures of section
+4 are from the runs of 2026-12-23 on the circuit before the changes of
+the design notes, sections 23 and 24, and were not run again. The core
 (cross-coupled pair, tank switches and bank) is drawn and simulated as
 extracted. The bias, varactor and buffer are simulated as schematics with
 estimated wire loads, and the transformer is a lumped model.
@@ -27,15 +32,19 @@ the runs of section 5.
 
 - Continuous coverage of 2.8 to 5.0 GHz at every corner, in 32
   sub-bands (four transformer modes by eight bank codes).
-- Band ends of 2.03 GHz or lower and 5.06 GHz or higher at every corner,
-  with at least 54 MHz of overlap between adjacent modes.
+- Band ends of 1.93 GHz or lower and 5.16 GHz or higher at every corner,
+  with at least 81 MHz of overlap between adjacent modes.
 - Varactor tuning from 0.15 V to vdd - 0.15 V, with at least
-  38 MHz of overlap between adjacent bank codes.
-- Differential tank swing of at least 1025 mVpp and buffered CMOS
+  42 MHz of overlap between adjacent bank codes at the tank's AC
+  resonance and 31.5 MHz in oscillation.
+- Differential tank swing of at least 882 mVpp and buffered CMOS
   outputs into a 20 fF divider load a side.
-- Start-up from en in at most 17.1 ns.
-- 7.85 mW or less for core, bias and buffer at tt (1.2 V, 27 C),
-  and at most 8.3 uA with en low.
+- Start-up from en in at most 21.8 ns.
+- 7.55 mW or less for core, bias and buffer at tt (1.2 V, 27 C), and
+  6.5 uA at tt and 9.7 uA at ff_hot with en low (``signoff sim
+  signoff/auric_tank.toml disabled --corner tt,ff_hot --samples 0``).
+- Phase noise at 1 MHz of -105.0 dBc/Hz or lower at each mode's centre
+  (model estimate with FM terms).
 - One 1.2 V supply, a 50 uA reference current and a static 3.3 V level
   for the transformer switch gates.
 
@@ -408,55 +417,65 @@ noise current across the tank from .noise of the whole oscillator at its
 operating point, with a noiseless 0.1 ohm across tp and tn, and the slope
 of the loaded tank's susceptance, and gives Leeson's estimate at 1 MHz
 offset at each mode's centre (code 4 and mid-tuning), without a flicker
-corner. With the pair's small-signal noise at the operating point it is
-pessimistic for a core whose devices are off for part of each cycle. The
-feed resistors of the core's NMOS gates make 3 to 12 % of the noise. The
-table below gives the worst corner of each mode (doc/data/noise.csv,
-``make map``).
+corner. To that it adds in power the FM of the nodes that tune the tank,
+L_FM = S_f / (2 fm^2): the varactor gates' noise at 1 MHz through the
+tuning gain, and vbn's noise as a current into vbn through the
+frequency's sensitivity to such a current in oscillation (Auric-tank
+design notes, section 19). With the pair's small-signal noise at the
+operating point it is pessimistic for a core whose devices are off for
+part of each cycle. The table below gives the worst corner of each mode
+(doc/data/noise.csv, ``make map`` on the final circuit).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 18 18
+   :widths: 16 14 14 14 14 14 14
 
    * - Mode
      - f0 (GHz)
      - Loaded Q
      - Noise factor
      - Swing (mVpp)
+     - FM share (%)
      - L(1 MHz) (dBc/Hz)
    * - series
-     - 2.163
-     - 1.98
-     - 4.50
-     - 1595
-     - -112.8 (ss_hot)
+     - 2.005
+     - 1.14
+     - 3.31
+     - 1167
+     - 45
+     - -106.2 (ss_hot)
    * - primary
-     - 2.616
-     - 2.08
-     - 3.63
-     - 1321
-     - -112.0 (ss_hot)
+     - 2.651
+     - 1.92
+     - 3.24
+     - 1162
+     - 37
+     - -108.9 (ss_hot)
    * - secondary
-     - 3.270
-     - 2.48
-     - 3.39
-     - 1241
-     - -111.8 (ss_hot)
+     - 3.471
+     - 2.69
+     - 3.79
+     - 1564
+     - 82
+     - -105.7 (ff_hot)
    * - parallel
-     - 4.206
-     - 3.64
-     - 3.52
-     - 1296
-     - -112.9 (ss_hot)
+     - 4.461
+     - 3.70
+     - 3.87
+     - 1615
+     - 87
+     - -105.0 (ff_hot)
 
-The worst estimate, -111.75 dBc/Hz, meets the specification's -105 dBc/Hz
-and the -110 dBc/Hz stretch row.
+The worst estimate, -105.01 dBc/Hz in the parallel mode at ff_hot, meets
+the specification's -105 dBc/Hz by 0.01 dB and misses the -110 dBc/Hz
+stretch row. Most of it is vbn's noise, half of which is the flicker
+noise of the replica halves.
 
 .. figure:: img/phase_noise.png
    :width: 90 %
 
-   Phase noise at 1 MHz offset, Leeson estimate from the model, each mode
-   at each corner (``make map``).
+   Phase noise at 1 MHz offset, Leeson estimate with FM terms from the
+   model, each mode at each corner (``make map``).
 
 11 Tuning-range figure of merit
 ===============================
@@ -465,11 +484,12 @@ FoM_T = L(1 MHz) - 20 log10(f0 TR / 10 / 1 MHz) + 10 log10(P / 1 mW), with
 the tuning range TR in percent, so that a 10 % range adds nothing to the
 plain figure of merit. The model takes L and f0 at each mode's centre, TR
 over the whole tuning map of that corner (200 (f_max - f_min) / (f_max +
-f_min), 84 to 90 %) and P as the core, bias and buffer power of the
-transistor reference at that mode's centre. It lies between -190.74
-dBc/Hz (series, ss_hot) and -200.83 dBc/Hz (parallel, ss_cold), and meets
-the -190 dBc/Hz stretch figure, which gates nothing (doc/data/noise.csv,
-``make map``).
+f_min)) and P as the core, bias and buffer power of the transistor
+reference at that mode's centre. It lies between -184.43 dBc/Hz (series,
+ss_hot) and -197.58 dBc/Hz (parallel, ss_cold), and misses the
+-190 dBc/Hz stretch figure, which gates nothing, at 9 of the 16 mode and
+corner points now that the phase noise carries its FM terms
+(doc/data/noise.csv, ``make map``).
 
 12 Layout
 =========

@@ -68,7 +68,7 @@ from the drawn core's own configuration.
 |---|---|---|---|---|---|---|
 | f_min (GHz) | at most 2.8 | 1.931 | 31 % | ss_cold | extracted core | met |
 | f_max (GHz) | at least 5.0 | 5.159 | 3.2 % | ss_hot | extracted core | met |
-| f_max_drawn (GHz) | at least 5.0 | FMAXDRAWN | FMAXMARGIN | FMAXAT | extracted core | met |
+| f_max_drawn (GHz) | at least 5.0 | 5.159 | 3.2 % | ss_hot | extracted core | met |
 | mode_overlap (MHz) | at least 30 | 81.3 | 171 % | ff_hot | extracted core | met |
 | code_overlap (MHz) | at least 30 | 42.4 | 41 % | ss_hot | extracted core | met |
 | swing (mVpp) | at least 400 | 882 | 120 % | ss_hot | extracted core | met |
