@@ -191,16 +191,20 @@ files in doc/data/. It needs matplotlib besides NumPy
     make test blocks disabled
     make datasheet
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME,
-both configurations, 2026-12-23) ended SIGNOFF PASS for both. It took
-45.8 minutes of wall time on this machine, which `nproc` gives as 8
-cores, while the transistor tuning map below ran on three more cores, and
-270 minutes of CPU (268 user, 2 system). The model bench then ran its decks
-side by side; it now runs them in a pool of a quarter of the usable
-cores, and its 64 transients took 648 s of ngspice CPU at tt. Its planted fault
-runs it again at every corner. The loop bench is the longest single run,
-about 4 minutes alone and 15 minutes in that loaded run. `make pex`
-merges the extracted core's 604 fingers into 36 instances, which brings
+The first whole CI run of the final circuit (`bash .ci/run` on a clean
+clone with an empty HOME, 2026-12-24) took 44.0 minutes of wall time on
+this machine, which `nproc` gives as 8 cores, and 268 minutes of CPU
+(266 user, 3 system) for auric_tank alone, over the 30 minutes that CI
+aims at. It met every row (spec 25 of 25) and stopped on a planted
+fault whose patch no longer applied, which was then regenerated. The
+second run met every row again (spec 25 of 25, 1732 s for that check).
+The model bench runs its decks in a pool of a quarter of the usable
+cores, and its 56 transients of the code overlap in oscillation make it
+about 12 CPU minutes a corner; its planted fault runs it again at every
+corner. The restart bench (modewalk) takes about 6 CPU minutes a corner in
+four runs. The loss budget (benches/loss_budget.sp) is a bench that no row
+reads: `signoff sim signoff/auric_tank.toml loss_budget --corner tt`. `make pex`
+merges the extracted core's 582 fingers into 36 instances, which brings
 one top-of-band transient of the extracted core from about 150 s to
 about 23 s.
 
