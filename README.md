@@ -197,7 +197,9 @@ this machine, which `nproc` gives as 8 cores, and 268 minutes of CPU
 (266 user, 3 system) for auric_tank alone, over the 30 minutes that CI
 aims at. It met every row (spec 25 of 25) and stopped on a planted
 fault whose patch no longer applied, which was then regenerated. The
-second run met every row again (spec 25 of 25, 1732 s for that check).
+second run, on the commit with the patch regenerated, ended SIGNOFF PASS
+for both configurations in 45.1 minutes of wall time and 277 minutes of
+CPU (274 user, 3 system).
 The model bench runs its decks in a pool of a quarter of the usable
 cores, and its 56 transients of the code overlap in oscillation make it
 about 12 CPU minutes a corner; its planted fault runs it again at every
