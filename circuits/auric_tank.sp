@@ -17,6 +17,8 @@ xvaractor     tp  tn  vtune  vdd  vss  varactor
 xbuffer       tp  tn  outp  outn  en  vdd  vss  buffer
 
 * estimated wiring
+* These stand for the straps between the drawn core and the bias, varactor
+* and buffer, which are not drawn yet. The macro's extraction replaces them.
 * The tank leaves the core on TopMetal2, 5 um wide and about 150 um to the
 * varactor, buffer and bias. At 13 aF/um2 to TopMetal1 (the process
 * specification, section 2.17, taken as the worst plane below) and about

@@ -2,13 +2,16 @@
 # map_time.py  CPU time and CSV of the transistor tuning map
 # ============================================================================
 import argparse
-import math
 import pathlib
 import re
 import resource
 import subprocess
 import sys
 import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from auric_tank import waveform  # noqa: E402
 
 MODES = ("series", "primary", "secondary", "parallel")
 CODES = range(8)
@@ -78,13 +81,7 @@ def read_record(path):
 # Points of one run log
 # ----------------------------------------------------------------------------
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MapError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise MapError(f"{where}: '{text}' is not finite")
-    return value
+    return waveform.finite(text, where, MapError)
 
 
 def read_log(path, corner):

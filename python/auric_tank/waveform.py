@@ -14,6 +14,18 @@ class WaveformError(ValueError):
     pass
 
 
+def finite(text, where, error=None):
+    """A finite float from text, or the given error (WaveformError) naming where."""
+    error = error or WaveformError
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: '{text}' is not finite")
+    return value
+
+
 def read_columns(path):
     """Return {name: list of floats} from a wrdata file with a header line."""
     with open(path, encoding="ascii") as handle:
@@ -29,13 +41,7 @@ def read_columns(path):
         if len(fields) != len(header):
             raise WaveformError(f"{path}:{number}: expected {len(header)} columns")
         for name, field in zip(header, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise WaveformError(f"{path}:{number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise WaveformError(f"{path}:{number}: not a finite number")
-            columns[name].append(value)
+            columns[name].append(finite(field, f"{path}:{number}"))
     return columns
 
 
