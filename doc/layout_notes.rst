@@ -93,12 +93,12 @@ row) are gone. Every unit's gate bar is 0.45 um of poly, with its
 contacts and Metal1 0.32 um above the active.
 
 S1 and S2 drains and sources use one strap each, 3.9 um of Metal2 to
-Metal5 with a 2 um TopMetal1 and TopMetal2 line along its middle, 2.0 um
-apart. S3 is off in the parallel mode and in the series mode its path is
-in series with 10.7 ohm of winding, so its straps are Metal2 and Metal3
-only, 2.4 um wide and 5.0 um apart, because across that gap they couple
-t2 to t3. The straps leave on opposite sides into 4 um spines stacked up
-to TopMetal2, so no strap crosses the other net. The switch gate bars are
+TopMetal2, 2.0 um apart. S3 is off in the parallel mode and in the
+series mode its path is in series with 10.7 ohm of winding, so its
+straps are Metal2 and Metal3 only, 2.4 um wide and 5.0 um apart, because
+across that gap they couple t2 to t3. The straps leave on opposite sides
+into 4 um spines stacked up to TopMetal2, so no strap crosses the other
+net. The switch gate bars are
 poly and Metal1 only, with no Metal2 along the lowest strap, and each
 gate feed lands on the near end of its bar.
 
@@ -302,86 +302,124 @@ together).
 4 Switch strap resistance
 =========================
 
-The resistance of the straps and wiring on each switch path, from the
-drawn via and contact counts of the present drawing, is listed below for
-the drain side of each path. The source side is up to 2 % lower. The sheet and via
-values are taken from the kit's process specification (sections 2.13 and 2.14): Metal1
-110 mohm/sq, Metal2 to Metal5 88, TopMetal1 18, TopMetal2 11, contact
-17 ohm, Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm. Straps
-collect current along their length, so they count at a third of their
-end-to-end value. Every via level is counted as carrying the whole
-current, with the strap and spine vias in parallel, and each of Via2 to
-Via4 is counted on its own. The S1 and S2 straps are 3.9 um of Metal2 to
-Metal5 with 2 um of TopMetal1 and TopMetal2; the S3 straps are 2.4 um of
-Metal2 and Metal3, so its Via3, Via4, TopVia1 and TopVia2 are those of
-the 4 um spines alone.
+The resistance of the straps and wiring on each switch path, from one
+tank port pad through the straps to the fingers and without the channel,
+is worked by hand from the via and contact counts of the drawn GDS. The
+sheet and via values are taken from the kit's process specification
+(sections 2.13 and 2.14), and the kit's ITF file gives the same: Metal1
+110 mohm/sq, Metal2 to Metal5 88, TopMetal1 18, TopMetal2 11, contact to
+nSD 17 ohm, Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm. The
+count is made as follows:
+
+- A strap collects current along its length, so it counts at a third of
+  its end-to-end value, with every level of it in parallel.
+- Every via level is counted as carrying the whole current, with the
+  strap and spine vias in parallel, and each of Via2 to Via4 on its own.
+  The t3 and t2 spines are drawn once for each of their two switches, so
+  their coincident vias are counted once.
+- The 0.16 um Metal1 column beyond a strap carries the share of the
+  finger current that it collects, so it counts at that share squared
+  times a third of its end-to-end value.
+- The spine (Metal5, TopMetal1 and TopMetal2, 4 um wide) counts from the
+  edge of the strap to the pad.
+
+The figures of the drain side, whose strap lies at the bottom of the
+row, furthest from the pad, are listed below. The source side is 6 to
+8 % lower. The S1 and S2 straps are 3.9 um of Metal2 to TopMetal2, 2.0 um
+apart, and the S3 straps 2.4 um of Metal2 and Metal3, 5.0 um apart. The
+figures of the drawing before the via and top metal changes (commit
+8341b18) are given in parentheses where they differ.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 31 23 23 23
 
-   * - Element (one side)
+   * - Element (drain side)
      - S1
      - S3
      - S2
    * - Strap along the row
-     - 67.8 um, 0.048
-     - 44.2 um, 0.270
-     - 36.4 um, 0.026
+     - 67.3 um, 0.030 (0.048)
+     - 22.2 um, 0.136
+     - 35.9 um, 0.016 (0.026)
    * - Via1 on the landing pads
-     - 272, 0.033
-     - 110, 0.082
-     - 144, 0.063
+     - 306, 0.029 (272, 0.033)
+     - 66, 0.136 (55, 0.164)
+     - 162, 0.056 (144, 0.063)
    * - Contacts (29 a column)
      - 986, 0.017
-     - 638, 0.027
+     - 319, 0.053
      - 522, 0.033
    * - Metal1 columns beyond their strap
-     - 34 of 6 um, 0.023
-     - 22 of 7.5 um, 0.044
-     - 18 of 6 um, 0.043
+     - 34 of 6.0 um, 0.014
+     - 11 of 7.5 um, 0.087
+     - 18 of 6.0 um, 0.027
    * - Via2, Via3, Via4
-     - 1272 each, 0.021
-     - 770, 320, 160, 0.096
-     - 912, 912, 752, 0.032
+     - 1504 each, 0.018 (1272 each, 0.021)
+     - 465, 200, 200, 0.109 (390, 160, 160, 0.136)
+     - 896 each, 0.030 (752 each, 0.036)
    * - TopVia1
-     - 157, 0.014
+     - 388, 0.006 (157, 0.014)
      - 80, 0.028
-     - 119, 0.019
+     - 236, 0.009 (119, 0.019)
    * - TopVia2
-     - 51, 0.022
+     - 84, 0.013 (51, 0.022)
      - 18, 0.061
-     - 35, 0.031
-   * - TopMetal2 to the pad
-     - 0.005
-     - 0.005
-     - 0.005
-   * - One side
-     - 0.183
-     - 0.612
-     - 0.251
+     - 52, 0.021 (35, 0.031)
+   * - Spine to the pad
+     - 7.8 um, 0.012
+     - 9.3 um, 0.015
+     - 7.8 um, 0.012
+   * - Drain side
+     - 0.140 (0.181)
+     - 0.625 (0.678)
+     - 0.204 (0.246)
+   * - Source side
+     - 0.129 (0.170)
+     - 0.590 (0.641)
+     - 0.189 (0.230)
    * - Path, both sides
-     - 0.36
-     - 1.22
-     - 0.50
+     - 0.27 (0.35)
+     - 1.22 (1.32)
+     - 0.39 (0.48)
 
-The previous drawing gave 0.34, 0.41 and 0.46 ohm for S1, S3 and S2 by
-the same count with Via2 to Via4 taken as one figure (0.33, 0.39 and
-0.45 ohm with each level counted on its own). The Metal1 column term is
-scaled from that table's figure for 6 um of column by the longer column
-beyond the narrower S3 strap.
+The earlier count of the 44-finger drawing gave 0.36, 1.22 and 0.50 ohm
+for S1, S3 and S2. It took the Via2 and Via3 of the shared spines twice
+and the spine as a flat 0.005 ohm, and its Metal1 column figure (about
+0.78 ohm a column for 6 um) could not be reproduced, so the rules above
+replace it.
 
-No switch meets the 0.3 ohm aim, and the present drawing is further from
-it. The 4 um spines hold fewer TopVia1 and TopVia2 than the 8 um ones
-(S1 and S2 gain 0.03 and 0.05 ohm a path), and the S3 straps, cut to
-Metal2 and Metal3 for the 14 fF they take off t2 to t3, triple the S3
-path. The S3 path is in series with 10.7 ohm of winding and 5.16 ohm of
-channel (tswitch_trade.rst, section 4), so its 0.8 ohm more adds about
-5 % to the series mode's loss. Metal2 alone on S3 would save 2.5 fF more
-and give 1.79 ohm (section 6). The extraction is capacitance only, so
-none of this reaches a simulation. In the Via1, contact and Metal1 column
-terms, which scale with the inverse of the finger count, S2 still holds
-about 0.14 ohm a side.
+Two changes were kept. The Via1 to Via4 arrays of the straps, landing
+pads and spines are spaced 0.22 um in one direction (V1.b1 and Vn.b1 ask
+for 0.29 um in one direction only), which left the extracted netlist
+unchanged. TopMetal1 and TopMetal2 on the S1 and S2 straps were widened
+from 2 um to the full 3.9 um. This adds about 5 fF to tp and t3 and 3 fF
+to t2 and tn (2.9 fF across S1, 1.9 fF across S2, the rest to vss) and
+1.4 fF of C_diff, and costs 3.5 MHz of f_max at both tt and ss_hot
+(5.2105 to 5.2070 GHz and 5.1585 to 5.1550 GHz, ``signoff sim
+signoff/auric_core.toml coverage --samples 0``, /tmp/strap-top-tt and
+/tmp/strap-top-ss_hot). A scratch copy of the coverage deck gave the
+tops of the primary and secondary modes 6 MHz lower at tt, since S1 or
+S2 is off there. Wider landing pads with two or three columns of Via1, a
+0.6 um gap between the Metal2 to Metal5 straps of S1 and S2, and a
+Metal4 level or two-column pads on S3 were extracted, not checked for
+DRC, and dropped. Only the 0.6 um gap with three-column pads brought S2
+under the aim (0.29 ohm), at 57 fF more across S1 and 37 fF more across
+S2, which lowered the tops of the primary and secondary modes by 84 and
+72 MHz in the same scratch runs. The S3 variants took 0.13 to 0.14 ohm
+off its path for 0.9 to 1.3 fF more from t2 to t3 and 3 to 4 MHz of
+f_max at ss_hot.
+
+S1 meets the 0.3 ohm aim and S2 and S3 do not. The contact, Via1 and
+Metal1 column terms scale with the inverse of the finger count. They
+make up 0.22 ohm of the S2 path, and its strap, via levels and spine
+another 0.17 ohm. For S3 at 22 fingers the contacts alone give 0.10 ohm
+of the path, and with straps as wide as those of S1 the contact, Via1
+and column terms would still add up to 0.36 ohm. The S3 path is in
+series with 10.7 ohm of winding and twice the 5.16 ohm channel of the
+44-finger switch (Transformer switch geometry, section 4), so its straps
+add about 6 % to the series mode's loss. The extraction is capacitance
+only, so none of this reaches a simulation.
 
 5 Top of the band with the core drawn
 =====================================
@@ -525,5 +563,5 @@ notes, section 23). The inner tank buses keep their place, because the
 widest unit still fits inside the bank switches' half width. Each bit's
 Metal5 plate follows its own unit width. DRC and LVS pass on the new
 drawing (``signoff run signoff/auric_core.toml --only drc,lvs``). The
-strap resistance of section 4 was worked out for the 44-finger S3 and
-has not been worked out again.
+strap resistance of section 4 is worked out for this drawing, with the
+denser via arrays and full-width top metals drawn since.

@@ -23,6 +23,10 @@ S2       t2 to t4   36       360       primary and parallel modes
 S3       t2 to t3   44       440       series mode
 =======  =========  =======  ========  =======================================
 
+As drawn in the core, with S3 at 22 fingers (Auric-tank design notes,
+section 23), the straps and wiring add 0.27, 0.39 and 1.22 ohm to the
+S1, S2 and S3 paths from pad to pad (Auric-tank core layout, section 4).
+
 In every device line the drain is the net with interior diffusions only
 (1.9 um2 of drain area per finger at 10 um) and the source holds both row ends.
 A switch may be drawn as several rows, which changes the per-finger

@@ -45,7 +45,6 @@ RISER_AT  = 2        # from this unit, so A and B risers stand 3 units apart
 BAR_POLY  = (0.10, 0.55)   # pair gate bar above the active: poly,
 BAR_M1    = (0.32, 0.48)   # and its contacts and Metal1
 SPINE     = 4.0      # switch spine width
-TOP_W     = 2.0      # TopMetal1 and TopMetal2 width on the switch straps
 # switch straps: highest metal and drain-source gap. S3 (off in the parallel
 # mode, its path in series with the winding) keeps Metal2 and Metal3 only.
 STRAP     = {"s1": dict(top="tm2", gap=2.0), "s3": dict(top="m3", gap=5.0),
@@ -80,6 +79,9 @@ RULE  = {"cont": (0.16, 0.20, 0.07, 0.05), "v1": (0.19, 0.29, 0.05, 0.05),
          "v2": (0.19, 0.29, 0.05, 0.05), "v3": (0.19, 0.29, 0.05, 0.05),
          "v4": (0.19, 0.29, 0.05, 0.05), "tv1": (0.42, 0.42, 0.10, 0.42),
          "tv2": (0.90, 1.06, 0.50, 0.50)}
+# Via1 to Via4 need their 0.29 um array space in one direction only (V1.b1,
+# Vn.b1), so strap and spine arrays use 0.22 um along the other
+DENSE = {"v1": 0.22, "v2": 0.22, "v3": 0.22, "v4": 0.22}
 
 
 def snap(v):
@@ -95,29 +97,30 @@ def box(layer, x1, y1, x2, y2):
                                        nm(max(x1, x2)), nm(max(y1, y2))))
 
 
-def vias(via, x1, y1, x2, y2, ex=None, ey=None):
+def vias(via, x1, y1, x2, y2, ex=None, ey=None, sx=None, sy=None):
     size, space, low, high = RULE[via]
     ex = max(low, high) if ex is None else ex
     ey = ex if ey is None else ey
 
-    def fit(a, b, e):
-        n = int((b - a - 2 * e + space) / (size + space) + 1e-6)
+    def fit(a, b, e, gap):
+        gap = space if gap is None else gap
+        n = int((b - a - 2 * e + gap) / (size + gap) + 1e-6)
         if n < 1:
             raise ValueError(f"no room for {via} in {a:.3f}..{b:.3f}")
-        start = snap(a + (b - a - n * size - (n - 1) * space) / 2)
-        return [start + i * (size + space) for i in range(n)]
+        start = snap(a + (b - a - n * size - (n - 1) * gap) / 2)
+        return [start + i * (size + gap) for i in range(n)]
 
-    for x in fit(min(x1, x2), max(x1, x2), ex):
-        for y in fit(min(y1, y2), max(y1, y2), ey):
+    for x in fit(min(x1, x2), max(x1, x2), ex, sx):
+        for y in fit(min(y1, y2), max(y1, y2), ey, sy):
             box(via, x, y, x + size, y + size)
 
 
-def stack(low, high, x1, y1, x2, y2):
+def stack(low, high, x1, y1, x2, y2, dense=False):
     a, b = METAL.index(low), METAL.index(high)
     for k in range(a, b + 1):
         box(METAL[k], x1, y1, x2, y2)
     for k in range(a, b):
-        vias(VIA[k], x1, y1, x2, y2)
+        vias(VIA[k], x1, y1, x2, y2, sx=DENSE.get(VIA[k]) if dense else None)
 
 
 def label(layer, text, x, y):
@@ -193,7 +196,7 @@ def column_cx(c):
 def landing(c, y1, y2):
     cx = column_cx(c)
     box("m1", cx - 0.105, y1, cx + 0.105, y2)
-    vias("v1", cx - 0.105, y1, cx + 0.105, y2, ex=0.01, ey=0.05)
+    vias("v1", cx - 0.105, y1, cx + 0.105, y2, ex=0.01, ey=0.05, sy=DENSE["v1"])
 
 
 def widen(c, width, y1=None, y2=None):
@@ -228,6 +231,8 @@ def strapped(kind, spec, x, y, left="D", strap=None):
     st = strap or dict(top="m4", gap=GAP)
     n = max(2, 2 * int(wf / (2 * STRIPE) + 0.5))
     gap = st["gap"]
+    # the top metals run the full strap width, so the gap holds their space
+    assert st["top"] not in ("tm1", "tm2") or gap >= 2.0, "top metals closer than TM2.b"
     sw = snap((wf - 0.2 - (n - 1) * gap) / n)
     spines = {"L": (x + plan["left"], y + 0.1, el - 0.45, y + wf - 0.1),
               "R": (er + 0.45, y + 0.1, x + plan["right"], y + wf - 0.1)}
@@ -242,20 +247,19 @@ def strapped(kind, spec, x, y, left="D", strap=None):
         vx1, vx2 = max(x1, spines["L"][2] + 0.3), min(x2, spines["R"][0] - 0.3)
         for i, metal in enumerate(levels):
             if metal in ("tm1", "tm2"):
-                # narrow top metals, stopped short of the other net's spine
+                # top metals stopped short of the other net's spine
                 tx1, tx2 = (x1, er + 0.45 - 2.1) if net == left else (el - 0.45 + 2.1, x2)
-                ty1, ty2 = y1 + (sw - TOP_W) / 2, y1 + (sw + TOP_W) / 2
-                box(metal, tx1, ty1, tx2, ty2)
-                vias(VIA[i], max(tx1, vx1), ty1, min(tx2, vx2), ty2)
+                box(metal, tx1, y1, tx2, y1 + sw)
+                vias(VIA[i], max(tx1, vx1), y1, min(tx2, vx2), y1 + sw)
                 continue
             box(metal, x1, y1, x2, y1 + sw)
             if i:
-                vias(VIA[i], vx1, y1, vx2, y1 + sw)
+                vias(VIA[i], vx1, y1, vx2, y1 + sw, sx=DENSE[VIA[i]])
         for i, c in enumerate(cols):
             if (i % 2 == 1) == (net == "D"):
                 landing(c, y1, y1 + sw)
     for s in spines.values():
-        stack("m2", "m4", *s)
+        stack("m2", "m4", *s, dense=True)
 
     # gate bar under the fingers, on poly and Metal1 only, kept low and thin
     # because the lowest strap runs along it
@@ -343,7 +347,7 @@ wf_s = sw["s1"]["wf"]
 ports = [("tp", sw["s1"]["spines"]["L"]), ("t3", sw["s1"]["spines"]["R"]),
          ("t2", sw["s3"]["spines"]["R"]), ("tn", sw["s2"]["spines"]["R"])]
 for net, s in ports:
-    stack("m4", "m5", s[0], s[1], s[2], s[3])
+    stack("m4", "m5", s[0], s[1], s[2], s[3], dense=True)
     stack("m5", "tm2", s[0], s[1], s[2], Y_TOP)
     label("tm2", net, (s[0] + s[2]) / 2, Y_TOP - PAD / 2)
 
