@@ -88,6 +88,10 @@ cwt2     t2       0        20f
 cwt3     t3       0        20f
 cwvbn    vbn      0        20f
 
+* varactor coupling-cap plates, as in auric_tank
+cplatep  tp       0        {7.8e-6*77.4u*77.4u + 53e-12*4*77.4u}
+cplaten  tn       0        {7.8e-6*77.4u*77.4u + 53e-12*4*77.4u}
+
 * divider inputs and their wire
 cloadp   outp     0        20f
 cloadn   outn     0        20f
@@ -359,7 +363,9 @@ while case lt cases
         end
       end
       let i_ma = i_before*1e3
-      echo "loop_step: sw $&s1 $&s2 $&s3 code $&cd, core $&i_ma mA, step response $&response_ua uA, overshoot $&os_pct %, pm $&pm_case deg"
+      let ripple_pct = ripple_ua/response_ua*100
+      let end_pct = end_error/response*100
+      echo "loop_step: sw $&s1 $&s2 $&s3 code $&cd, core $&i_ma mA, step response $&response_ua uA, ripple before $&ripple_pct %, end error $&end_pct %, overshoot $&os_pct %, pm $&pm_case deg"
     end
   end
 

@@ -568,7 +568,7 @@ The following were not simulated, or stay open:
   substrate loss and coupling to its surroundings are not modelled, so the
   band and the tank Q hold for that model only.
 - The core's extraction is capacitance only. The drawn switch straps add
-  an estimated 0.36, 0.50 and 1.22 ohm per path in S1, S2 and S3, which no
+  an estimated 0.27, 0.39 and 1.22 ohm per path in S1, S2 and S3, which no
   simulation holds (Auric-tank core layout, section 4). This stays open as
   strap_resistance.
 - The bias, varactor and buffer are not drawn. They are simulated as

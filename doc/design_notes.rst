@@ -1042,3 +1042,70 @@ finding (phase_noise_margin). The two replica halves now make half of
 vbn's noise, as flicker noise of their 6.5 um by 0.13 um gates, which
 are drawn as the core's NMOS unit for tracking. A larger replica at the
 same ratio costs current, and a longer one no longer tracks the core.
+
+25 Power over mismatch and the buffer's share of the pushing
+=============================================================
+
+The power row kept 5.6 % at tt (7.55 mW), but the worst of the ten
+fixed-seed mismatch samples drew 7.72 mW, under the 5 % that the design
+aims to keep (7.6 mW). The replica holds the core current and the phase
+noise has little to spare, so the buffer, whose power does not set the
+core's, was cut. The block bench gives it 0.95 mW at 5 GHz at tt.
+
+The variants below were run on scratch copies of the project with only
+circuits/buffer.sp changed, by ``signoff sim signoff/auric_tank.toml
+coverage`` at tt and ss_hot and ``model`` at ff_hot, each with
+``--samples 0``. B, C and D ran on the core extraction of the previous
+strap drawing, the others on the present one (Auric-tank core layout,
+section 4), which by itself moved the phase noise at ff_hot by 0.06 dB
+(D against D2). Stage sizes are the PMOS and NMOS widths in um. The
+output is the least band end output at ss_hot, L the phase noise at
+1 MHz at ff_hot, and df/dI the parallel mode's frequency change per mA
+into vbn at ff_hot.
+
+=======  =======  =========  ==========  ==========  ==========  ==============
+Variant  Stage 1  Stage 2    P, tt (mW)  Output (%)  L (dBc/Hz)  df/dI (MHz/mA)
+=======  =======  =========  ==========  ==========  ==========  ==============
+before   16 / 8   13.2 / 6   7.551       99.96       -105.01     -161.8
+B        12 / 6   9.9 / 4.5  7.381       94.34       -104.76     -167.9
+C        14 / 7   11 / 5     7.448       97.97       -104.99     -162.1
+D        16 / 8   9.9 / 4.5  7.438                   -105.15     -158.0
+D2       16 / 8   9.9 / 4.5                          -105.09     -159.5
+E        16 / 8   8.8 / 4    7.394       101.00      -105.10     -159.3
+F        16 / 8   7.7 / 3.5  7.361       99.90       -105.30     -154.4
+G        20 / 10  8.8 / 4    7.458                   -105.47     -150.3
+H        20 / 10  7.7 / 3.5  7.425       102.40      -105.52     -149.0
+I        18 / 9   7.7 / 3.5  7.392                   -105.21     -156.4
+=======  =======  =========  ==========  ==========  ==========  ==============
+
+The first cut scaled both stages (B) and missed the phase-noise row at
+ff_hot by 0.24 dB. The first stage's input capacitance, seen through the
+150 fF coupling capacitor, falls as the swing grows, because the inverter
+spends less of each period in its high-gain region. That offsets part of
+the core's pushing, whose capacitance rises with the swing, so a smaller
+first stage raised df/dI and the FM term of vbn with it. A smaller second
+stage lowers the first stage's load and worked the other way. F keeps the
+first stage and cuts the driver to 7.7 and 3.5 um. H would gain a further
+0.2 dB for 0.06 mW, but I, between them, came out 0.1 dB worse than F,
+so the estimate scatters by about 0.2 dB between neighbouring sizes
+(df/dI is the difference of two 15 ns transients), and H was not taken.
+
+With F the power at tt is 7.36 mW and 7.53 mW in the worst mismatch
+sample (sample 7, ``coverage --corner tt --samples 10``), 5.9 % under the
+row. The function rows over mismatch give at least 105.8 %, the band end
+output at least 99.9 % (ss_hot), and the phase noise -105.30 dBc/Hz at
+ff_hot (``make map``).
+
+The loop bench wires the blocks itself, because its break sits between
+the bias mirror and the replica feed, and it had left out the varactor
+plate capacitors that the top level carries (section 23). With the strap
+change alone, one ss_cold case failed its settling test (7.9 uA of ripple
+before the step against 7.7 uA allowed), and with F as well another
+ended 12.9 % off its final value against 10 %. Both come from a slow
+creep of the per-period core current, about 20 uA over the first 40 ns
+in the series mode at code 0, as the varactor gates relax through their
+40 kohm feeds, against step responses of 30 to 40 uA at ss_cold. With the
+plates in the bench the least margin at ss_cold is 61.2 deg, but the
+primary mode at code 0 shows 18.1 % of ripple before the step against
+the test's 20 %. The bench now prints the ripple and end error of every
+case.

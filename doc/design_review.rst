@@ -264,10 +264,12 @@ between the parts (V7 to V10, by reading and arithmetic).
        path never reaches a figure. Each ohm left out overstates a
        parallel-mode branch Q by 10 to 13 %, worst for long switch fingers.
      - serious
-     - Computed by hand from the drawn switches: 0.34, 0.46 and 0.41 ohm
-       per path for S1, S2 and S3, over the 0.3 ohm aim, most of it in
-       the finger contacts and Via1 (Auric-tank core layout, strap
-       resistance). Listed (strap_resistance).
+     - Computed by hand from the drawn switches: 0.27, 0.39 and 1.22 ohm
+       per path for S1, S2 and S3 in the present drawing (0.34, 0.46 and
+       0.41 ohm in the first, with S3 at 44 fingers), most of it in the
+       finger contacts, Via1 and Metal1 columns (Auric-tank core layout,
+       strap resistance). S1 meets the 0.3 ohm aim. Listed
+       (strap_resistance).
      - hand calculation in the layout notes
    * - V8
      - A tank sweep of the extracted core already holds xcore and the bank.
