@@ -14,12 +14,10 @@ oscillates, and an AC-coupled two-stage inverter buffer drives the
 divider.
 
 Every figure below names the run that produced it and whether it comes
-from the extracted layout, a schematic or the Python model. Sections 1,
-10, 11 and 13 and the characteristics table of section 5 are from the
-final circuit (the sign-off run and ``make map`` of 2026-12-24). The
-prose figures of sections 2 and 6 to 9 and the block figures of section
-4 are from the runs of 2026-12-23 on the circuit before the changes of
-the design notes, sections 23 and 24, and were not run again. The core
+from the extracted layout, a schematic or the Python model. The figures
+are from the circuit of commit 14d15dd (the sign-off run, ``make map``
+and ``make blocks`` of 2026-12-24), except the iref sweep of section 9,
+which was run on the circuit of 2026-12-23 and not repeated. The core
 (cross-coupled pair, tank switches and bank) is drawn and simulated as
 extracted. The bias, varactor and buffer are simulated as schematics with
 estimated wire loads, and the transformer is a lumped model.
@@ -32,18 +30,17 @@ the runs of section 5.
 
 - Continuous coverage of 2.8 to 5.0 GHz at every corner, in 32
   sub-bands (four transformer modes by eight bank codes).
-- Band ends of 1.93 GHz or lower and 5.16 GHz or higher at every corner,
-  with at least 81 MHz of overlap between adjacent modes.
+- Band ends of 1.93 GHz or lower and 5.15 GHz or higher at every corner,
+  with at least 77 MHz of overlap between adjacent modes.
 - Varactor tuning from 0.15 V to vdd - 0.15 V, with at least
   42 MHz of overlap between adjacent bank codes at the tank's AC
-  resonance and 31.5 MHz in oscillation.
-- Differential tank swing of at least 882 mVpp and buffered CMOS
+  resonance and 31.6 MHz in oscillation.
+- Differential tank swing of at least 876 mVpp and buffered CMOS
   outputs into a 20 fF divider load a side.
 - Start-up from en in at most 21.8 ns.
-- 7.55 mW or less for core, bias and buffer at tt (1.2 V, 27 C), and
-  6.5 uA at tt and 9.7 uA at ff_hot with en low (``signoff sim
-  signoff/auric_tank.toml disabled --corner tt,ff_hot --samples 0``).
-- Phase noise at 1 MHz of -105.0 dBc/Hz or lower at each mode's centre
+- 7.36 mW or less for core, bias and buffer at tt (1.2 V, 27 C), 7.53 mW
+  over mismatch, and 6.5 uA at tt and 9.7 uA at ff_hot with en low.
+- Phase noise at 1 MHz of -105.3 dBc/Hz or lower at each mode's centre
   (model estimate with FM terms).
 - One 1.2 V supply, a 50 uA reference current and a static 3.3 V level
   for the transformer switch gates.
@@ -74,7 +71,7 @@ subcircuit. Logic pins swing from vss to vdd.
      - Core, bias, bank drivers and buffer
    * - iref
      - input
-     - 50 uA into the pin, 45 to 51 uA for the power limit (section 9)
+     - 50 uA into the pin (section 9)
      - Reference current from the synthesizer's bias generator
    * - en
      - input
@@ -144,9 +141,9 @@ tuning settings of the oscillator.
 The ratings bench holds every sg13_lv device on the tank to 1.65 V and
 every switch gate to 3.3 V in all eight settings and at every corner
 (rows lv_rating and hv_gate_rating), so no setting overstresses the core.
-At tt, code 0 and least varactor capacitance, it found 1.84 Vpp across
-the tank in the setting 010 and 1.79 Vpp in 100, and no oscillation in
-000 or 111 (/tmp/ds-corners).
+At tt, code 0 and least varactor capacitance, it found 1.86 Vpp across
+the tank in the setting 010 and 1.89 Vpp in 100, and no oscillation in
+000 or 111 (/tmp/pw-misc, section 5).
 
 Power must come up in the order vdd, en, vhv. The ratings bench runs that
 order in each mode and holds the switch gates to 3.3 V through it. A mode
@@ -185,7 +182,7 @@ at t1 and t3. S1 joins t1 to t3, S2 joins t2 to t4 and S3 joins t2 to t3.
 The four modes are listed below in frequency order. The ideal inductance
 comes from the closed forms of the coupled windings with the switches
 ideal, and the loaded figures from the tswitch bench with the switches as
-drawn (/tmp/ds-blocks, tt). The tank Q is read with a lossless capacitor
+drawn (build/blocks from ``make blocks``, tt, 2026-12-24). The tank Q is read with a lossless capacitor
 tuning the switched tank to 4 GHz.
 
 .. csv-table::
@@ -212,8 +209,8 @@ corners and best-case passives and 3.6 V at ff_hot.
    :header-rows: 2
 
 The runs named in the table are listed below. Each was made on
-2026-12-23 from the committed circuits and benches, with the core drawn
-and extracted by ``make pex``.
+2026-12-24 from the circuits and benches of commit 14d15dd, with the core
+drawn and extracted by ``make pex``.
 
 .. list-table::
    :header-rows: 1
@@ -222,31 +219,28 @@ and extracted by ``make pex``.
    * - Run
      - Command
      - Rows
-   * - /tmp/clean/build/signoff/auric_tank and auric_core
+   * - /tmp/cirun/main/build/signoff/auric_tank and auric_core
      - ``bash .ci/run`` (``make test``) on a clean clone of main with an
        empty HOME, the sign-off run of both configurations, which ended
        SIGNOFF PASS for each
      - every row of the specification and the project's own rows,
        f_max_drawn, sections 6 to 11
-   * - /tmp/ds-corners
-     - ``signoff sim signoff/auric_tank.toml coverage tuning startup
-       function loop ratings disabled --corner tt,ss_cold,ss_hot,ff_hot
-       --samples 0 -j 1 --out /tmp/ds-corners``
-     - disabled_current, the settings 010 and 100 (section 2), the loop
-       opened in small signal (section 8), iref of 50 uA (section 9)
-   * - /tmp/ds-blocks
-     - ``signoff sim signoff/auric_tank.toml xcore tswitch varactor bank
-       buffer --corner tt,ss_hot --samples 0 -j 1 --out /tmp/ds-blocks``,
-       the benches and corners of ``make blocks``
+   * - /tmp/pw-misc
+     - ``signoff sim signoff/auric_tank.toml search tuning disabled
+       ratings function --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 5
+       --out /tmp/pw-misc``
+     - disabled_current
+   * - build/blocks
+     - ``make blocks``, the block benches at tt and ss_hot
      - block figures, section 4
    * - doc/data
      - ``make map``, the model bench at the four corners
      - tuning_gain, the tuning map, the reference points and the noise
        table
 
-For every row that both runs make, the worst figure of /tmp/ds-corners
-and its corner are the same as the sign-off run's. The README's results
-table comes from the same sign-off run.
+For every row that both /tmp/pw-misc and the sign-off run make, the
+worst figure and its corner are the same. The README's results table
+comes from the same sign-off run.
 
 6 Sub-band map and tuning
 =========================
@@ -256,7 +250,7 @@ varactor tunes within each. The map below shows every sub-band at each
 corner from the tank's AC resonance with the core at its operating point
 (tuning bench, the source of the code_overlap row). The ticks mark the
 band ends of each mode in oscillation (coverage bench). They lie between
-61 MHz above and 201 MHz below the matching AC resonance. The largest
+36 MHz above and 115 MHz below the matching AC resonance. The largest
 offsets are at the band tops at ff_hot, where the swing is largest and
 the large-signal capacitance of the varactor and the junctions rises
 with it.
@@ -296,8 +290,8 @@ band ends of every mode and corner (row swing). The swing grows with
 frequency inside each mode, because the tank's parallel resistance rises
 with the winding Q, and it is least at the bottom of each band where the
 bank switches are on. The least swing in the runs of
-section 5 is 1025 mVpp, in the secondary mode at code 7 with most
-varactor capacitance at ss_hot, and the greatest 2412 mVpp, in the
+section 5 is 876 mVpp, in the secondary mode at code 7 with most
+varactor capacitance at ss_hot, and the greatest 2169 mVpp, in the
 series mode at code 0 with least varactor capacitance at ff_hot.
 
 .. figure:: img/swing.png
@@ -322,12 +316,12 @@ differential imbalance set at the en edge would decay long before the
 core has gain, so a seeded random current across the tank keeps about
 1 mV rms present throughout.
 
-Over the four corners the start-up time is 7.1 to 17.1 ns, longest at
+Over the four corners the start-up time is 8.9 to 21.8 ns, longest at
 ss_hot in the secondary mode. The envelope over the last 10 ns of the
-run ripples by at most 1.9 % (ss_hot, secondary mode), so every mode
+run ripples by at most 2.7 % (ss_hot, secondary mode), so every mode
 settles at every corner. Over 10 fixed-seed mismatch samples at tt the
-start-up time is 10.1 to 13.1 ns, longest in sample 2 (row
-startup_mismatch), with at most 1.4 % of envelope ripple. In a control
+start-up time is 11.7 to 13.6 ns, longest in sample 10 (row
+startup_mismatch), with at most 2.4 % of envelope ripple. In a control
 run without the random current, made on an earlier sizing, the
 oscillator still started from the solver's residue and the asymmetry of
 the unbalanced modes, so a start-up time from such a run depends on
@@ -339,27 +333,31 @@ running level and the oscillation grows. The replica loop then holds the
 core's mean current. Its phase margin is read from the step response of
 the per-period core current to a 5 % step of iref in steady oscillation,
 at both band ends of every mode (row bias_stability). The least margin is
-55.5 deg, at tt in the secondary mode at code 7 (12.8 % overshoot), and
-the slow corners give at least 63.4 deg because a boost adds current into
-vbn there. The loop opened at vbn in small signal gives at least
-114.9 deg at every corner (/tmp/ds-corners).
+55.9 deg, at tt in the secondary mode at code 7 (12.5 % overshoot). The
+slow corners give at least 56.7 deg (ss_hot, the same case) and 61.2 deg
+at ss_cold, where a boost adds current into vbn. The loop opened at vbn
+in small signal gives at least 114.5 deg at every corner (the sign-off
+run, which runs both parts of the loop bench).
 
 9 Power
 =======
 
 The power row covers core, bias and buffer at tt, 1.2 V and 27 C, at
-both band ends of every mode. At tt it is 6.07 to 7.85 mW, highest in the
-secondary mode at code 0 with least varactor capacitance. Over
-10 fixed-seed mismatch samples at tt it is 5.97 to 7.92 mW, highest in
-sample 3 (row power_mismatch). The specification holds
-the power at typical only. At the other corners the coverage bench gives
-up to 6.97 mW at ss_cold, 7.06 mW at ss_hot and 10.74 mW at ff_hot
-(1.32 V, 85 C), listed with the band ends in section 6. In the block
-benches at tt the core draws 4.92 mA at its operating point and the
-buffer 0.95 mW at 5 GHz (rows core_current and buffer_power).
+both band ends of every mode. At tt it is 6.44 to 7.36 mW, highest in the
+parallel mode at code 7 with most varactor capacitance. Over 10
+fixed-seed mismatch samples at tt it is 6.29 to 7.53 mW, highest in
+sample 7 (row power_mismatch), 5.9 % under the row. The specification
+holds the power at typical only. At the other corners the coverage bench
+gives up to 6.77 mW at ss_cold, 6.32 mW at ss_hot and 9.99 mW at ff_hot
+(1.32 V, 85 C). These figures are from the circuit of the Auric-tank
+design notes, section 25 (``signoff sim signoff/auric_tank.toml coverage --corner
+CORNER``, with ``--samples 10`` at tt, 2026-12-24). The buffer alone
+takes 0.86 mW at 5 GHz at tt in its block bench.
 
 The power depends on iref, because the replica holds the core's mean
-current at a scaled copy of it. The coverage bench was run at tt with
+current at a scaled copy of it. On the circuit of 2026-12-23, before the
+changes of the Auric-tank design notes, sections 23 to 25, the coverage
+bench was run at tt with
 iref changed in a copy of its fixture, outside the project, and gave the
 figures below.
 
@@ -378,7 +376,7 @@ figures below.
    * - 50
      - 7.845
      - 1411
-     - /tmp/ds-corners
+     - /tmp/ds-corners (2026-12-23)
    * - 51
      - 7.922
      - 1432
@@ -392,21 +390,23 @@ figures below.
      - 1518
      - /tmp/ds-iref55
 
-The power rises by about 0.08 mW per uA of iref, so the 8 mW limit
-holds for iref from 45 to 51 uA, which is -10 % to +2 % of the nominal
-50 uA. At 52 uA it is missed by 1 uW. Below 45 uA the power falls
-further, but no run was made there, so the swing, start-up and loop
-margin are not known below 45 uA. The iref source of the synthesizer
-must therefore stay within +2 % of 50 uA at typical for the power limit
-to hold. Each iref run used a copy of the coverage deck and fixture with
+The power rose by about 0.08 mW per uA of iref, and the 8 mW limit held
+on that circuit for iref from 45 to 51 uA (-10 % to +2 % of the nominal
+50 uA), missed by 1 uW at 52 uA. The present circuit draws 0.49 mW less
+at 50 uA (7.36 against 7.85 mW), so at the same slope the limit would
+hold to about 57 uA, but the iref runs were not repeated on it. Below
+45 uA no run was made, so the swing, start-up and loop margin are not
+known there. Each iref run used a copy of the coverage deck and fixture with
 the current changed, run by ``signoff sim`` on a scratch configuration
 that differs from signoff/auric_tank.toml only in that deck
 (``signoff sim CONFIG coverage --corner tt --samples 0 -j 1 --out
 /tmp/ds-irefN``). The rows f_min, f_max, mode_overlap, swing and
 band_end_output were met at tt in every one of these runs.
 
-With en low the oscillator draws 4.8 to 8.3 uA over the corners (5.9 uA
-at tt, row disabled_current), and both outputs stay below 7 uV.
+With en low the oscillator draws 4.9 to 9.7 uA over the corners (6.5 uA
+at tt), and both outputs stay below 7 uV (``signoff sim
+signoff/auric_tank.toml disabled --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0``, 2026-12-24).
 
 10 Phase noise
 ==============
@@ -438,36 +438,36 @@ part of each cycle. The table below gives the worst corner of each mode
      - FM share (%)
      - L(1 MHz) (dBc/Hz)
    * - series
-     - 2.005
-     - 1.14
-     - 3.31
-     - 1167
-     - 45
-     - -106.2 (ss_hot)
+     - 2.001
+     - 1.13
+     - 3.29
+     - 1158
+     - 47
+     - -106.0 (ss_hot)
    * - primary
-     - 2.651
-     - 1.92
-     - 3.24
-     - 1162
-     - 37
-     - -108.9 (ss_hot)
+     - 2.647
+     - 1.91
+     - 3.23
+     - 1155
+     - 39
+     - -108.7 (ss_hot)
    * - secondary
-     - 3.471
-     - 2.69
-     - 3.79
-     - 1564
-     - 82
-     - -105.7 (ff_hot)
+     - 3.462
+     - 2.67
+     - 3.76
+     - 1551
+     - 81
+     - -105.9 (ff_hot)
    * - parallel
-     - 4.461
-     - 3.70
-     - 3.87
-     - 1615
-     - 87
-     - -105.0 (ff_hot)
+     - 4.453
+     - 3.68
+     - 3.84
+     - 1598
+     - 86
+     - -105.3 (ff_hot)
 
-The worst estimate, -105.01 dBc/Hz in the parallel mode at ff_hot, meets
-the specification's -105 dBc/Hz by 0.01 dB and misses the -110 dBc/Hz
+The worst estimate, -105.30 dBc/Hz in the parallel mode at ff_hot, meets
+the specification's -105 dBc/Hz by 0.30 dB and misses the -110 dBc/Hz
 stretch row. Most of it is vbn's noise, half of which is the flicker
 noise of the replica halves.
 
@@ -485,9 +485,9 @@ the tuning range TR in percent, so that a 10 % range adds nothing to the
 plain figure of merit. The model takes L and f0 at each mode's centre, TR
 over the whole tuning map of that corner (200 (f_max - f_min) / (f_max +
 f_min)) and P as the core, bias and buffer power of the transistor
-reference at that mode's centre. It lies between -184.43 dBc/Hz (series,
-ss_hot) and -197.58 dBc/Hz (parallel, ss_cold), and misses the
--190 dBc/Hz stretch figure, which gates nothing, at 9 of the 16 mode and
+reference at that mode's centre. It lies between -184.22 dBc/Hz (series,
+ss_hot) and -197.28 dBc/Hz (parallel, ss_cold), and misses the
+-190 dBc/Hz stretch figure, which gates nothing, at 8 of the 16 mode and
 corner points now that the phase noise carries its FM terms
 (doc/data/noise.csv, ``make map``).
 
@@ -495,9 +495,9 @@ corner points now that the phase noise carries its FM terms
 =========
 
 The drawn core holds the cross-coupled pairs, the three transformer
-switches and the capacitor bank with its control. It is 172.8 um wide and
-222.8 um tall (38,493 um\ :sup:`2`, figure core.area_um2 of the sign-off
-run of the drawn core on a clean clone, 2026-12-23), and passed DRC and
+switches and the capacitor bank with its control. It is 151.2 um wide and
+222.8 um tall (33,690 um\ :sup:`2`, figure core.area_um2 of the sign-off
+run of the drawn core on a clean clone, 2026-12-24), and passed DRC and
 LVS in that run. The tank ports sit on TopMetal2 on the top edge, and the
 transformer connects to them off the cell.
 
@@ -520,10 +520,10 @@ differ only in temperature, -40 and 85 C. The drift is the change of
 frequency between them at the same code and vtune, over 125 K. The
 centre is code 4 at mid-tuning, and the steepest is the largest drift
 over every code and vtune of the mode. The covered change is the search's
-least margin of 17.1 MHz (least_margin_mhz of ``signoff sim
+least margin of 17.2 MHz (least_margin_mhz of ``signoff sim
 signoff/auric_tank.toml search --corner tt --samples 0``) over the
 steepest drift. The table comes from ``python3
-python/auric_tank/drift.py --margin 17.1`` on the map of the final
+python/auric_tank/drift.py --margin 17.2`` on the map of the final
 circuit.
 
 .. list-table::
@@ -535,23 +535,23 @@ circuit.
      - Steepest drift (MHz/K)
      - Covered change (K)
    * - series
-     - -1.728
-     - -1.978
+     - -1.744
+     - -1.993
      - 8.6
    * - primary
-     - -1.174
-     - -1.311
-     - 13.0
+     - -1.181
+     - -1.317
+     - 13.1
    * - secondary
-     - -0.933
-     - -1.065
+     - -0.938
+     - -1.069
      - 16.1
    * - parallel
-     - -0.709
-     - -0.796
+     - -0.713
+     - -0.799
      - 21.5
 
-Every target is held at least 17.1 MHz from the ends of its band, which
+Every target is held at least 17.2 MHz from the ends of its band, which
 covers 8.6 K of drift in the series mode and 21.5 K in the parallel mode,
 a small part of the 125 K between the corners. The least margin is set by
 targets at the middle of an overlap of two bands. After a larger change
@@ -575,32 +575,35 @@ The following were not simulated, or stay open:
   schematics with estimated wire loads, and the tank wiring outside the
   core as 30 fF a node.
 - Phase noise and FoM_T are estimates from the model. The model's
-  frequency is within 2 % of the transistors at code 4 and mid-tuning at
-  every corner, but by 1.93 % in the secondary mode at ss_cold
-  (model_margin).
+  frequency is within 1.01 % of the transistors at code 4 and mid-tuning
+  at every corner (ss_cold). The FM part of the estimate scatters by
+  about 0.2 dB between neighbouring buffer sizes (Auric-tank design
+  notes, section 25), against 0.30 dB of margin at ff_hot
+  (phase_noise_margin).
 - Adjacent codes overlap from the tank's AC resonance (row code_overlap)
-  and, for codes 0 and 1 where the swing is largest, in oscillation on
-  transistors by at least 50.5 MHz (ss_cold, series; row
-  code_overlap_oscillation). Codes 2 to 7 are not run in oscillation.
+  and in oscillation on transistors, every pair at both tuning ends, by
+  at least 31.6 MHz (ss_cold, series codes 3 and 4; row
+  code_overlap_oscillation).
 - Mismatch was run at tt only, over 10 fixed-seed samples, for start-up,
   power and buffer output.
 - The block benches ran at tt and ss_hot only, so the block figures of
   section 5 span those two corners.
 - The settings 010 and 100 stay within the ratings, but their bands are
-  not characterised. A mode change while the oscillator runs was not
-  simulated. The power-up order is covered by the ratings bench.
+  not characterised. A mode change while the oscillator runs is
+  simulated along the band search's switch path only (row mode_restart).
+  The power-up order is covered by the ratings bench.
 - The start-up band search was run in Icarus around the model's table and
   through the stock OpenROAD flow, but not against the transistor-level
   oscillator (Auric-tank start-up band search, section 6). Its least
-  margin of 6.6 MHz covers 5.1 to 8.3 K of drift (section 13).
+  margin of 17.2 MHz covers 8.6 to 21.5 K of drift (section 13).
 - Frequency pushing by the supply, pulling by the load and the noise of
   vtune were not simulated.
 - The specification sets the power limit at typical only. At ff_hot the
-  oscillator takes up to 10.74 mW. At tt the margin is 0.15 mW, short of the 5 % (0.4 mW)
-  that was aimed at (power_margin).
-- The tswitch bench's differential Q at 4 GHz is 3.10 to 4.49 at tt
-  against an aim of 5. With the tank tuned by a lossless capacitor it is
-  5.13 to 5.29 (tank_q).
+  oscillator takes up to 9.99 mW. At tt the margin is 0.64 mW, and 0.47 mW
+  (5.9 %) in the worst mismatch sample.
+- The tswitch bench's differential Q at 4 GHz is 2.78 to 4.42 at tt.
+  With the tank tuned to 4 GHz by a lossless capacitor it is 3.78 to 4.99
+  against an aim of 5 (tank_q).
 - Each block's shortest bench and the coverage bench were run once at the
   crossings of the specification's ranges, outside the sign-off run
   (Auric-tank design notes, section 15).

@@ -54,8 +54,8 @@ by the static switch pins as below.
 
 ## 2 Results
 
-The table below gives each row as the whole sign-off run (`bash .ci/run`
-on a clean clone with an empty HOME, 2026-12-24) measured it. Every row
+The table below gives each row as the last whole sign-off run (`bash .ci/run`
+on a clean clone of commit 14d15dd with an empty HOME, 2026-12-24) measured it. Every row
 is simulated with the core extracted from its layout and the bias,
 varactor and buffer as schematics with estimated wire loads outside the
 core, the varactor's coupling-cap plates included. The worst figure is
@@ -66,30 +66,30 @@ from the drawn core's own configuration.
 
 | Row | Limit | Worst | Margin | At | Source | Status |
 |---|---|---|---|---|---|---|
-| f_min (GHz) | at most 2.8 | 1.931 | 31 % | ss_cold | extracted core | met |
-| f_max (GHz) | at least 5.0 | 5.159 | 3.2 % | ss_hot | extracted core | met |
-| f_max_drawn (GHz) | at least 5.0 | 5.159 | 3.2 % | ss_hot | extracted core | met |
-| mode_overlap (MHz) | at least 30 | 81.3 | 171 % | ff_hot | extracted core | met |
+| f_min (GHz) | at most 2.8 | 1.929 | 31 % | ss_cold | extracted core | met |
+| f_max (GHz) | at least 5.0 | 5.154 | 3.1 % | ss_hot | extracted core | met |
+| f_max_drawn (GHz) | at least 5.0 | 5.154 | 3.1 % | ss_hot | extracted core | met |
+| mode_overlap (MHz) | at least 30 | 77.0 | 157 % | ff_hot | extracted core | met |
 | code_overlap (MHz) | at least 30 | 42.4 | 41 % | ss_hot | extracted core | met |
-| swing (mVpp) | at least 400 | 882 | 120 % | ss_hot | extracted core | met |
+| swing (mVpp) | at least 400 | 876 | 119 % | ss_hot | extracted core | met |
 | startup (ns) | at most 30 | 21.8 | 27 % | ss_hot | extracted core | met |
 | startup_mismatch (ns) | at most 30 | 13.6 | 55 % | tt, sample 10 | extracted core | met |
-| power (mW, tt) | at most 8 | 7.55 | 5.6 % | tt | extracted core | met |
-| power_mismatch (mW) | at most 8 | 7.72 | 3.5 % | tt, sample 7 | extracted core | met |
-| function_typical (% of vdd) | at least 90 | 106.2 | 18 % | tt | extracted core | met |
-| function (% of vdd) | at least 90 | 102.8 | 14 % | ff_hot | extracted core | met |
-| function_mismatch (% of vdd) | at least 90 | 105.8 | 18 % | tt, sample 6 | extracted core | met |
-| bias_stability (deg) | at least 45 | 57.9 | 29 % | ss_hot | extracted core | met |
-| band_end_output (% of vdd) | at least 90 | 100.0 | 11 % | ss_hot | extracted core | met |
+| power (mW, tt) | at most 8 | 7.36 | 8.0 % | tt | extracted core | met |
+| power_mismatch (mW) | at most 8 | 7.53 | 5.9 % | tt, sample 7 | extracted core | met |
+| function_typical (% of vdd) | at least 90 | 106.3 | 18 % | tt | extracted core | met |
+| function (% of vdd) | at least 90 | 103.0 | 14 % | ff_hot | extracted core | met |
+| function_mismatch (% of vdd) | at least 90 | 105.8 | 18 % | tt, sample 10 | extracted core | met |
+| bias_stability (deg) | at least 45 | 55.9 | 24 % | tt | extracted core | met |
+| band_end_output (% of vdd) | at least 90 | 99.9 | 11 % | ss_hot | extracted core | met |
 | lv_rating (V) | at most 1.65 | 1.567 | 5.0 % | ff_hot | extracted core | met |
 | hv_gate_rating (V) | at most 3.3 | 2.918 | 12 % | ff_hot | extracted core | met |
-| code_overlap_oscillation (MHz) | at least 30 | 31.5 | 5.1 % | ss_cold | extracted core | met |
-| mode_restart (ns) | at most 200 | 57.5 | 71 % | ss_hot | extracted core | met |
-| search_margin (MHz) | at least 10 | 17.1 | 71 % | | Icarus on the model's table | met |
-| model_agreement (%) | at most 2 | 1.049 | 48 % | ss_cold | model against extracted core | met |
-| phase_noise (dBc/Hz) | at most -105 | -105.01 | 0.01 % | ff_hot | model | met |
-| phase_noise_stretch (dBc/Hz) | at most -110 | -105.01 | | ff_hot | model | missed (stretch) |
-| fom_t_stretch (dBc/Hz) | at most -190 | -184.43 | | ss_hot | model | missed (stretch) |
+| code_overlap_oscillation (MHz) | at least 30 | 31.6 | 5.2 % | ss_cold | extracted core | met |
+| mode_restart (ns) | at most 200 | 59.0 | 71 % | ss_hot | extracted core | met |
+| search_margin (MHz) | at least 10 | 17.2 | 72 % | | Icarus on the model's table | met |
+| model_agreement (%) | at most 2 | 1.01 | 50 % | ss_cold | model against extracted core | met |
+| phase_noise (dBc/Hz) | at most -105 | -105.30 | 0.29 % (0.30 dB) | ff_hot | model | met |
+| phase_noise_stretch (dBc/Hz) | at most -110 | -105.30 | | ff_hot | model | missed (stretch) |
+| fom_t_stretch (dBc/Hz) | at most -190 | -184.22 | | ss_hot | model | missed (stretch) |
 | search_function (targets) | at most 0 | 0 | | | Icarus | met |
 | search_reset (outputs) | at most 0 | 0 | | | Icarus | met |
 | search_routed (violations) | at most 0 | 0 | | | OpenROAD flow | met |
@@ -106,46 +106,42 @@ at both tuning ends, the longest restart along the band search's switch
 path, and the band search's least distance from a target to the end of
 its band. The phase-noise estimate now carries the FM of the varactor
 gates and of vbn (design notes, section 19). It holds the -105 dBc/Hz
-row by 0.01 dB at ff_hot, and both stretch rows miss. Both stand in the
-pending list with the power margin over mismatch, the tank Q and the
-strap resistance.
+row by 0.30 dB at ff_hot, and both stretch rows miss. Both stand in the
+pending list with the tank Q and the strap resistance.
 
 ## 3 Block figures
 
 The block benches size the blocks. Their figures below come from one run
-of each block bench at tt and ss_hot (`make blocks`, 2026-12-23), each on
-its block's schematic, with the bias of the final circuit in the xcore
-bench. They predate the changes of the design notes, sections 23 and
-24 (half-width S3, trimmed bank bits, varactor gate bias, degenerated
-bias mirrors), and `make blocks` has not been run again since. The
-tswitch bench at tt now gives q_tank of 3.78, 4.81, 4.92 and 4.99
-(`signoff sim signoff/auric_tank.toml tswitch --corner tt`). q_tank is the switched tank's Q once a lossless capacitor tunes it
-to 4 GHz.
+of each block bench at tt and ss_hot (`make blocks`, 2026-12-24, commit
+14d15dd), each on its block's schematic, with the bias of the final
+circuit in the xcore bench. q_tank is the switched tank's Q once a
+lossless capacitor tunes it to 4 GHz.
 
 | Block | Figure | tt | ss_hot |
 |---|---|---|---|
-| xcore | gm_n + gm_p at the operating point (mS) | 45.2 | 44.5 |
-| xcore | gm seen across the tank through the coupling caps (mS) | 36.9 | 36.3 |
-| xcore | differential capacitance (fF) | 299 | 302 |
-| xcore | core current at the operating point (mA) | 4.92 | 5.41 |
-| tswitch | differential Leq at 4 GHz, series / primary / secondary / parallel (nH) | 4.96 / 3.38 / 1.91 / 1.07 | 4.91 / 3.40 / 1.94 / 1.07 |
-| tswitch | differential Q at 4 GHz, same order | 3.7 / 3.1 / 3.8 / 4.5 | 2.8 / 2.4 / 3.0 / 3.5 |
-| tswitch | q_tank at 4 GHz, same order | 5.2 / 5.2 / 5.1 / 5.3 | 3.9 / 4.1 / 4.0 / 4.0 |
-| tswitch | differential capacitance of the switches, same order (fF) | 132 / 358 / 344 / 361 | 142 / 380 / 376 / 401 |
-| varactor | capacitance from vtune 0.15 V to vdd - 0.15 V (fF) | 108 to 264 | 106 to 254 |
+| xcore | gm_n + gm_p at the operating point (mS) | 44.2 | 41.6 |
+| xcore | gm seen across the tank through the coupling caps (mS) | 36.0 | 34.0 |
+| xcore | differential capacitance (fF) | 300 | 303 |
+| xcore | core current at the operating point (mA) | 4.74 | 4.85 |
+| tswitch | differential Leq at 4 GHz, series / primary / secondary / parallel (nH) | 4.80 / 3.09 / 1.82 / 1.03 | 4.63 / 3.09 / 1.84 / 1.03 |
+| tswitch | differential Q at 4 GHz, same order | 2.8 / 3.1 / 3.9 / 4.4 | 2.0 / 2.4 / 3.0 / 3.4 |
+| tswitch | q_tank at 4 GHz, same order | 3.8 / 4.8 / 4.9 / 5.0 | 2.7 / 3.7 / 3.8 / 3.8 |
+| tswitch | differential capacitance of the switches, same order (fF) | 138 / 317 / 303 / 307 | 154 / 339 / 334 / 351 |
+| varactor | capacitance from vtune 0.15 V to vdd - 0.15 V (fF) | 108 to 263 | 106 to 253 |
 | varactor | least Q at 4 GHz across vtune | 4.8 | 4.9 |
-| bank | capacitance at code 0 and code 7 (fF) | 77 and 750 | 79 and 824 |
-| bank | Q with every bit on, at 2 GHz | 45.5 | 29.7 |
-| buffer | output swing at 600 mVpp differential, 4 / 6 GHz (% of vdd) | 101.6 / 87.0 | 24.2 / 13.2 |
-| buffer | power at 5 GHz (mW) and input capacitance (fF) | 0.95 and 33.3 | 0.27 and 26.1 |
+| bank | capacitance at code 0 and code 7 (fF) | 77 and 759 | 80 and 833 |
+| bank | Q with every bit on, at 2 GHz | 44.9 | 29.4 |
+| buffer | output swing at 600 mVpp differential, 4 / 6 GHz (% of vdd) | 102.9 / 85.3 | 29.7 / 15.3 |
+| buffer | power at 5 GHz (mW) and input capacitance (fF) | 0.86 and 35.2 | 0.25 and 25.9 |
 
 The buffer bench judges its outputs 4 to 7 ns after en rises, which is
 short for the self-bias behind the 150 fF coupling caps at ss_hot, so its
 ss_hot figures read low. In the whole oscillator the buffer output is at
 least 99.9 % of vdd at every band end (band_end_output).
 
-With en low the oscillator draws 5.9 uA at tt and 8.3 uA at ff_hot, with
-both outputs below 10 uV (`make disabled`, 2026-12-23).
+With en low the oscillator draws 6.5 uA at tt and 9.7 uA at ff_hot, with
+both outputs below 10 uV (`signoff sim signoff/auric_tank.toml disabled
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0`, 2026-12-24).
 
 ## 4 Running
 
@@ -191,15 +187,11 @@ files in doc/data/. It needs matplotlib besides NumPy
     make test blocks disabled
     make datasheet
 
-The first whole CI run of the final circuit (`bash .ci/run` on a clean
-clone with an empty HOME, 2026-12-24) took 44.0 minutes of wall time on
-this machine, which `nproc` gives as 8 cores, and 268 minutes of CPU
-(266 user, 3 system) for auric_tank alone, over the 30 minutes that CI
-aims at. It met every row (spec 25 of 25) and stopped on a planted
-fault whose patch no longer applied, which was then regenerated. The
-second run, on the commit with the patch regenerated, ended SIGNOFF PASS
-for both configurations in 45.1 minutes of wall time and 277 minutes of
-CPU (274 user, 3 system).
+The last whole CI run (`bash .ci/run` on a clean clone of commit
+14d15dd with an empty HOME, 2026-12-24) ended SIGNOFF PASS for both
+configurations in 37.0 minutes of wall time on this machine, which
+`nproc` gives as 8 cores, and 225 minutes of CPU (223 user, 2 system),
+over the 30 minutes that CI aims at.
 The model bench runs its decks in a pool of a quarter of the usable
 cores, and its 56 transients of the code overlap in oscillation make it
 about 12 CPU minutes a corner; its planted fault runs it again at every
