@@ -1,13 +1,13 @@
 # ============================================================================
-# snapshot.py  PNG of the drawn core for the datasheet
+# snapshot.py  PNG of a drawn block for the datasheet
 # ============================================================================
 import os
-import klayout.db as db
 import klayout.lay as lay
 
-GDS = os.environ.get("CORE_GDS", "build/core.gds")
-PNG = os.environ.get("CORE_PNG", "doc/core_layout.png")
+GDS = os.environ.get("GDS", "build/core.gds")
+PNG = os.environ.get("PNG", "doc/core_layout.png")
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+WIDTH = 900
 
 view = lay.LayoutView()
 view.load_layout(GDS, True)
@@ -17,4 +17,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(PNG, 900, 1300)
+box = view.active_cellview().cell.dbbox()
+height = max(300, min(1600, int(WIDTH * box.height() / box.width())))
+view.save_image(PNG, WIDTH, height)
