@@ -54,14 +54,15 @@ datasheet:
 # drawn blocks and their pictures, one at a time, because the kit's PCell
 # library writes one shared file while it loads
 BLOCKS := core
+LAYOUT_LOCK ?= /tmp/auric_layout.lock
 
 layout:
 	for block in $(BLOCKS); do $(MAKE) --no-print-directory layout-$$block || exit 1; done
 
 layout-%:
 	mkdir -p build
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$*.py
-	GDS=build/$*.gds PNG=doc/$*_layout.png KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/snapshot.py
+	flock $(LAYOUT_LOCK) env KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$*.py
+	flock $(LAYOUT_LOCK) env GDS=build/$*.gds PNG=doc/$*_layout.png KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/snapshot.py
 
 # extracted core with its parallel fingers merged, for every simulation
 pex: layout
