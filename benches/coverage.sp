@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-save xdut.tp xdut.tn outp outn vsupply#branch
+save tp tn outp outn vsupply#branch
 
 * series, primary, secondary, parallel, from low to high frequency
 compose sw1list values 0 0 1 1
@@ -53,7 +53,7 @@ while mode lt 4
       reset
 
       tran 5p 15n 0 5p
-      let vd = v(xdut.tp) - v(xdut.tn)
+      let vd = v(tp) - v(tn)
       meas tran t_first when vd=0 rise=1 td=8n
       meas tran t_last  when vd=0 rise=11 td=8n
       meas tran vd_max  max vd from=11n to=15n

@@ -47,13 +47,16 @@ virefsup irefsup  0        {vdd}
 iiref    irefsup  iref     50u
 rirefout irefsup  iref     1meg
 
-xdut vdd 0 iref en sw1 sw2 sw3 b2 b1 b0 vtune outp outn auric_tank
+xdut vdd 0 iref en sw1 sw2 sw3 b2 b1 b0 vtune outp outn tp t2 t3 tn auric_tank
+
+* transformer at the tank ports
+xtransformer  tp  t2  t3  tn  transformer
 
 * divider inputs and their wire
 cloadp   outp     0        20f
 cloadn   outn     0        20f
 
 * differential kick across the tank
-ikick    xdut.tn  xdut.tp  pulse(0 {kick_a} 50p 20p 20p 100p 1)
+ikick    tn  tp  pulse(0 {kick_a} 50p 20p 20p 100p 1)
 
 .option method=gear reltol=1e-4

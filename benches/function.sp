@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-save xdut.tp xdut.tn outp outn
+save tp tn outp outn
 
 compose sw1list values 0 0 1 1
 compose sw2list values 0 1 0 1
@@ -25,7 +25,7 @@ while mode lt 4
   reset
 
   tran 5p 15n 0 5p
-  let vd = v(xdut.tp) - v(xdut.tn)
+  let vd = v(tp) - v(tn)
   meas tran t_first when vd=0 rise=1 td=8n
   meas tran t_last  when vd=0 rise=11 td=8n
   meas tran vd_max max vd from=10n to=15n

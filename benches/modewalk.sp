@@ -20,13 +20,13 @@
 .csparam trtol_walk = {walk_trtol}
 
 * imbalance, 40 ps steps
-inoise   xdut.tn  xdut.tp  dc 0 trrandom(2 40p 0 28u 0)
+inoise   tn  tp  dc 0 trrandom(2 40p 0 28u 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tp xdut.tn sw1src sw2src sw3src
+save tp tn sw1src sw2src sw3src
 
 * ----------------------------------------------------------------------------
 * Switch path and holds
@@ -100,7 +100,7 @@ option trtol=$&trtol_walk
 tran 5p $&t_stop 0 5p
 rusage time
 
-let vd = v(xdut.tp) - v(xdut.tn)
+let vd = v(tp) - v(tn)
 let set1 = v(sw1src)/vhvc
 let set2 = v(sw2src)/vhvc
 let set3 = v(sw3src)/vhvc

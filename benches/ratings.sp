@@ -14,7 +14,7 @@
 
 .control
 set num_threads=1
-save xdut.tp xdut.tn xdut.t2 xdut.t3 xdut.vbn vdd vtune
+save tp tn t2 t3 xdut.vbn vdd vtune
 save xdut.xcore.xtswitch_g1 xdut.xcore.xtswitch_g2 xdut.xcore.xtswitch_g3
 save xdut.xcore.xxcore_gn1 xdut.xcore.xxcore_gn2
 save xdut.xcore.xbank_a0 xdut.xcore.xbank_b0p xdut.xcore.xbank_g0
@@ -48,8 +48,8 @@ while case lt 16
 * ----------------------------------------------------------------------------
 * sg13_lv terminal pairs
 * ----------------------------------------------------------------------------
-  let tp = v(xdut.tp)
-  let tn = v(xdut.tn)
+  let tp = v(tp)
+  let tn = v(tn)
   let vd = v(vdd)
   let lv = vector(41)
 
@@ -109,11 +109,11 @@ while case lt 16
 * ----------------------------------------------------------------------------
   let hv = vector(6)
   let hv[0] = vecmax(win*abs(v(xdut.xcore.xtswitch_g1) - tp))
-  let hv[1] = vecmax(win*abs(v(xdut.xcore.xtswitch_g1) - v(xdut.t3)))
-  let hv[2] = vecmax(win*abs(v(xdut.xcore.xtswitch_g2) - v(xdut.t2)))
+  let hv[1] = vecmax(win*abs(v(xdut.xcore.xtswitch_g1) - v(t3)))
+  let hv[2] = vecmax(win*abs(v(xdut.xcore.xtswitch_g2) - v(t2)))
   let hv[3] = vecmax(win*abs(v(xdut.xcore.xtswitch_g2) - tn))
-  let hv[4] = vecmax(win*abs(v(xdut.xcore.xtswitch_g3) - v(xdut.t2)))
-  let hv[5] = vecmax(win*abs(v(xdut.xcore.xtswitch_g3) - v(xdut.t3)))
+  let hv[4] = vecmax(win*abs(v(xdut.xcore.xtswitch_g3) - v(t2)))
+  let hv[5] = vecmax(win*abs(v(xdut.xcore.xtswitch_g3) - v(t3)))
 
   let lv_max = vecmax(lv)
   let hv_max = vecmax(hv)
@@ -167,15 +167,15 @@ while mode lt 4
   end
   reset
   tran 5p 35n 0 10p
-  let tp = v(xdut.tp)
-  let tn = v(xdut.tn)
+  let tp = v(tp)
+  let tn = v(tn)
   let hv = vector(6)
   let hv[0] = vecmax(abs(v(xdut.xcore.xtswitch_g1) - tp))
-  let hv[1] = vecmax(abs(v(xdut.xcore.xtswitch_g1) - v(xdut.t3)))
-  let hv[2] = vecmax(abs(v(xdut.xcore.xtswitch_g2) - v(xdut.t2)))
+  let hv[1] = vecmax(abs(v(xdut.xcore.xtswitch_g1) - v(t3)))
+  let hv[2] = vecmax(abs(v(xdut.xcore.xtswitch_g2) - v(t2)))
   let hv[3] = vecmax(abs(v(xdut.xcore.xtswitch_g2) - tn))
-  let hv[4] = vecmax(abs(v(xdut.xcore.xtswitch_g3) - v(xdut.t2)))
-  let hv[5] = vecmax(abs(v(xdut.xcore.xtswitch_g3) - v(xdut.t3)))
+  let hv[4] = vecmax(abs(v(xdut.xcore.xtswitch_g3) - v(t2)))
+  let hv[5] = vecmax(abs(v(xdut.xcore.xtswitch_g3) - v(t3)))
   let hv_max = vecmax(hv)
   let swing = vecmax(tp - tn) - vecmin(tp - tn)
   echo "power-up, mode setting $&mode: tank $&swing Vpp at most"

@@ -12,11 +12,11 @@
 .param en_ns  = 1
 
 * imbalance, 10 ps steps
-inoise   xdut.tn  xdut.tp  dc 0 trrandom(2 10p 0 56u 0)
+inoise   tn  tp  dc 0 trrandom(2 10p 0 56u 0)
 
 .control
 set num_threads=1
-save xdut.tp xdut.tn en
+save tp tn en
 
 * most varactor capacitance
 let vtmost = vddc - 0.15
@@ -38,7 +38,7 @@ while mode lt 4
   reset
 
   tran 5p 50n 0 5p
-  let vd = v(xdut.tp) - v(xdut.tn)
+  let vd = v(tp) - v(tn)
   let vdabs = abs(vd)
   meas tran t_enable when v(en)=0.5*vddc rise=1
   meas tran late_max max vd from=45n to=50n

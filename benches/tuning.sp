@@ -8,11 +8,11 @@
 * differential test current, 1 A into tp and out of tn
 * The common mode is left free, so the core loads the tank as it does in
 * operation. The admittance across the tank is then 1/(v(tp) - v(tn)).
-idrive   xdut.tn  xdut.tp  dc 0  ac 1
+idrive   tn  tp  dc 0  ac 1
 
 .control
 set num_threads=1
-save xdut.tp xdut.tn
+save tp tn
 
 * enabled from the start, no kick
 alterparam en_ns  = 0
@@ -58,7 +58,7 @@ foreach modename series primary secondary parallel
 
       ac lin 1801 1g 10g
       let f     = real(frequency)
-      let b     = imag(1/(v(xdut.tp) - v(xdut.tn)))
+      let b     = imag(1/(v(tp) - v(tn)))
       let last  = length(f) - 1
       let above = b gt 0
       let flip  = abs(above[1,last] - above[0,last-1])

@@ -14,7 +14,7 @@
 
 .control
 set num_threads=1
-save xdut.tp xdut.tn
+save tp tn
 
 * series, primary, secondary, parallel
 compose sw1list values 0 0 1 1
@@ -48,7 +48,7 @@ foreach modename series primary secondary parallel
           reset
 
           tran 5p 15n 0 5p
-          let vd = v(xdut.tp) - v(xdut.tn)
+          let vd = v(tp) - v(tn)
           meas tran vd_max max vd from=11n to=15n
           meas tran vd_min min vd from=11n to=15n
           let swing = (vd_max - vd_min)*1000

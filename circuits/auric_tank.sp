@@ -2,12 +2,11 @@
 * auric_tank.sp  Top level of the switched-transformer VCO
 * ============================================================================
 
-.subckt auric_tank vdd vss iref en sw1 sw2 sw3 b2 b1 b0 vtune outp outn
+.subckt auric_tank vdd vss iref en sw1 sw2 sw3 b2 b1 b0 vtune outp outn tp t2 t3 tn
 .param ccside = 77.4u
 
-* drawn core and transformer
+* drawn core; the transformer joins tp, t2, t3 and tn outside
 xcore         tp  tn  t2  t3  vbn  sw1  sw2  sw3  b0  b1  b2  vdd  vss  core
-xtransformer  tp  t2  t3  tn  transformer
 
 * bias and tuning
 xbias         iref  en  tp  tn  vbn  vbn  vdd  vss  bias

@@ -4,6 +4,8 @@
 import os
 import sys
 
+import klayout.db as db
+
 # ----------------------------------------------------------------------------
 # Sizes, as in circuits/xcore.sp, tswitch.sp and bank.sp
 # ----------------------------------------------------------------------------
@@ -485,7 +487,6 @@ for sign, gate_net in ((-1, "gn2"), (1, "gn1")):
         vbn_x1 = low[0]
     else:
         box("m3", vbn_x1, vbn_y[0], low[2], vbn_y[1])
-label("m3", "vbn", vbn_x1 + 0.5, (vbn_y[0] + vbn_y[1]) / 2)
 
 # ----------------------------------------------------------------------------
 # Bank
@@ -636,5 +637,39 @@ box("m2", LX["vss"] - 0.1, max(lane_y["vss"]), LX["vss"] + 0.1, ring_b + 1.0)
 vias("v1", LX["vss"] - 0.1, ring_b + 0.1, LX["vss"] + 0.1, ring_b + 0.9, ex=0.005, ey=0.05)
 label("m3", "vdd", LX["vdd"], track["vdd"])
 label("m3", "vss", LX["vss"], track["vss"])
+
+# ----------------------------------------------------------------------------
+# Pins at the bottom edge
+# ----------------------------------------------------------------------------
+# The bias, varactor and buffer sit under the core in the macro, so the tank
+# buses run on down to the bottom edge, and vbn leaves the body on the tp side
+# and drops to the same edge.
+Y_EDGE = Y_STRIP - 2.8
+for sign, net in ((-1, "tp"), (1, "tn")):
+    cx = sign * XI
+    box("tm2", cx - BUS / 2, Y_EDGE, cx + BUS / 2, bus_bottom)
+    label("tm2", net, cx, Y_EDGE + PAD / 2)
+VBN_X = -XI - 16.0
+box("m3", VBN_X - 0.5, vbn_y[0], vbn_x1, vbn_y[1])
+box("m3", VBN_X - 0.5, Y_EDGE, VBN_X + 0.5, vbn_y[1])
+label("m3", "vbn", VBN_X, Y_EDGE + 0.5)
+
+# bank code and supplies drop on Metal4 from their tracks, each where no
+# resistor drop comes down past its track
+def clear_x(net, x):
+    taken = db.Region(top.begin_shapes_rec(L["m4"]))
+    while True:
+        lane = db.Region(db.Box(nm(x - 0.32), nm(Y_EDGE), nm(x + 0.32), nm(track[net] + 0.36)))
+        if (taken & lane).is_empty():
+            return x
+        x += 0.5
+
+
+drops = {net: clear_x(net, min(pins[net])) for net in ("b0", "b1", "b2")}
+drops.update(vdd=LX["vdd"], vss=LX["vss"])
+for net, x in drops.items():
+    box("m4", x - 0.1, Y_EDGE, x + 0.1, track[net] + 0.145)
+    vias("v3", x - 0.1, track[net] - 0.125, x + 0.1, track[net] + 0.125, ex=0.005, ey=0.03)
+    label("m4", net, x, Y_EDGE + 0.5)
 
 ly.write(OUT)

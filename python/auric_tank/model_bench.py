@@ -251,7 +251,7 @@ def sweep_deck(corner):
         f"alterparam vtune_v = {corner.vtune_mid}",
         "reset",
         "op",
-        "let vcm = (v(xdut.tp) + v(xdut.tn))/2",
+        "let vcm = (v(tp) + v(tn))/2",
         "echo \"op $&vcm\"",
         "destroy all",
     ]
@@ -260,11 +260,11 @@ def sweep_deck(corner):
             control += [
                 setting(pins, code),
                 f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
-                "let y = 1/(v(xdut.tp) - v(xdut.tn))",
+                "let y = 1/(v(tp) - v(tn))",
                 f"wrdata sweep_{mode}_{code}.txt y",
                 "destroy all",
             ]
-    body = fixture_text() + "\n* differential test current, 1 A into tp\nidrive xdut.tn xdut.tp dc 0 ac 1\n"
+    body = fixture_text() + "\n* differential test current, 1 A into tp\nidrive tn tp dc 0 ac 1\n"
     return Deck("sweep", body, "\n".join(control))
 
 
@@ -432,15 +432,15 @@ def noise_deck(corner, feeds):
     for mode, pins in MODES:
         control += [
             setting(pins, REFERENCE_CODE, corner.vtune_mid),
-            f"noise v(xdut.tp,xdut.tn) idrive lin 49 {SWEEP_START:g} {SWEEP_STOP:g} 1",
+            f"noise v(tp,tn) idrive lin 49 {SWEEP_START:g} {SWEEP_STOP:g} 1",
             "setplot noise1",
             f"wrdata noise_{mode}.txt onoise_spectrum " + " ".join(feed_vectors),
             "destroy all",
         ]
     body = (fixture_text()
             + "\n* test current for the noise analysis, and a noiseless short\n"
-            "idrive xdut.tn xdut.tp dc 0 ac 1\n"
-            "rshort xdut.tp xdut.tn 0.1 noisy=0\n")
+            "idrive tn tp dc 0 ac 1\n"
+            "rshort tp tn 0.1 noisy=0\n")
     return Deck("noise", body, "\n".join(control))
 
 
@@ -492,7 +492,7 @@ def fm_noise_deck(corner):
         ]
     body = (fixture_text()
             + "\n* test current for the noise analysis, and the mean of the gates\n"
-            "idrive xdut.tn xdut.tp dc 0 ac {1 - zac}\n"
+            "idrive tn tp dc 0 ac {1 - zac}\n"
             "\n* 1 A into vbn alone, for its impedance at the offset\n"
             ".param zac = 0\n"
             "izvbn 0 xdut.vbn dc 0 ac {zac}\n"
@@ -562,7 +562,7 @@ def reference_decks(cases):
             setting(case.pins, case.code, case.vtune, case.push_a),
             f"tran {TRAN_STEP:g} {TRAN_STOP:g} 0 {TRAN_STEP:g}",
             "linearize",
-            "let vd = v(xdut.tp) - v(xdut.tn)",
+            "let vd = v(tp) - v(tn)",
             "let isupply = vsupply#branch",
             "let vbn = v(xdut.vbn)",
             f"wrdata reference_{case.number}.txt vd isupply vbn",
