@@ -259,8 +259,9 @@ while case lt cases
 
   * The averages run on a 0.25 ps grid. On the solver's own 5 ps points a
   * period's ends fall between samples, which put a beat of about 1 % on the
-  * per-period mean.
-  tran 0.25p $&t_end 0 5p
+  * per-period mean. Nothing before t_pre is kept, which more than halves
+  * the measures' work on that grid.
+  tran 0.25p $&t_end $&t_pre 5p
   let vd = v(tp) - v(tn)
   let icore = vsense#branch
   linearize vd icore
