@@ -55,6 +55,7 @@ datasheet:
 # library writes one shared file while it loads
 BLOCKS := core
 LAYOUT_LOCK ?= /tmp/auric_layout.lock
+CELL_macro  := auric_tank
 
 layout:
 	for block in $(BLOCKS); do $(MAKE) --no-print-directory layout-$$block || exit 1; done
@@ -62,7 +63,7 @@ layout:
 layout-%:
 	mkdir -p build
 	flock $(LAYOUT_LOCK) env KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$*.py
-	flock $(LAYOUT_LOCK) env GDS=build/$*.gds PNG=doc/$*_layout.png KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/snapshot.py
+	flock $(LAYOUT_LOCK) env GDS=build/$(or $(CELL_$*),$*).gds PNG=doc/$*_layout.png KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/snapshot.py
 
 # extracted core with its parallel fingers merged, for every simulation
 pex: layout
