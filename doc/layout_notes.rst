@@ -565,3 +565,235 @@ Metal5 plate follows its own unit width. DRC and LVS pass on the new
 drawing (``signoff run signoff/auric_core.toml --only drc,lvs``). The
 strap resistance of section 4 is worked out for this drawing, with the
 denser via arrays and full-width top metals drawn since.
+
+8 Output buffer
+===============
+
+layout/buffer.py draws the tank buffer (circuits/buffer.sp) from the size
+table at its head, and ``make layout-buffer`` writes build/buffer.gds and
+doc/buffer_layout.png. The cell is 47.0 um wide and 23.3 um tall
+(1,094.6 um\ :sup:`2`, figure buffer.area_um2). Each side is drawn by the
+same code with the sign of x reversed, so the positive side (left) and the
+negative side (right) are exact mirror images about x = 0. The enable
+inverter sits on the centre line.
+
+.. figure:: buffer_layout.png
+   :width: 60 %
+
+   The buffer as drawn by ``make layout-buffer``, tank side at the top.
+
+The blocks are stacked as listed below, from the top edge down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Placement
+   * - Coupling capacitors
+     - Xcc_p and Xcc_n, 10 um cap_cmim. The bottom plate (inp, inn) runs
+       out on Metal5 to the TopMetal2 pad at the outer edge. The top plate
+       (gate) drops by a 1.64 um TopMetal1 tab to a Metal5 island and a
+       Metal3 riser, 5.3 um long, onto the stage 1 gate bars.
+   * - PMOS row
+     - Xp2 and Xp1 from the centre line outward, Xsp at the outer end,
+       Xenp on the centre line. One NWell with an ntap strip above the row.
+   * - Gate channel
+     - 2.4 um between the rows. Poly and Metal1 gate bars of both rows,
+       joined by a Metal1 link at the outer end of each stage. A Metal2
+       middle track takes the gate out to the resistor and mid from the
+       stage 1 drains in to the stage 2 gates. The switch gates leave on
+       poly tracks (enb under the PMOS row, en over the NMOS row).
+   * - NMOS row
+     - Xn2, Xn1, Xpd and Xsn, Xenn on the centre line, a ptap strip below.
+   * - Feedback resistor
+     - Xrfb stands at the outer edge with its pins at the bottom, gate on
+       the inner pin and fb on the outer one.
+   * - Bottom edge
+     - Metal4 lines for en and enb across the cell, and the Metal3 pin
+       stubs.
+
+Xsp and Xsn form one pair with shared Metal1 columns through the channel
+(mid on the inner column, fb on the outer). Drains of the inverters land
+on Metal2 strips across each row, and sources run on Metal1 to the tap
+strips. The out connector and pin stand at the inner end of stage 2, the
+mid connector between the stages.
+
+The two sides are not interdigitated with each other. They are AC-coupled
+and each biases itself, so no DC quantity depends on their match. What
+must match is their loading, since unequal input capacitance unbalances
+the tank and unequal output loading skews the divider's inputs. The
+mirrored drawing gives equal extracted capacitance on the two sides to
+within 0.01 fF. The enable inverter is the only part that is not
+mirrored, and its nets are static.
+
+Every port is labelled on its metal in the top cell, as listed below
+(centre coordinates in um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Port
+     - Layer
+     - Place
+   * - inp, inn
+     - TopMetal2
+     - Pads 4 um by 6 um at (-21.49, 16.8) and (21.49, 16.8), on the
+       left and right edges
+   * - outp, outn
+     - Metal3
+     - 0.3 um stubs at x = -2.4 and 2.4 on the bottom edge
+   * - en
+     - Metal3
+     - 0.3 um stub at x = -0.8 on the bottom edge
+   * - vdd
+     - Metal3
+     - 0.5 um stubs at x = -1.45 and 1.45 on the bottom edge, joined by
+       the ntap strip (labelled on the left one)
+   * - vss
+     - Metal3
+     - 0.5 um stubs at x = -7.37 and 7.37 on the bottom edge, joined by
+       the ptap strip (labelled on the left one)
+
+Magic writes every finger as its own device with explicit ad, as, pd and
+ps: 76 MOS, 2 rppd (``l=20u w=0.5u b=1``) and 2 cap_cmim. The kit's model
+takes these areas as given, and their sums equal the values that it
+computes from w and ng for the schematic, so the benches simulate this
+netlist unmerged. The poly bodies of the resistors appear as small
+floating nets that carry only capacitance.
+
+The extracted capacitance on each node of one side is listed below, from
+build/extracted/buffer.spice. The other side is the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Node
+     - Total
+     - Largest parts
+   * - inp
+     - 5.69 fF
+     - vss 3.59 fF, gate 1.74 fF (in parallel with Xcc), vdd 0.15 fF,
+       resistor body 0.15 fF. Nothing is extracted from inp to inn.
+   * - gate
+     - 9.56 fF
+     - vss 4.50 fF, inp 1.74 fF, vdd 1.69 fF, mid 1.02 fF
+   * - mid
+     - 7.65 fF
+     - vdd 2.91 fF, vss 2.72 fF, gate 1.02 fF, out 0.42 fF, fb 0.34 fF
+   * - out
+     - 3.04 fF
+     - vdd 1.48 fF, vss 0.99 fF, mid 0.42 fF
+
+Most of the input's capacitance to vss is the Metal5 bottom plate of Xcc
+over substrate (about 2.7 fF for its 11.2 um square), and the rest is the
+strap and pad stack. The cap_cmim model carries no plate capacitance, and
+the schematic orders the plates so that this load falls on the tank side
+and not on the gate. Most of the gate, mid and out figures sit in the kit's
+device cells (Metal1 columns beside the gate poly and the source columns).
+In a wiring trial, a full Metal1 plate across the channel on each stage
+was replaced by thin bars with one link, and the bars were moved 0.19 um
+toward the rows. Neither change moved any total by more than 0.2 fF, except
+the Miller terms (gate to mid 1.19 to 1.02 fF, mid to out 0.50 to
+0.42 fF), so the thin bars at the original distance were kept. Scratch
+runs of the block bench at tt with groups of extracted capacitors deleted
+put the mid node first: without them the swing at 6 GHz rises from 71 to
+84 %, against 77 % without the out capacitors and 75 % without the gate
+ones.
+
+The sign-off configuration is signoff/auric_buffer.toml. Only the buffer
+is drawn there. The core, bias and varactor come from their schematics
+through ``[spice] include``, and the run's decks include those files and
+take the buffer from the extracted netlist. The checks below were run
+from the worktree root after ``make layout-buffer``, into /tmp/buffer-final.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Check
+     - Command
+     - Result
+   * - DRC
+     - ``signoff run signoff/auric_buffer.toml -j 2 --out /tmp/buffer-final``
+     - 0 errors in the kit's KLayout deck
+   * - LVS
+     - same run
+     - match, buffer.area_um2 = 1094.6
+   * - Extraction
+     - same run (``signoff extract signoff/auric_buffer.toml buffer`` gives
+       the same netlist)
+     - build/extracted/buffer.spice
+   * - function_buffer_drawn
+     - same run
+     - met at every corner, lowest 101.0 % at ss_hot (at least 90 %)
+
+The row's figure is the lowest of both outputs over the four modes. The
+same bench with the buffer's schematic (``signoff sim
+signoff/auric_buffer.toml function --samples 0 --schematic``) gives the
+comparison below. The drawn buffer loses most at ss_hot, in the parallel
+mode at 4.50 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Schematic
+     - Drawn
+     - Change
+   * - tt
+     - 106.9 %
+     - 105.4 %
+     - -1.5
+   * - ss_cold
+     - 115.0 %
+     - 111.5 %
+     - -3.5
+   * - ss_hot
+     - 108.5 %
+     - 101.0 %
+     - -7.5
+   * - ff_hot
+     - 103.5 %
+     - 102.7 %
+     - -0.8
+
+The block bench (benches/buffer.sp, listed in the configuration with no
+row) gives the input capacitance and the swing below (``signoff sim
+signoff/auric_buffer.toml buffer --samples 0``, with and without
+``--schematic``). Its drive is 300 mV peak a side, well under the
+oscillator's, so its swing at the slow corners only shows the drawn
+buffer's lower bandwidth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - cin, schematic
+     - cin, drawn
+     - Swing at 5 GHz, schematic
+     - Swing at 5 GHz, drawn
+   * - tt
+     - 35.2 fF
+     - 40.0 fF
+     - 98.3 %
+     - 87.6 %
+   * - ss_cold
+     - 22.0 fF
+     - 29.1 fF
+     - 6.4 %
+     - 3.1 %
+   * - ss_hot
+     - 25.9 fF
+     - 31.9 fF
+     - 18.9 %
+     - 6.9 %
+   * - ff_hot
+     - 43.2 fF
+     - 48.5 fF
+     - 101.7 %
+     - 100.8 %
