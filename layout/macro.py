@@ -28,7 +28,7 @@ COLUMN    = 1.2      # pitch of the signal columns, Metal4
 DROP      = 0.15     # half width of a Metal4 drop
 EDGE_DEPTH = 2.5     # pins this close to a block edge are joined in its channel
 THROUGH   = ["outp", "outn"]   # pins that go straight to the bottom edge
-PIN_REACH = 2.5      # a pin is its metal within this distance of its label
+PIN_REACH = 6.0      # a pin is its metal within this distance of its label
 STUB      = 0.6      # pin metal run on out of its block edge
 EDGE      = 2.0      # macro edge beyond the outermost metal
 
@@ -83,7 +83,8 @@ def load(name):
         if ly.get_info(index).datatype == 25:
             cell.shapes(index).clear()
     bbox = source.top_cell().dbbox()
-    return dict(cell=cell, pins=pins, bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top))
+    m4 = db.Region(source.top_cell().begin_shapes_rec(source.find_layer(50, 0))).merged()
+    return dict(cell=cell, pins=pins, bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top), m4=m4)
 
 
 blocks = {name: load(name) for name in ["core"] + STACK}
@@ -107,15 +108,19 @@ def shifted(p, dy):
 # line and lowered under the one above by the height of the channel between
 # them. A last channel under the buffer takes its supplies and enable.
 def edge_pins(block, side):
-    # pins whose metal reaches the block's top or bottom edge
+    # pins whose metal reaches the block's top or bottom edge, and Metal3
+    # tracks that run along it a little inside
     x1, y1, x2, y2 = blocks[block]["bbox"]
     found = []
     for net, plist in blocks[block]["pins"].items():
         for p in plist:
             if p["metal"] not in ("m3", "m4"):
                 continue
-            if (side == "bottom" and p["y1"] - y1 < 0.05) or (side == "top" and y2 - p["y2"] < 0.05):
-                found.append((net, dict(p, side=side)))
+            depth = p["y1"] - y1 if side == "bottom" else y2 - p["y2"]
+            if depth < 0.05:
+                found.append((net, dict(p, side=side, inside=False)))
+            elif depth < EDGE_DEPTH and p["metal"] == "m3":
+                found.append((net, dict(p, side=side, inside=True)))
     return found
 
 
@@ -195,22 +200,40 @@ spine_span = {"vdd": [], "vss": []}
 used_x = {}
 
 
-def drop_x(block, p):
-    # the drop sits on the pin's metal, as near its label as it fits
+def drop_x(block, p, y_from=None, y_to=None):
+    # The drop sits on the pin's metal, as near its label as it fits, clear
+    # of the other drops and, inside the block, of the block's own Metal4.
+    dy = offset[block]
     x = min(max(p["x"], p["x1"] + DROP), p["x2"] - DROP)
-    while any(abs(x - other) < 2 * DROP + 0.25 for other in used_x.setdefault(block, [])):
-        x += 2 * DROP + 0.3
-    assert x <= p["x2"] - DROP + 1e-6, f"{block}: no room for a drop on its pin at {p['x']}"
+    while True:
+        assert x <= p["x2"] - DROP + 1e-6, f"{block}: no room for a drop on its pin at {p['x']}"
+        near = any(abs(x - other) < 2 * DROP + 0.25 for other in used_x.setdefault(block, []))
+        clear = True
+        if y_from is not None:
+            lane = db.Box(nm(x - DROP - 0.22), nm(min(y_from, y_to) - dy - 0.22),
+                          nm(x + DROP + 0.22), nm(max(y_from, y_to) - dy + 0.22))
+            clear = (blocks[block]["m4"] & db.Region(lane)).is_empty()
+        if not near and clear:
+            break
+        x += 0.1
     used_x[block].append(x)
     return snap(x)
 
 
 def drop(block, p, y):
-    # The pin's metal runs on out of the block edge, then on Metal4 to the
-    # track, so nothing of the block's own wiring is touched.
-    cx = drop_x(block, p)
+    # Metal4 from a pin to its track. A pin on the block edge runs on out of
+    # it first, so nothing of the block's own wiring is touched; a track
+    # just inside takes its via where the block has no Metal4.
     outward = -1 if p["side"] == "bottom" else 1
     edge = p["y1"] if outward < 0 else p["y2"]
+    if p["inside"]:
+        block_edge = blocks[block]["bbox"][1 if outward < 0 else 3] + offset[block]
+        cx = drop_x(block, p, p["y2"] if outward < 0 else p["y1"], block_edge)
+        height = p["y2"] - p["y1"]
+        vias("v3", cx - DROP, p["y1"], cx + DROP, p["y2"], ex=0.055, ey=min(0.05, (height - 0.19) / 2))
+        box("m4", cx - DROP, min(y, p["y1"]), cx + DROP, max(y, p["y2"]))
+        return cx
+    cx = drop_x(block, p)
     stub = edge + outward * STUB
     box(p["metal"], cx - DROP, min(edge, stub), cx + DROP, max(edge, stub))
     if p["metal"] == "m3":
@@ -275,7 +298,7 @@ for net, ys in column_span.items():
 
 # outputs straight down from the buffer to the bottom edge
 for net in THROUGH:
-    p = dict(placed["buffer"][net][0], side="bottom")
+    p = dict(placed["buffer"][net][0], side="bottom", inside=False)
     cx = drop("buffer", p, y_floor)
     label("m4", net, cx, y_floor + 0.5)
 
