@@ -53,7 +53,7 @@ datasheet:
 
 # drawn blocks and their pictures, one at a time, because the kit's PCell
 # library writes one shared file while it loads
-BLOCKS := core
+BLOCKS := core bias
 LAYOUT_LOCK ?= /tmp/auric_layout.lock
 
 layout:

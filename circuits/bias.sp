@@ -19,14 +19,16 @@ xpie    enb  en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
 xmref   iref iref  sref vss  sg13_lv_nmos  w=4u     l=1u     ng=2   ; 50 uA diode, long for matching
 xmcopy  mcd  iref  scop vss  sg13_lv_nmos  w=8u     l=1u     ng=4   ; 100 uA
 xrsref  sref vss   vss       rppd          w=0.5u   l=8u     b=0    ; 4.2 kohm, 0.2 V, a fifth of the copy's noise current
-xrscop  scop vss   vss       rppd          w=1u     l=8u     b=0    ; half of xrsref
+xrscop  scop vss   vss       rppd          w=0.5u   l=8u     b=0    m=2  ; half of xrsref, two of its units drawn around it
 xmcen   pg   en    mcd  vss  sg13_lv_nmos  w=4u     l=0.13u  ng=2   ; opens the copy when disabled
 
-* pmos mirror, x3.1 into the replica
+* pmos mirror, x2.9 into the replica
+* Each mirror finger has its own degeneration unit, so xrsdio, xrssrc and
+* xrsthr are written as parallel units in the finger counts.
 xpdio   pg   pg    sdio vdd  sg13_lv_pmos  w=32u    l=0.5u   ng=8   ; 100 uA diode, low overdrive for headroom at 1.08 V
-xpsrc   vbn  pg    ssrc vdd  sg13_lv_pmos  w=100u   l=0.5u   ng=25  ; 313 uA into the replica, saturated down to 0.35 V
-xrsdio  vdd  sdio  vss       rppd          w=1u     l=3u     b=0    ; 0.84 kohm, 84 mV, half of the mirror's noise current
-xrssrc  vdd  ssrc  vss       rppd          w=3.2u   l=3u     b=0    ; xrsdio over the mirror ratio
+xpsrc   vbn  pg    ssrc vdd  sg13_lv_pmos  w=92u    l=0.5u   ng=23  ; 288 uA into the replica, saturated down to 0.35 V, scaled with the replica's 6 um
+xrsdio  vdd  sdio  vss       rppd          w=0.5u   l=13u    b=0    m=8  ; 0.84 kohm, 84 mV, half of the mirror's noise current, one unit a finger
+xrssrc  vdd  ssrc  vss       rppd          w=0.5u   l=13u    b=0    m=23 ; xrsdio over the mirror ratio
 xpoff   pg   en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; holds the mirror off when disabled
 
 * slow-corner boost
@@ -35,7 +37,7 @@ xpoff   pg   en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; holds the 
 * of the threshold current it cannot sink goes x7.5 into vbn: about 110 uA
 * at ss_hot and 145 uA at ss_cold, under 1 uA at tt and a few uA at ff_hot.
 xpthr   thr  pg    sthr vdd  sg13_lv_pmos  w=8u     l=0.5u   ng=2   ; 25 uA threshold
-xrsthr  vdd  sthr  vss       rppd          w=1u     l=12u    b=0    ; the mirror's 84 mV
+xrsthr  vdd  sthr  vss       rppd          w=0.5u   l=13u    b=0    m=2  ; the mirror's 84 mV
 xmsw    thr  en    sen  vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   ; opens the sense when disabled
 xmsen   sen  pg    vss  vss  sg13_lv_nmos  w=2.4u   l=1u     ng=1   ; can sink 1.5 x the threshold at tt, 0.3 to 0.5 x at ss, with pg 84 mV lower
 xmex    thr  thr   vss  vss  sg13_lv_nmos  w=2u     l=1u     ng=1   ; takes the shortfall, off at tt
@@ -44,11 +46,14 @@ xpbd    pb   pb    vdd  vdd  sg13_lv_pmos  w=8u     l=0.5u   ng=2   ; diode for 
 xpbo    vbn  pb    vdd  vdd  sg13_lv_pmos  w=24u    l=0.5u   ng=6   ; x3 into vbn, saturated down to 0.4 V
 
 * replica, one eighth of xmn1 in xcore, split across the two tank nodes
+* Drawn in the core's 2 um finger at l = 0.13 um for tracking. The 6.5 um
+* of the earlier sizing had 2.17 um fingers, so the replica lost 8 % of its
+* width and xpsrc the same share, which keeps its current density and vbn.
 * Each half senses one node. In the primary and secondary modes the tank
 * is unbalanced and its common mode carries the fundamental, so a replica on
 * one node alone pulsed the envelope; the two halves cancel that part.
-xmrepp  vbn  grepp vss  vss  sg13_lv_nmos  w=6.5u   l=0.13u  ng=3   ; 156 uA, one sixteenth of xmn1
-xmrepn  vbn  grepn vss  vss  sg13_lv_nmos  w=6.5u   l=0.13u  ng=3   ; as xmrepp
+xmrepp  vbn  grepp vss  vss  sg13_lv_nmos  w=6u     l=0.13u  ng=3   ; 144 uA, the core's 2 um finger, xmn1 over 17.3 with xpsrc scaled alike
+xmrepn  vbn  grepn vss  vss  sg13_lv_nmos  w=6u     l=0.13u  ng=3   ; as xmrepp
 xcrepp  tp   grepp           cap_cmim      w=4.2u   l=4.2u          ; 27 fF, half of one sixteenth of the core coupling cap
 xcrepn  tn   grepn           cap_cmim      w=4.2u   l=4.2u          ; as xcrepp
 xrrepp  vfb  grepp vss       rppd          w=0.5u   l=15u    b=0    ; about 8 kohm, 0.3 ns with the replica gate

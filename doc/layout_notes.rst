@@ -565,3 +565,224 @@ Metal5 plate follows its own unit width. DRC and LVS pass on the new
 drawing (``signoff run signoff/auric_core.toml --only drc,lvs``). The
 strap resistance of section 4 is worked out for this drawing, with the
 denser via arrays and full-width top metals drawn since.
+
+8 Replica bias floorplan
+========================
+
+layout/bias.py draws the replica bias (circuits/bias.sp) with the
+primitives of layout/draw.py, and ``make layout-bias`` writes
+build/bias.gds and doc/bias_layout.png. The cell is 91.6 um wide and
+94.1 um tall, centred on x = 0.
+
+.. figure:: bias_layout.png
+   :width: 50 %
+
+   The replica bias as drawn by ``make layout-bias``, tank pads at the top
+   corners.
+
+The cell is built as rows of devices with a channel of Metal3 tracks
+between each pair of rows. MOS drains, gates and sources rise or drop on
+Metal2 into the channel next to them, resistor and capacitor pins reach
+theirs on Metal4, and a net that appears in more than one channel, or a
+supply, runs up a Metal4 vertical beside the rows. Every MOS row has a tap
+strip under it (ptap1 for NMOS, ntap1 in the NWell for PMOS), carried on
+Metal1 out to the vss or vdd vertical. The rows are listed below from the
+bottom edge up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - Contents
+   * - Edge tracks
+     - vss, vdd, iref and en on Metal3 along the bottom edge.
+   * - Delay and filter
+     - xrdel lying horizontal, xcdel and xcvbn, each capacitor with its
+       top plate brought down on a TopMetal1 tab.
+   * - Logic NMOS
+     - Enable inverter, delay inverters, xnoff, xmcen and the NMOS of the
+       slow-corner boost (xmsw, xmsen, xmex, xmbo).
+   * - Logic PMOS
+     - Their PMOS, the start-up pair xpbst1 and xpbst2, xpoff, xpbd and
+       xpbo, in one NWell.
+   * - Reference resistors
+     - Five rppd units of 0.5 um by 8 um: poly dummy, xrscop, xrsref,
+       xrscop, poly dummy.
+   * - Reference pair
+     - Five 2-finger units of 4 um at l = 1 um: dummy, xmcopy, xmref,
+       xmcopy, dummy, each above its own resistor unit.
+   * - Mirror resistors
+     - 33 rppd units of 0.5 um by 13 um, one under every mirror finger, in
+       the mirror's order, with a poly dummy at each end.
+   * - PMOS mirror
+     - 33 single fingers of 4 um at l = 0.5 um under one pg gate bar
+       (8 xpdio, 23 xpsrc, 2 xpthr), with a dummy at each end.
+   * - Replica
+     - xmrepp and xmrepn, each one 3-finger unit of 2 um at l = 0.13 um
+       between two dummies of the same unit, with the gate feeds xrrepp
+       and xrrepn lying horizontal between the halves.
+   * - Edge tracks
+     - grepp and grepn on one track (each on its own side), then an empty
+       track, then vfb and vbn along the top edge.
+
+The replica coupling caps xcrepp and xcrepn stand outside the Metal4
+verticals at the two top corners, and the tp and tn pads cover their
+plates on TopMetal2. The logic and the start-up boost take the two lowest
+device rows, away from the mirrors.
+
+9 Replica bias matching
+=======================
+
+The reference pair is common-centroid along its row (copy, reference,
+copy), so a linear gradient leaves the 1:2 ratio. The mirror's 33 fingers
+are mirror-symmetric about the centre line: xpsrc holds the centre finger
+and 11 a side, xpdio four a side and xpthr one a side, so each device's
+centroid sits on x = 0. Each finger has its own degeneration unit in the
+row below, in the same order, so xrsdio, xrssrc and xrsthr are 8, 23 and
+2 parallel units (m in the schematic) and their ratio is that of the
+fingers. xrscop is two xrsref units either side of it. Poly dummies close
+the resistor rows and shorted MOS dummies the device rows.
+
+The replica is drawn as the core's NMOS unit: 2 um fingers at l = 0.13 um,
+whole units sharing diffusion, a 0.6 um gap to the next unit and a dummy
+of the same unit on either side. The schematic's earlier 6.5 um in three
+fingers (2.17 um) was changed to 6 um, and xpsrc from 25 to 23 fingers
+(92 um) in proportion, so the replica's current density and vbn hold.
+The two halves, their feeds, caps and pads are mirror images about
+x = 0.
+
+10 Replica bias parasitics
+==========================
+
+The extracted netlist (``signoff extract signoff/auric_bias.toml bias``,
+parasitics = "c") holds 38 NMOS and 55 PMOS fingers, each written as its
+own ng = 1 device, 39 rppd units and 4 MIM capacitors. The wiring
+capacitance that bears on the tank and the replica is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - To vss
+     - Total wiring
+   * - tp, tn
+     - 1.16 fF each
+     - 1.53 fF each (0.36 fF to its replica gate)
+   * - tp to tn
+     - under 0.01 fF
+     -
+   * - grepp, grepn
+     - 2.65 fF, 3.13 fF
+     - 4.55 fF, 4.40 fF
+   * - vbn
+     - 25.8 fF
+     - 112 fF (24.5 fF to pg, 19.6 fF to ssrc)
+
+The tank sees only the pads and the caps' top plates, since the pads sit
+over the plates. The replica gates carry the bottom plate of their
+coupling cap over substrate, the gate bar and pad, and the drain risers
+beside the pad. Every fF there lowers the swing the replica senses and
+raises the core current (section 11).
+
+11 Replica bias verification
+============================
+
+The checks below were run from the worktree root after ``make layout-bias``
+and ``make pex``. The sign-off configuration signoff/auric_bias.toml lists
+the bias as its one cell and includes the schematics of the core (core.sp,
+xcore.sp, tswitch.sp, bank.sp), the varactor and the buffer through
+[spice] include, so the coverage deck of the run (run folder
+/tmp/bias-final) simulates the bias extracted and every other block as its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Check
+     - Command
+     - Result
+   * - DRC
+     - ``signoff run signoff/auric_bias.toml -j 2 --out /tmp/bias-final``
+     - 0 errors in the kit's KLayout deck
+   * - LVS
+     - same run
+     - match, bias.area_um2 = 8620.5
+   * - power_bias_drawn
+     - same run
+     - 8.37 mW at tt, against at most 8 mW (fails)
+   * - Planted fault
+     - same run
+     - not judged, because the row fails without it
+
+The coverage cases of that run, in the bench's order (series, primary,
+secondary, parallel, each at both ends of its band), are listed below
+against the same configuration with the bias as its schematic
+(``--schematic``, /tmp/bias-covsch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - f (GHz)
+     - Swing, drawn (mVpp)
+     - p_mw, drawn
+     - p_mw, schematic
+     - Difference (mW)
+   * - 1.961
+     - 1756
+     - 7.94
+     - 7.38
+     - 0.55
+   * - 2.926
+     - 2247
+     - 6.59
+     - 6.30
+     - 0.29
+   * - 2.562
+     - 1697
+     - 8.07
+     - 7.46
+     - 0.61
+   * - 3.627
+     - 2212
+     - 7.06
+     - 6.72
+     - 0.34
+   * - 3.171
+     - 1652
+     - 8.34
+     - 7.67
+     - 0.67
+   * - 4.496
+     - 2170
+     - 7.68
+     - 7.35
+     - 0.34
+   * - 4.042
+     - 1689
+     - 8.37
+     - 7.72
+     - 0.64
+   * - 5.636
+     - 2240
+     - 7.26
+     - 6.94
+     - 0.32
+
+The drawn bias raises the core current in every case, most where the
+swing is smallest. The replica gates' wiring divides the swing that the
+coupling caps bring from the tank, so the replica senses less swing and
+the loop raises vbn. The first drawing, with 11 fF on each replica gate,
+gave 8.95 mW. Sharing one track for grepp and grepn with an empty track
+to vfb brought that to 5.5 fF and 8.55 mW, and moving each half next to
+its cap to 4.5 fF and 8.37 mW. The row is set with the core as its
+schematic, which has 0.28 mW of margin on its own.
+
+The planted fault copy_enable_inverted patches layout/bias.py and
+circuits/bias.sp alike. Applied to a copy of the worktree and rebuilt, LVS
+still matches, the extracted xmcen has its gate on enb, and the coverage
+run gives no value because the oscillator never starts (t_first found
+nothing, /tmp/bias-faultrun).
