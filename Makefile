@@ -53,7 +53,7 @@ datasheet:
 
 # drawn blocks and their pictures, one at a time, because the kit's PCell
 # library writes one shared file while it loads
-BLOCKS := core bias buffer
+BLOCKS := core bias buffer varactor macro
 LAYOUT_LOCK ?= /tmp/auric_layout.lock
 CELL_macro  := auric_tank
 
@@ -65,11 +65,14 @@ layout-%:
 	flock $(LAYOUT_LOCK) env KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$*.py
 	flock $(LAYOUT_LOCK) env GDS=build/$(or $(CELL_$*),$*).gds PNG=doc/$*_layout.png KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/snapshot.py
 
-# extracted core with its parallel fingers merged, for every simulation
+# extracted core and macro with their parallel fingers merged, for every
+# simulation
 pex: layout
 	mkdir -p build/pex
 	$(SIGNOFF) extract signoff/auric_core.toml core -D pex=
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/pex/core.spice
+	$(SIGNOFF) extract signoff/auric_macro.toml auric_tank -D pex=
+	$(PYTHON) layout/merge_fingers.py build/extracted/auric_tank.spice build/pex/auric_tank.spice
 
 # band search testbench in Icarus, every corner of the band table
 .PHONY: search flow
@@ -86,8 +89,18 @@ test: pytest pex signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests/python
 
+# The drawn blocks' and the macro's configurations run beside the
+# oscillator's, one core each; the core's follows, since its one bench has a
+# short time-out.
+DRAWN := auric_varactor auric_bias auric_buffer auric_macro
+
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build/logs
+	pids=""; for config in $(DRAWN); do \
+	  $(SIGNOFF) run -j 1 signoff/$$config.toml > build/logs/$$config.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(DRAWN); do cat build/logs/$$config.log; done; exit $$status
 	$(SIGNOFF) run signoff/auric_core.toml
 
 pending:

@@ -16,6 +16,7 @@
 .param kick_a  = 0.5m
 .param vdd_ns  = 0
 .param vhv_ns  = 0
+.param wires   = 1
 
 * supplies; vdd_ns > 0 ramps vdd from zero over that time
 vsupply  vsupply  0        pwl(0 {vdd_ns > 0 ? 0 : vdd} {max(vdd_ns,0.1)*1n} {vdd})
@@ -51,6 +52,24 @@ xdut vdd 0 iref en sw1 sw2 sw3 b2 b1 b0 vtune outp outn tp t2 t3 tn auric_tank
 
 * transformer at the tank ports
 xtransformer  tp  t2  t3  tn  transformer
+
+* estimated wiring
+* The oscillator configuration simulates the bias, varactor and buffer as
+* schematics, so the straps that join them to the core in the drawn macro
+* stand here as plain capacitors: the tank straps on TopMetal2 (about 22 fF
+* a node at 13 aF/um2 and 40 aF/um of fringe, rounded up to 30 fF), the
+* varactor coupling-cap plates over substrate (7.8 aF/um2 and 53 aF/um of
+* edge on a 77.4 um side) and vbn. The macro's own extraction replaces them
+* once the oscillator benches simulate it; a bench of the drawn macro sets
+* wires = 0.
+cwtp     tp        0        {wires*30f}
+cwtn     tn        0        {wires*30f}
+cwtank   tp        tn       {wires*10f}
+cwt2     t2        0        {wires*20f}
+cwt3     t3        0        {wires*20f}
+cwvbn    xdut.vbn  0        {wires*20f}
+cplatep  tp        0        {wires*(7.8e-6*77.4u*77.4u + 53e-12*4*77.4u)}
+cplaten  tn        0        {wires*(7.8e-6*77.4u*77.4u + 53e-12*4*77.4u)}
 
 * divider inputs and their wire
 cloadp   outp     0        20f

@@ -69,7 +69,7 @@ istep    irefsup  iref     pulse(0 {step_a} {step_ns*1n} 100p 100p 1 2)
 ikick    tn       tp       pulse(0 {kick_a} 50p 20p 20p 100p 1)
 
 * ----------------------------------------------------------------------------
-* Oscillator, wired as the macro auric_tank with the loop broken
+* Oscillator, wired as auric_tank with the loop broken
 * ----------------------------------------------------------------------------
 * vsense carries the core pair's supply current alone.
 vsense   vdd      vddcore  dc 0
@@ -80,8 +80,17 @@ vbreak        vbn  vfb  dc 0 ac 0
 xvaractor     tp  tn  vtune  vdd  0  varactor
 xbuffer       tp  tn  outp  outn  en  vdd  0  buffer
 
-* Each block here is its own extraction, so the straps that join them in the
-* macro are left out of this deck.
+* estimated wiring, as in auric_tank
+cwtp     tp       0        30f
+cwtn     tn       0        30f
+cwtank   tp       tn       10f
+cwt2     t2       0        20f
+cwt3     t3       0        20f
+cwvbn    vbn      0        20f
+
+* varactor coupling-cap plates, as in auric_tank
+cplatep  tp       0        {7.8e-6*77.4u*77.4u + 53e-12*4*77.4u}
+cplaten  tn       0        {7.8e-6*77.4u*77.4u + 53e-12*4*77.4u}
 
 * divider inputs and their wire
 cloadp   outp     0        20f

@@ -74,8 +74,15 @@ xbuffer    up  un  outp  outn  en  vdd  0  buffer
 vqup       tp  up  0
 vqun       tn  un  0
 
-* Each block here is its own extraction, so the straps that join them in the
-* macro are left out of this deck.
+* estimated wiring, as in the top level
+cwtp    tp   0    30f
+cwtn    tn   0    30f
+cwtank  tp   tn   10f
+cwt2    t2   0    20f
+cwt3    t3   0    20f
+cwvbn   vbn  0    20f
+cplatep tp   0    {7.8e-6*77.4u*77.4u + 53e-12*4*77.4u}
+cplaten tn   0    {7.8e-6*77.4u*77.4u + 53e-12*4*77.4u}
 
 * differential test current, 1 A into tp
 idrive  tn  tp  dc 0  ac 1

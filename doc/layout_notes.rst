@@ -1014,8 +1014,276 @@ to vfb brought that to 5.5 fF and 8.55 mW, and moving each half next to
 its cap to 4.5 fF and 8.37 mW. The row is set with the core as its
 schematic, which has 0.28 mW of margin on its own.
 
+The replica coupling caps xcrepp and xcrepn were then grown from 4.2 to
+5.2 um, so that the replica gates see the schematic's share of the tank
+swing with their drawn wiring. power_bias_drawn is then 7.58 mW at tt
+(5.3 % under the row, ``signoff sim signoff/auric_bias.toml coverage
+--corner tt``, 2026-12-24, /tmp/me-bias-cov).
+
 The planted fault copy_enable_inverted patches layout/bias.py and
 circuits/bias.sp alike. Applied to a copy of the worktree and rebuilt, LVS
 still matches, the extracted xmcen has its gate on enb, and the coverage
 run gives no value because the oscillator never starts (t_first found
 nothing, /tmp/bias-faultrun).
+
+
+13 Drawn varactor
+=================
+
+layout/varactor.py draws circuits/varactor.sp as the cell varactor, and
+``make layout-varactor`` writes build/varactor.gds and
+doc/varactor_layout.png. The cell is 246.4 um wide and 89.0 um tall
+(21,930 um\ :sup:`2`), with the tank centre line at x = 0. The tn side is
+drawn at positive x and the tp side is its mirror image, device for
+device.
+
+.. figure:: varactor_layout.png
+   :width: 60 %
+
+   The varactor as drawn by ``make layout-varactor``, tp pad on the left
+   and tn pad on the right.
+
+The blocks of each side and of the centre are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Block
+     - Placement
+   * - Coupling capacitors
+     - XCP1 and XCP2 (XCN1 and XCN2) side by side from 38.0 um out, each
+       38.7 by 77.4 um, on one Metal5 bottom plate (the tank node) with
+       their TopMetal1 top plates bridged over the 1.2 um gap. The kit
+       allows at most 5625 um\ :sup:`2` of MIM in one device (MIM.g),
+       so the 77.4 um square of the schematic is two halves there too.
+   * - Tank pads
+     - TopMetal2, 4 by 6 um, on the outer edge at the height of the
+       capacitor centre, stacked from a Metal5 tab of the bottom plate.
+   * - Varactor row
+     - 53 single-finger PMOS cells (w = 2 um, l = 0.35 um) at 1.24 um
+       pitch under the capacitor, with one dummy at each end whose gate
+       is tied to its outer column. Each cell has its own gate contact
+       on a Metal1 bar, under a 0.5 um Metal2 gp strap. Source and drain
+       columns drop to an ntap strip on vtune in the row's own NWell.
+   * - Gate feed
+     - XRP (XRN), 19 um in four legs, stands beside the inner capacitor
+       corner with both pins at its foot: one on the gp strap and the
+       stack up to the top plate, the other on the Metal3 vgb line.
+   * - Gate bias
+     - xcgb (58 um square, bottom plate on vss) on the centre line,
+       xrgb under it in eight 49.365 um legs along x, and the diodes
+       xpgb, xngb1 and xngb2 in one row below, linked on Metal1 under
+       their active. xpgb sits in its own NWell with an ntap on vdd.
+   * - Substrate and vtune
+     - A ptap strip on vss runs under the whole cell, and a Metal3 vtune
+       bus along the bottom edge takes three drops from each row.
+
+xrgb is bent to fit the centre column. The schematic writes it as the
+PCell draws it (l = 49.365 um, b = 7), whose effective length
+(b + 1) l + b (2 w / kappa + ps) is 400.0 um as before.
+
+The pins are listed below. Each is labelled on its metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Pin
+     - Layer
+     - Centre and extent (um)
+   * - tp
+     - TopMetal2
+     - (-121.2, 49.7), pad -123.2 to -119.2 by 46.7 to 52.7
+   * - tn
+     - TopMetal2
+     - (121.2, 49.7), pad 119.2 to 123.2 by 46.7 to 52.7
+   * - vtune
+     - Metal3
+     - (0, 0.75), bus -105.5 to 105.5 by 0 to 1.5
+   * - vdd
+     - Metal4
+     - (-5.5, 0.5), stub 0.84 um wide from the bottom edge
+   * - vss
+     - Metal4
+     - (10.0, 0.5), stub 1.0 um wide from the bottom edge
+
+The two sides match by construction, not by interleaving. A side's cells
+share one mismatch draw in the schematic, and every element on gp has its
+mirror on gn, so the extraction gives the two gate nets and the two tank
+nets the same capacitance to within 0.02 fF. The gp strap and the vgb line
+stay off the tank side of the capacitors, and the tank pads sit outside
+the top plates, so tp and tn see no extracted coupling to each other.
+
+8.1 Extracted capacitance
+-------------------------
+
+The extraction (parasitics = "c", /tmp/varactor-final/netlists) gives the
+wiring capacitance below on each side. Most of the tank figure is the
+Metal5 bottom plate over substrate, as expected from the extraction rules
+(52 to 59 fF for a 77 um plate). The top plate lies over the bottom one,
+so its coupling to the tank node sits in parallel with the 9 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Net pair
+     - tp side
+     - tn side
+   * - Tank node to vss (substrate)
+     - 53.9 fF
+     - 53.9 fF
+   * - Tank node to vtune
+     - 0.6 fF
+     - 0.6 fF
+   * - tp to tn
+     - none
+     - none
+   * - Gate node to its tank node
+     - 11.2 fF
+     - 11.2 fF
+   * - Gate node to vss
+     - 19.3 fF
+     - 19.3 fF
+   * - Gate node to vtune
+     - 17.4 fF
+     - 17.4 fF
+
+circuits/auric_tank.sp still carries its estimate of the plates
+(cplatep and cplaten, 63 fF a node) beside the extracted varactor, so a
+run of this configuration counts the plates twice.
+
+Magic writes each cell as its own sg13_lv_pmos instance: 106 active
+cells with w = 2 um, l = 0.35 um and rfmode = 1 kept, four dummies with
+every terminal on vtune (dropped by LVS), and the three diodes. signoff
+adds pre_layout = 0 to every extracted MOS. The kit's PMOS model then
+takes out the overlap and channel-charge allowance that it adds for a
+schematic, which gave the 46-cell pair 9 % less range (141.8 against
+155.2 fF differential at tt, the schematic cells run with pre_layout = 0
+alone). The drawn 46-cell pair missed the row by 11.4 MHz (18.6 MHz at
+ss_hot), so each side now has 53 cells, in the schematic and the layout
+alike.
+
+The varactor bench at tt compares the two below (``signoff sim
+signoff/auric_tank.toml varactor --corner tt --samples 0 --out
+/tmp/varactor-sch`` and the same with signoff/auric_varactor.toml and
+``--out /tmp/varactor-ext``). Figures are differential.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+     - 46 cells, extracted
+   * - Least C, small signal
+     - 123.2 fF
+     - 131.4 fF
+     - 119.0 fF
+   * - Most C, small signal
+     - 299.8 fF
+     - 291.9 fF
+     - 259.8 fF
+   * - Range, small signal
+     - 176.6 fF
+     - 160.5 fF
+     - 140.8 fF
+   * - Range, 0.3 V a node
+     - 173.4 fF
+     - 157.3 fF
+     -
+   * - Least Q at 4 GHz
+     - 4.86
+     - 5.72
+     - 5.82
+
+8.2 Verification
+----------------
+
+The checks below were run from the worktree root after
+``make layout-varactor``. The configuration signoff/auric_varactor.toml
+lists the varactor alone as a cell. The core (core.sp, xcore.sp,
+tswitch.sp and bank.sp), the bias and the buffer reach every deck as
+schematics through its [spice] include list, and the run's decks load the
+extracted varactor from cells.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Check
+     - Command
+     - Result
+   * - Whole run
+     - ``signoff run signoff/auric_varactor.toml -j 2 --out
+       /tmp/varactor-final``
+     - SIGNOFF PASS, 21 min
+   * - DRC
+     - same run
+     - 0 errors
+   * - LVS
+     - same run
+     - match
+   * - code_overlap_varactor_drawn
+     - same run, tuning bench
+     - least 49.3, 37.0, 34.1 and 62.5 MHz at tt, ss_cold, ss_hot and
+       ff_hot (at least 30)
+   * - varactor_feed_open
+     - same run
+     - caught by lvs (gp split from its feed)
+   * - varactor_coupling_tenth
+     - same run
+     - caught, least overlap -64.5 MHz at ss_hot, with LVS still
+       matching on the patched copy
+
+With the schematic varactor of 46 cells the same tuning bench gave a
+least overlap of 33.9 MHz at ss_cold and 30.8 MHz at ss_hot (``--schematic``).
+
+14 Macro
+========
+
+The macro auric_tank (layout/macro.py) places the core with its tank ports
+tp, t3, t2 and tn on the top edge, where the transformer joins them, and hangs
+the bias, the varactor and the buffer under it on the tank's centre line, so
+the buffer's outputs reach the bottom edge, which faces the divider. Each
+block is copied whole and its own labels are dropped, so that only the
+macro's pin names reach the extraction.
+
+The tank nets leave the core's buses at its bottom edge and jog out on
+TopMetal2 to two trunks, 3 um wide, outside the widest block (the varactor),
+tp on the left and tn on the right as mirror images. Each block's tank pads
+meet the trunks level. Between blocks, a channel takes every other pin
+horizontally on Metal3 and vertically on Metal4, so that no two nets meet.
+vdd and vss run to TopMetal1 spines at the left and right edges. en, iref,
+vtune and the bank code run to Metal4 columns at the left edge and are
+labelled at the bottom edge, and outp and outn drop straight from the buffer
+to the bottom edge. The switch gate pins stay where the core has them.
+
+The table below gives the checks of the macro, run on 2026-12-24 with the
+blocks as committed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC (signoff run signoff/auric_macro.toml --only drc,lvs)
+     - no violation
+   * - LVS
+     - match
+   * - Area
+     - 128,860 um2 (the trunks outside the 246 um wide varactor set the width)
+   * - Extracted tank capacitance to vss, macro against core alone
+     - tp 345 fF against 227 fF, tn 300 fF against 183 fF
+   * - vbn
+     - 137 fF, of which the bias's own wiring is 112 fF
+   * - f_max_macro at ss_hot (signoff sim signoff/auric_macro.toml coverage)
+     - 5.194 GHz
+
+The extra 118 fF on each tank node holds the varactor plates (54 fF a side),
+the trunks and the buffer and bias pads. The plate and strap estimates that
+the oscillator benches carry (benches/fixture.sp) come to about 98 fF a node
+with the 10 fF across the tank counted on both sides.
