@@ -109,6 +109,28 @@ gates and of vbn (design notes, section 19). It holds the -105 dBc/Hz
 row by 0.30 dB at ff_hot, and both stretch rows miss. Both stand in the
 pending list with the tank Q and the strap resistance.
 
+### 2.1 Drawn blocks and macro
+
+The bias, varactor and buffer are drawn, and the macro auric_tank joins them
+to the core. Each has its own configuration, which simulates that block
+extracted and the blocks around it as schematics (the macro's simulates all
+of it extracted). The oscillator's own rows above do not yet run on the
+extracted macro (signoff/pending, macro_extracted). The table below gives
+the rows of these configurations from whole runs of commit 27ab34c on
+2026-12-24, except the buffer's and varactor's, which were run whole in a
+working copy with the same files.
+
+| Configuration | Row | Limit | Worst | Margin | At | Verdict |
+|---|---|---|---|---|---|---|
+| auric_varactor | code_overlap_varactor_drawn (MHz) | at least 30 | 34.1 | 13.8 % | ss_hot | PASS |
+| auric_bias | power_bias_drawn (mW) | at most 8 | 7.58 | 5.3 % | tt | PASS |
+| auric_buffer | function_buffer_drawn (%) | at least 90 | 101.0 | 12 % | ss_hot | PASS |
+| auric_macro | f_max_macro (GHz) | at least 5.0 | 5.194 | 3.9 % | ss_hot | PASS |
+
+The macro is 128,860 um2, its layout is doc/macro_layout.png, and the
+layout notes, sections 8 to 14, cover each block's matching, checks and
+drawn capacitance on the tank nets.
+
 ## 3 Block figures
 
 The block benches size the blocks. Their figures below come from one run
