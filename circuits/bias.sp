@@ -54,8 +54,8 @@ xpbo    vbn  pb    vdd  vdd  sg13_lv_pmos  w=24u    l=0.5u   ng=6   ; x3 into vb
 * one node alone pulsed the envelope; the two halves cancel that part.
 xmrepp  vbn  grepp vss  vss  sg13_lv_nmos  w=6u     l=0.13u  ng=3   ; 144 uA, the core's 2 um finger, xmn1 over 17.3 with xpsrc scaled alike
 xmrepn  vbn  grepn vss  vss  sg13_lv_nmos  w=6u     l=0.13u  ng=3   ; as xmrepp
-xcrepp  tp   grepp           cap_cmim      w=5.2u   l=5.2u          ; 41 fF, half of one sixteenth of the core coupling cap, grown to carry the drawn gate wiring
-xcrepn  tn   grepn           cap_cmim      w=5.2u   l=5.2u          ; as xcrepp
+xcrepp  tp   grepp           cap_cmim      w=4.2u   l=4.2u          ; 27 fF, half of one sixteenth of the core coupling cap
+xcrepn  tn   grepn           cap_cmim      w=4.2u   l=4.2u          ; as xcrepp
 xrrepp  vfb  grepp vss       rppd          w=0.5u   l=15u    b=0    ; about 8 kohm, 0.3 ns with the replica gate
 xrrepn  vfb  grepn vss       rppd          w=0.5u   l=15u    b=0    ; as xrrepp
 

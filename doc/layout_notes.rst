@@ -1016,9 +1016,13 @@ schematic, which has 0.28 mW of margin on its own.
 
 The replica coupling caps xcrepp and xcrepn were then grown from 4.2 to
 5.2 um, so that the replica gates see the schematic's share of the tank
-swing with their drawn wiring. power_bias_drawn is then 7.58 mW at tt
-(5.3 % under the row, ``signoff sim signoff/auric_bias.toml coverage
---corner tt``, 2026-12-24, /tmp/me-bias-cov).
+swing with their drawn wiring. power_bias_drawn was then 7.58 mW at tt
+(``signoff sim signoff/auric_bias.toml coverage --corner tt``,
+2026-12-24, /tmp/me-bias-cov), but the oscillator's loop bench, with the
+bias as a schematic and the grown caps, found the envelope squegging at
+code 7 of the primary, secondary and parallel modes (bias_stability 0 deg
+at tt and ss_cold, /tmp/me-loop-tt and /tmp/me-loop-sc). The caps are back
+at 4.2 um and the power row stands in signoff/pending.
 
 The planted fault copy_enable_inverted patches layout/bias.py and
 circuits/bias.sp alike. Applied to a copy of the worktree and rebuilt, LVS

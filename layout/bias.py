@@ -28,7 +28,7 @@ BOOST_P   = dict(w=24.0, l=0.5,  ng=6)        # xpbo
 START     = dict(w=8.0,  l=0.13, ng=4)        # xpbst1, xpbst2
 VBN_OFF   = dict(w=2.0,  l=0.13, ng=1)        # xnoff
 REPLICA   = dict(w=6.0,  l=0.13, ng=3)        # xmrepp, xmrepn
-REP_CAP   = dict(w=5.2,  l=5.2)               # xcrepp, xcrepn
+REP_CAP   = dict(w=4.2,  l=4.2)               # xcrepp, xcrepn
 REP_FEED  = dict(w=0.5,  l=15.0, b=0)         # xrrepp, xrrepn
 DELAY_R   = dict(w=0.5,  l=40.0, b=0)         # xrdel
 DELAY_C   = dict(w=7.0,  l=7.0)               # xcdel

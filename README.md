@@ -119,12 +119,14 @@ extracted macro (signoff/pending, macro_extracted). The table below gives
 the rows of these configurations from whole runs of commit 27ab34c on
 2026-12-24 (`signoff run signoff/NAME.toml`). The varactor's was run on it
 with `--only spec`, and whole (DRC, LVS, pex and both faults) in a working
-copy with the same block files and the earlier top level.
+copy with the same block files and the earlier top level. The bias's comes
+from a whole run of the same bias files in a working copy, which ended
+SIGNOFF FAIL on this row (it now stands in signoff/pending).
 
 | Configuration | Row | Limit | Worst | Margin | At | Verdict |
 |---|---|---|---|---|---|---|
 | auric_varactor | code_overlap_varactor_drawn (MHz) | at least 30 | 34.1 | 13.7 % | ss_hot | PASS |
-| auric_bias | power_bias_drawn (mW) | at most 8 | 7.58 | 5.3 % | tt | PASS |
+| auric_bias | power_bias_drawn (mW) | at most 8 | 8.37 | -4.6 % | tt | OPEN (pending) |
 | auric_buffer | function_buffer_drawn (%) | at least 90 | 97.2 | 8.0 % | ss_hot | PASS |
 | auric_macro | f_max_macro (GHz) | at least 5.0 | 5.194 | 3.9 % | ss_hot | PASS |
 
