@@ -92,15 +92,16 @@ pytest:
 # The drawn blocks' and the macro's configurations run beside the
 # oscillator's, one core each; the core's follows, since its one bench has a
 # short time-out.
-DRAWN := auric_varactor auric_bias auric_buffer auric_macro
-
 signoff:
 	mkdir -p build/logs
-	pids=""; for config in $(DRAWN); do \
-	  $(SIGNOFF) run -j 1 signoff/$$config.toml > build/logs/$$config.log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(DRAWN); do cat build/logs/$$config.log; done; exit $$status
+	$(SIGNOFF) run -j 1 signoff/auric_varactor.toml > build/logs/auric_varactor.log 2>&1 & v=$$!; \
+	$(SIGNOFF) run -j 1 signoff/auric_bias.toml > build/logs/auric_bias.log 2>&1 & b=$$!; \
+	$(SIGNOFF) run -j 1 signoff/auric_buffer.toml > build/logs/auric_buffer.log 2>&1 & u=$$!; \
+	$(SIGNOFF) run -j 1 signoff/auric_macro.toml > build/logs/auric_macro.log 2>&1 & m=$$!; \
+	status=0; $(SIGNOFF) run $(CONFIG) || status=1; \
+	for pid in $$v $$b $$u $$m; do wait $$pid || status=1; done; \
+	cat build/logs/auric_varactor.log build/logs/auric_bias.log build/logs/auric_buffer.log build/logs/auric_macro.log; \
+	exit $$status
 	$(SIGNOFF) run signoff/auric_core.toml
 
 pending:

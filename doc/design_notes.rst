@@ -1109,3 +1109,24 @@ plates in the bench the least margin at ss_cold is 61.2 deg, but the
 primary mode at code 0 shows 18.1 % of ripple before the step against
 the test's 20 %. The bench now prints the ripple and end error of every
 case.
+
+
+34 Varactor range after extraction
+==================================
+
+Drawn and extracted with 46 cells a side, the varactor gave 18.6 MHz of
+code overlap at ss_hot against 30, where its schematic gave 30.8. The
+extracted cells take the kit's post-layout model (pre_layout = 0), which
+gives 9 % less range. The fix was 53 cells a side, in the schematic and the
+layout alike, which gives 34.1 MHz (auric_varactor, 2026-12-24).
+
+35 Replica bias drawn
+=====================
+
+With the bias drawn, power_bias_drawn read 8.37 mW at tt against 8. The
+drawn wiring on each replica gate (4.5 fF) lowers the swing the replica
+senses, so the loop raises the core current. Growing the replica caps from
+4.2 to 5.2 um gave 7.58 mW, but the loop bench then found the envelope
+squegging at code 7 (bias_stability 0 deg at tt and ss_cold). The caps are
+back at 4.2 um (48.3 deg at tt, 62.5 deg at ss_cold) and the power row is
+open in signoff/pending.
