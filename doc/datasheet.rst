@@ -18,15 +18,28 @@ from the extracted layout, a schematic or the Python model. The figures
 are from the circuit of commit 14d15dd (the sign-off run, ``make map``
 and ``make blocks`` of 2026-12-24), except the iref sweep of section 9,
 which was run on the circuit of 2026-12-23 and not repeated. The core
-(cross-coupled pair, tank switches and bank) is drawn and simulated as
-extracted. The bias, varactor and buffer are simulated as schematics with
-estimated wire loads, and the transformer is a lumped model.
+(cross-coupled pair, tank switches and bank), the bias, the varactor and
+the buffer are all drawn, and the macro auric_tank that a user places
+holds the four (section 12). The transformer is a lumped model outside
+the macro. The figures of sections 5 to 11 come from the core extracted
+with the bias, varactor and buffer as schematics, and with estimated wire
+loads for the straps that join them. Apart from f_max_macro, the rows are
+not yet signed off on the drawn macro. Two rows miss on the drawn blocks,
+and both stand in the pending list:
+
+- with the drawn bias, the power is 8.37 mW at tt against 8 mW
+  (power_bias_drawn, section 9);
+- with the whole macro extracted, the buffer output at the band ends fell
+  to 82.9 % of vdd at ss_hot (parallel mode, code 7, outp) against 90 %
+  (macro_extracted, section 7).
 
 1 Features and application
 ==========================
 
 The figures in the list below are the worst over the four corners, from
-the runs of section 5.
+the runs of section 5, with the core extracted and the bias, varactor and
+buffer as schematics. The drawn macro has not been run through all of
+them (see above).
 
 - Continuous coverage of 2.8 to 5.0 GHz at every corner, in 32
   sub-bands (four transformer modes by eight bank codes).
@@ -39,7 +52,9 @@ the runs of section 5.
   outputs into a 20 fF divider load a side.
 - Start-up from en in at most 21.8 ns.
 - 7.36 mW or less for core, bias and buffer at tt (1.2 V, 27 C), 7.53 mW
-  over mismatch, and 6.5 uA at tt and 9.7 uA at ff_hot with en low.
+  over mismatch, and 6.5 uA at tt and 9.7 uA at ff_hot with en low, with
+  the bias as its schematic. With the drawn bias the power is 8.37 mW at
+  tt, over the 8 mW limit.
 - Phase noise at 1 MHz of -105.3 dBc/Hz or lower at each mode's centre
   (model estimate with FM terms).
 - One 1.2 V supply, a 50 uA reference current and a static 3.3 V level
@@ -95,6 +110,11 @@ subcircuit. Logic pins swing from vss to vdd.
      - output
      - CMOS, 20 fF load each
      - Buffered oscillator outputs to the divider
+   * - tp, t2, t3, tn
+     - tank ports
+     - analog, the tank nodes
+     - The transformer's terminals t1 to t4, on TopMetal2 at the macro's
+       top edge. The transformer joins them outside the macro.
 
 The benches drive every pin through a real source impedance: 1 kohm on
 en, the switch pins and the bank pins, 10 kohm on vtune, 1 Mohm in
@@ -138,15 +158,23 @@ tuning settings of the oscillator.
      - short
      - tp shorted to tn, not a mode
 
-The ratings bench holds every sg13_lv device on the tank to 1.65 V and
-every switch gate to 3.3 V in all eight settings and at every corner
-(rows lv_rating and hv_gate_rating), so no setting overstresses the core.
+In steady operation the ratings bench holds every sg13_lv device on the
+tank to 1.65 V and every switch gate to 3.3 V in all eight settings and at
+every corner (rows lv_rating and hv_gate_rating), so no setting
+overstresses the core while it runs.
 At tt, code 0 and least varactor capacitance, it found 1.86 Vpp across
 the tank in the setting 010 and 1.89 Vpp in 100, and no oscillation in
 000 or 111 (/tmp/pw-misc, section 5).
 
 Power must come up in the order vdd, en, vhv. The ratings bench runs that
-order in each mode and holds the switch gates to 3.3 V through it. A mode
+order in each mode with vtune at 0.15 V and holds the switch gates to
+3.3 V through it. After each enable with vtune high, the varactor gate
+oxide is stressed beyond 1.65 V for a while. When en rises, the tank
+common mode falls from near vdd to its running level, and the varactor
+gates follow it through their 9 pF coupling capacitors. They recover
+through their 40 kohm feeds, with a time constant of about 360 ns. Until
+then, with vtune near vdd - 0.15 V, the gate-to-vtune voltage of the
+varactor is above 1.65 V. The ratings bench does not run that case. A mode
 change may pass through any setting, since all eight stay within the
 ratings. A mode change while the oscillator runs was not simulated, so a
 band search should allow at least the start-up time of section 8 after
@@ -156,7 +184,9 @@ each change before it counts cycles.
 ===============
 
 Each block is one SPICE subcircuit. The core (xcore, tswitch and bank) is
-one drawn cell, and the transformer is a lumped model of L, K and R.
+one drawn cell, and the transformer is a lumped model of L, K and R. The
+macro auric_tank holds every block below but the transformer, which joins
+tp, t2, t3 and tn outside it.
 
 ::
 
@@ -301,10 +331,13 @@ series mode at code 0 with least varactor capacitance at ff_hot.
    the band ends (clean-clone sign-off run), lines the model at tt and circles its
    transistor reference points (``make map``).
 
-The buffer output stays above 90 % of vdd into the 20 fF divider load at
-both band ends (row band_end_output) and at code 4 with mid-tuning (rows
-function_typical and function) at every corner, and over the 10 mismatch
-samples at tt (row function_mismatch).
+With the buffer as its schematic, the buffer output stays above 90 % of
+vdd into the 20 fF divider load at both band ends (row band_end_output)
+and at code 4 with mid-tuning (rows function_typical and function) at
+every corner, and over the 10 mismatch samples at tt (row
+function_mismatch). With the whole macro extracted, the output at the
+bottom of the parallel band (code 7, outp) fell to 82.9 % of vdd at
+ss_hot. That miss stands in the pending list (macro_extracted).
 
 8 Start-up
 ==========
@@ -343,7 +376,8 @@ run, which runs both parts of the loop bench).
 =======
 
 The power row covers core, bias and buffer at tt, 1.2 V and 27 C, at
-both band ends of every mode. At tt it is 6.44 to 7.36 mW, highest in the
+both band ends of every mode. With the bias as its schematic, at tt it is
+6.44 to 7.36 mW, highest in the
 parallel mode at code 7 with most varactor capacitance. Over 10
 fixed-seed mismatch samples at tt it is 6.29 to 7.53 mW, highest in
 sample 7 (row power_mismatch), 5.9 % under the row. The specification
@@ -352,7 +386,12 @@ gives up to 6.77 mW at ss_cold, 6.32 mW at ss_hot and 9.99 mW at ff_hot
 (1.32 V, 85 C). These figures are from the circuit of the Auric-tank
 design notes, section 25 (``signoff sim signoff/auric_tank.toml coverage --corner
 CORNER``, with ``--samples 10`` at tt, 2026-12-24). The buffer alone
-takes 0.86 mW at 5 GHz at tt in its block bench.
+takes 0.86 mW at 5 GHz at tt in its block bench. With the drawn bias
+extracted and the other blocks as schematics, the power is 8.37 mW at tt,
+over the 8 mW limit (``signoff run signoff/auric_bias.toml``, row
+power_bias_drawn, pending). The drawn gate wiring of each replica half
+lowers the swing that the replica senses, so the loop raises the core
+current.
 
 The power depends on iref, because the replica holds the core's mean
 current at a scaled copy of it. On the circuit of 2026-12-23, before the
@@ -494,6 +533,22 @@ corner points now that the phase noise carries its FM terms
 12 Layout
 =========
 
+The macro auric_tank (layout/macro.py) places the drawn core on top, with
+its tank ports tp, t3, t2 and tn on the top edge, and hangs the bias, the
+varactor and the buffer under it on the tank's centre line. The tank nets
+run on two mirror-symmetric TopMetal2 trunks, and outp and outn reach the
+bottom edge, which faces the divider. It is 278.2 um wide and 463.2 um
+tall (128,860 um\ :sup:`2`), and passed DRC and LVS in the sign-off run
+of the macro's own configuration (``signoff run
+signoff/auric_macro.toml``, commit 27ab34c, 2026-12-24), which also gave
+f_max_macro 5.194 GHz at ss_hot with the whole macro extracted.
+
+.. figure:: macro_layout.png
+   :width: 60 %
+
+   The macro auric_tank (``make layout``), tank ports at the top, outputs
+   at the bottom.
+
 The drawn core holds the cross-coupled pairs, the three transformer
 switches and the capacitor bank with its control. It is 151.2 um wide and
 222.8 um tall (33,690 um\ :sup:`2`, figure core.area_um2 of the sign-off
@@ -520,9 +575,13 @@ differ only in temperature, -40 and 85 C. The drift is the change of
 frequency between them at the same code and vtune, over 125 K. The
 centre is code 4 at mid-tuning, and the steepest is the largest drift
 over every code and vtune of the mode. The covered change is the search's
-least margin of 17.2 MHz (least_margin_mhz of ``signoff sim
-signoff/auric_tank.toml search --corner tt --samples 0``) over the
-steepest drift. The table comes from ``python3
+least margin of 17.2 MHz over the steepest drift. The margin is
+least_margin_mhz of ``signoff sim signoff/auric_tank.toml search --corner
+tt --samples 0``, whose testbench runs the search around the model's
+sub-band table of each of the four corners. It was not run around tables
+of the drawn macro, whose bands differ, since the model is fitted to the
+core extracted with the other blocks as schematics. The table comes
+from ``python3
 python/auric_tank/drift.py --margin 17.2`` on the map of the final
 circuit.
 
@@ -551,7 +610,8 @@ circuit.
      - -0.799
      - 21.5
 
-Every target is held at least 17.2 MHz from the ends of its band, which
+Every target is held at least 17.2 MHz from the ends of its band, over
+the model's sub-band tables of the four corners (least at ss_cold), which
 covers 8.6 K of drift in the series mode and 21.5 K in the parallel mode,
 a small part of the 125 K between the corners. The least margin is set by
 targets at the middle of an overlap of two bands. After a larger change
@@ -571,9 +631,17 @@ The following were not simulated, or stay open:
   an estimated 0.27, 0.39 and 1.22 ohm per path in S1, S2 and S3, which no
   simulation holds (Auric-tank core layout, section 4). This stays open as
   strap_resistance.
-- The bias, varactor and buffer are not drawn. They are simulated as
-  schematics with estimated wire loads, and the tank wiring outside the
-  core as 30 fF a node.
+- The bias, varactor and buffer are drawn and placed with the core in
+  the macro auric_tank. The figures of sections 5 to 11 come from the
+  core extracted with those three blocks as schematics, and with the
+  tank wiring outside the core as 30 fF a node. Apart from f_max_macro,
+  the rows are not yet signed off on the drawn macro (macro_extracted).
+  With the drawn bias the power is 8.37 mW at tt (power_bias_drawn). With
+  the whole macro extracted, the buffer output at the band ends fell to
+  82.9 % of vdd at ss_hot. Both misses stand in the pending list.
+- After each enable with vtune high, the varactor gate oxide is above
+  1.65 V until the gate bias recovers through the feeds (section 2). The
+  ratings bench covers steady operation and the power-up at vtune 0.15 V.
 - Phase noise and FoM_T are estimates from the model. The model's
   frequency is within 1.01 % of the transistors at code 4 and mid-tuning
   at every corner (ss_cold). The FM part of the estimate scatters by
@@ -595,7 +663,9 @@ The following were not simulated, or stay open:
 - The start-up band search was run in Icarus around the model's table and
   through the stock OpenROAD flow, but not against the transistor-level
   oscillator (Auric-tank start-up band search, section 6). Its least
-  margin of 17.2 MHz covers 8.6 to 21.5 K of drift (section 13).
+  margin of 17.2 MHz, over the model's tables of the four corners, covers
+  8.6 to 21.5 K of drift (section 13). The search was not run around
+  tables of the drawn macro.
 - Frequency pushing by the supply, pulling by the load and the noise of
   vtune were not simulated.
 - The specification sets the power limit at typical only. At ff_hot the

@@ -6,9 +6,9 @@ The drawn core holds the cross-coupled pairs, the three transformer
 switches and the capacitor bank with its control (circuits/core.sp).
 layout/core.py draws it with klayout.db and the kit's PCells from the
 size table at its head, and ``make layout`` writes build/core.gds and
-doc/core_layout.png. The cell is 172.8 um wide and 222.8 um tall
-(38,493 um\ :sup:`2`, figure core.area_um2 of the sign-off run of
-2026-12-23 on a clean clone). The
+doc/core_layout.png. The cell is 151.2 um wide and 222.8 um tall
+(33,690 um\ :sup:`2`, figure core.area_um2 of the sign-off run of
+2026-12-24 on a clean clone). The
 switch row sets the width, because S1 alone is 68 fingers of 0.98 um
 pitch. The bank unit was raised from 10.9 um to 11.9 um (214 fF) after the
 wiring trials of section 6, for the mode overlap at ff_hot. The wiring

@@ -10,11 +10,18 @@ replica bias holds the core's mean current at a scaled copy of the reference
 current while it oscillates, and an AC-coupled inverter buffer drives the
 divider.
 
-Every block is transistors. The core (cross-coupled pair, tank switches
-and bank in one cell) is drawn with klayout.db and passes DRC and LVS.
-Both configurations simulate it extracted (capacitance only), with its
-parallel fingers merged by `make pex`. The bias, varactor and buffer are
-not drawn and are simulated as schematics with estimated wire loads.
+Every block is transistors, and every block is drawn with klayout.db: the
+core (cross-coupled pair, tank switches and bank in one cell), the bias,
+the varactor and the buffer. The macro auric_tank places the four and
+passes DRC and LVS (section 2.1); the transformer joins its tank ports
+outside it. The oscillator's rows (section 2) come from the core extracted
+(capacitance only, its parallel fingers merged by `make pex`) with the
+bias, varactor and buffer as schematics and estimated wire loads. Apart
+from f_max_macro, they are not yet signed off on the drawn macro. Two rows
+miss on the drawn blocks and stand in signoff/pending: with the drawn bias
+the power is 8.37 mW at tt against 8 mW (power_bias_drawn), and with the
+whole macro extracted the buffer output at the band ends fell to 82.9 % of
+vdd at ss_hot (parallel mode, code 7, outp) against 90 % (macro_extracted).
 
 A Python model (python/auric_tank/model.py) computes the frequency, swing
 and tuning gain of every mode, code and tuning voltage from the loaded
@@ -85,7 +92,7 @@ from the drawn core's own configuration.
 | hv_gate_rating (V) | at most 3.3 | 2.918 | 12 % | ff_hot | extracted core | met |
 | code_overlap_oscillation (MHz) | at least 30 | 31.6 | 5.2 % | ss_cold | extracted core | met |
 | mode_restart (ns) | at most 200 | 59.0 | 71 % | ss_hot | extracted core | met |
-| search_margin (MHz) | at least 10 | 17.2 | 72 % | | Icarus on the model's table | met |
+| search_margin (MHz) | at least 10 | 17.2 | 72 % | ss_cold table | Icarus on the model's tables | met |
 | model_agreement (%) | at most 2 | 1.01 | 50 % | ss_cold | model against extracted core | met |
 | phase_noise (dBc/Hz) | at most -105 | -105.30 | 0.29 % (0.30 dB) | ff_hot | model | met |
 | phase_noise_stretch (dBc/Hz) | at most -110 | -105.30 | | ff_hot | model | missed (stretch) |
@@ -99,8 +106,9 @@ band_end_output, lv_rating, hv_gate_rating, code_overlap_oscillation,
 mode_restart and search_margin are the project's own rows: the buffer
 output at both band ends of every mode, the device voltages against the
 ratings of the SG13G2 Process Specification (sections 2.1, 2.2 and 2.4)
-in every switch setting at both ends of vtune and through a power-up in
-the documented order (vdd, then en, then vhv), the overlap of every
+in steady operation in every switch setting at both ends of vtune and
+through a power-up in the documented order (vdd, then en, then vhv) with
+vtune at 0.15 V, the overlap of every
 adjacent code pair in oscillation from the model bench's transistor runs
 at both tuning ends, the longest restart along the band search's switch
 path, and the band search's least distance from a target to the end of
@@ -108,6 +116,16 @@ its band. The phase-noise estimate now carries the FM of the varactor
 gates and of vbn (design notes, section 19). It holds the -105 dBc/Hz
 row by 0.30 dB at ff_hot, and both stretch rows miss. Both stand in the
 pending list with the tank Q and the strap resistance.
+
+After each enable with vtune high, the varactor gate oxide is above the
+1.65 V of lv_rating for a while. The tank common mode falls from near vdd
+to its running level, the varactor gates follow it through their 9 pF
+coupling caps, and they recover through their 40 kohm feeds with a time
+constant of about 360 ns. The ratings bench does not run that case.
+
+search_margin is the least over the model's sub-band tables of the four
+corners, least at ss_cold. The search was not run around tables of the
+drawn macro, whose bands differ.
 
 ### 2.1 Drawn blocks and macro
 
@@ -161,8 +179,11 @@ lossless capacitor tunes it to 4 GHz.
 
 The buffer bench judges its outputs 4 to 7 ns after en rises, which is
 short for the self-bias behind the 150 fF coupling caps at ss_hot, so its
-ss_hot figures read low. In the whole oscillator the buffer output is at
-least 99.9 % of vdd at every band end (band_end_output).
+ss_hot figures read low. In the whole oscillator, with the buffer as its
+schematic, the buffer output is at least 99.9 % of vdd at every band end
+(band_end_output). With the whole macro extracted it fell to 82.9 % of vdd
+at ss_hot (parallel mode, code 7, outp), which stands in signoff/pending
+(macro_extracted).
 
 With en low the oscillator draws 6.5 uA at tt and 9.7 uA at ff_hot, with
 both outputs below 10 uV (`signoff sim signoff/auric_tank.toml disabled
