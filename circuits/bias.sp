@@ -60,16 +60,25 @@ xrrepp  vfb  grepp vss       rppd          w=0.5u   l=15u    b=0    ; about 8 ko
 xrrepn  vfb  grepn vss       rppd          w=0.5u   l=15u    b=0    ; as xrrepp
 
 * start-up boost
-* For about 2 ns after en rises, a PMOS source charges vbn and the core
-* gate caps, which the mirror alone takes several ns to slew.
-xrdel   en   end0  vss       rppd          w=0.5u   l=40u    b=0    ; about 20 kohm, sets the boost length with xcdel
-xcdel   end0 vss             cap_cmim      w=7u     l=7u            ; 75 fF
-xmdi1   endb end0  vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
-xpdi1   endb end0  vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
-xmdi2   ende endb  vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
-xpdi2   ende endb  vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
-xpbst1  bst  enb   vdd  vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=4   ; on while enabled
-xpbst2  vbn  ende  bst  vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=4   ; on until the delayed en arrives
+* From en until the tank common mode has come down to where the core PMOS
+* conduct, a PMOS switch charges vbn and the core gates. The common mode
+* starts near vdd and falls by about 0.6 V through the core NMOS, which also
+* draw the charge of the gate coupling caps from vbn, so without the boost
+* the core had no gain for 10 to 15 ns after en at ss_hot and a 1 mV
+* imbalance rang away first. A boost of fixed length was too short at the
+* slow corners and too long at the fast one; this one ends on the common
+* mode itself, which the sense compares with a PMOS threshold below vdd as
+* the core PMOS do.
+xrcmp   tp   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; about 13 kohm, 26 kohm across the tank, swing moved by under 0.1 %
+xrcmn   tn   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; as xrcmp, the two average the tank nodes
+xpcm    cmok tcm   vdd  vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=4   ; sense, wide so that it outweighs xmcs a little above the running common mode
+xmcs    cmok iref  vss  vss  sg13_lv_nmos  w=0.5u   l=8u     ng=1   ; 3 to 4 uA from the reference diode's gate, holds cmok low until the sense conducts
+xmdi1   cmokb cmok vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
+xpdi1   cmokb cmok vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
+xmdi2   bstoff cmokb vss vss sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
+xpdi2   bstoff cmokb vdd vdd sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
+xpbst1  bst  enb   vdd  vdd  sg13_lv_pmos  w=32u    l=0.13u  ng=16  ; on while enabled
+xpbst2  vbn  bstoff bst vdd  sg13_lv_pmos  w=32u    l=0.13u  ng=16  ; on until the common mode arrives, vbn near 0.8 V 2 ns after en at ss_hot
 
 * vbn filter and clamp
 xcvbn   vbn  vss             cap_cmim      w=4.2u   l=4.2u          ; 27 fF, vbn is loaded mainly by the core gates through their feeds
