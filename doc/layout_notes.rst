@@ -804,8 +804,10 @@ buffer's lower bandwidth.
 
 layout/bias.py draws the replica bias (circuits/bias.sp) with the
 primitives of layout/draw.py, and ``make layout-bias`` writes
-build/bias.gds and doc/bias_layout.png. The cell is 91.6 um wide and
-94.1 um tall, centred on x = 0.
+build/bias.gds and doc/bias_layout.png. The cell is 85.7 um wide and
+83.8 um tall (7,185 um\ :sup:`2`), centred on x = 0. The drawing before
+the start-up boost ended on the tank common mode was 91.6 um by 94.1 um,
+with a row of its own for the delay resistor and capacitor.
 
 .. figure:: bias_layout.png
    :width: 50 %
@@ -830,15 +832,14 @@ bottom edge up.
      - Contents
    * - Edge tracks
      - vss, vdd, iref and en on Metal3 along the bottom edge.
-   * - Delay and filter
-     - xrdel lying horizontal, xcdel and xcvbn, each capacitor with its
-       top plate brought down on a TopMetal1 tab.
    * - Logic NMOS
-     - Enable inverter, delay inverters, xnoff, xmcen and the NMOS of the
-       slow-corner boost (xmsw, xmsen, xmex, xmbo).
+     - Enable inverter, the common-mode sink xmcs (l = 8 um), the
+       inverters from cmok to cmokb and bstoff, xnoff, xmcen, the NMOS of
+       the slow-corner boost (xmsw, xmsen, xmex, xmbo) and xcvbn, whose
+       top plate is brought down on a TopMetal1 tab.
    * - Logic PMOS
-     - Their PMOS, the start-up pair xpbst1 and xpbst2, xpoff, xpbd and
-       xpbo, in one NWell.
+     - Their PMOS, the common-mode sense xpcm, the start-up pair xpbst1
+       and xpbst2 (16 fingers each), xpoff, xpbd and xpbo, in one NWell.
    * - Reference resistors
      - Five rppd units of 0.5 um by 8 um: poly dummy, xrscop, xrsref,
        xrscop, poly dummy.
@@ -861,8 +862,15 @@ bottom edge up.
 
 The replica coupling caps xcrepp and xcrepn stand outside the Metal4
 verticals at the two top corners, and the tp and tn pads cover their
-plates on TopMetal2. The logic and the start-up boost take the two lowest
-device rows, away from the mirrors.
+plates on TopMetal2. The common-mode taps xrcmp and xrcmn hang from a
+TopMetal1 tab on the outer side of each cap, tp on the left and tn on
+the right, as mirror images. Each tab joins its cap's top plate directly,
+so the tank nets gain only the tab and the via stack down to the
+resistor head. tcm runs from the two resistor feet on Metal4 down the
+block's outer edges to the top track of the channel above the PMOS logic
+row, next to vss and away from the vbn and pg tracks, which had put
+13 fF on it. The logic and both boosts take the two lowest device rows,
+away from the mirrors.
 
 10 Replica bias matching
 ========================
@@ -889,9 +897,11 @@ x = 0.
 ==========================
 
 The extracted netlist (``signoff extract signoff/auric_bias.toml bias``,
-parasitics = "c") holds 38 NMOS and 55 PMOS fingers, each written as its
-own ng = 1 device, 39 rppd units and 4 MIM capacitors. The wiring
-capacitance that bears on the tank and the replica is listed below.
+parasitics = "c", build/extracted/bias.spice of the layout checked in
+run /tmp/wtb-bias) holds 39 NMOS and 83 PMOS fingers, each written as its
+own ng = 1 device, 40 rppd units and 3 MIM capacitors. The wiring
+capacitance that bears on the tank, the replica and the common-mode tap
+is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -901,20 +911,28 @@ capacitance that bears on the tank and the replica is listed below.
      - To vss
      - Total wiring
    * - tp, tn
-     - 1.16 fF each
-     - 1.53 fF each (0.36 fF to its replica gate)
+     - 1.92 fF, 1.93 fF
+     - 2.64 fF each (0.63 fF to its replica gate)
    * - tp to tn
      - under 0.01 fF
      -
+   * - tcm
+     - 13.5 fF
+     - 17.6 fF (1.6 fF to vbn, 1.4 fF to cmok)
    * - grepp, grepn
-     - 2.65 fF, 3.13 fF
-     - 4.55 fF, 4.40 fF
+     - 2.44 fF, 2.79 fF
+     - 4.43 fF, 4.31 fF
    * - vbn
-     - 25.8 fF
-     - 112 fF (24.5 fF to pg, 19.6 fF to ssrc)
+     - 21.8 fF
+     - 114 fF (22.3 fF to pg, 19.6 fF to ssrc, 18.0 fF to bst)
 
-The tank sees only the pads and the caps' top plates, since the pads sit
-over the plates. The replica gates carry the bottom plate of their
+The tank sees the pads, the caps' top plates and the tap tabs. The tabs
+add 1.1 fF a side to the 1.53 fF of the drawing without taps, of which
+0.27 fF is to the replica gate, where the TopMetal1 strip crosses the
+bottom plate's margin. The extraction keeps the body of each tap resistor
+as a node of its own with 3.3 fF to vss, which the netlist leaves
+floating. Spread along the resistor, about half of it bears on the tank
+node. The replica gates carry the bottom plate of their
 coupling cap over substrate, the gate bar and pad, and the drain risers
 beside the pad. Every fF there lowers the swing the replica senses and
 raises the core current (section 12).
@@ -923,8 +941,9 @@ raises the core current (section 12).
 ============================
 
 The checks below were run from the worktree root after ``make layout-bias``
-and ``make pex``. The sign-off configuration signoff/auric_bias.toml lists
-the bias as its one cell and includes the schematics of the core (core.sp,
+and ``make pex``. The power row and the coverage cases below were not
+run again on the present drawing. The sign-off configuration
+signoff/auric_bias.toml lists the bias as its one cell and includes the schematics of the core (core.sp,
 xcore.sp, tswitch.sp, bank.sp), the varactor and the buffer through
 [spice] include, so the coverage deck of the run (run folder
 /tmp/bias-final) simulates the bias extracted and every other block as its
@@ -938,13 +957,14 @@ schematic.
      - Command
      - Result
    * - DRC
-     - ``signoff run signoff/auric_bias.toml -j 2 --out /tmp/bias-final``
+     - ``signoff run signoff/auric_bias.toml --only drc,lvs -j 1 --out /tmp/wtb-bias``
      - 0 errors in the kit's KLayout deck
    * - LVS
      - same run
-     - match, bias.area_um2 = 8620.5
+     - 38 devices and 8 ports match, bias.area_um2 = 7185.1
    * - power_bias_drawn
-     - same run
+     - ``signoff run signoff/auric_bias.toml -j 2 --out /tmp/bias-final``,
+       drawing before the common-mode taps
      - 8.37 mW at tt, against at most 8 mW (fails)
    * - Planted fault
      - same run
@@ -1025,10 +1045,59 @@ at tt and ss_cold, /tmp/me-loop-tt and /tmp/me-loop-sc). The caps are back
 at 4.2 um and the power row stands in signoff/pending.
 
 The planted fault copy_enable_inverted patches layout/bias.py and
-circuits/bias.sp alike. Applied to a copy of the worktree and rebuilt, LVS
-still matches, the extracted xmcen has its gate on enb, and the coverage
-run gives no value because the oscillator never starts (t_first found
-nothing, /tmp/bias-faultrun).
+circuits/bias.sp alike. With the copy open, vbn has no source but the
+start-up boost, since the slow-corner boost is fed from the same mirror.
+Applied to a copy of the worktree with the boost that ends on the tank
+common mode, the oscillator's coverage bench at tt (``signoff sim
+signoff/auric_tank.toml coverage --corner tt --samples 0``, bias as its
+schematic, /tmp/wtb-fault-run) gave no value, because t_last found
+nothing in five of the eight cases. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Mode
+     - Code
+     - Swing (mVpp)
+     - p_mw
+   * - Series
+     - 7
+     - 0.7
+     - 2.40
+   * - Series
+     - 0
+     - under 0.01
+     - 0.77
+   * - Primary
+     - 7
+     - 8.4
+     - 2.83
+   * - Primary
+     - 0
+     - 1246
+     - 2.25
+   * - Secondary
+     - 7
+     - 0.01
+     - 1.50
+   * - Secondary
+     - 0
+     - under 0.01
+     - 0.91
+   * - Parallel
+     - 7
+     - under 0.01
+     - 1.32
+   * - Parallel
+     - 0
+     - 601
+     - 2.18
+
+Six cases have not started by the end of the 15 ns run. In the primary
+and parallel modes at code 0 the first rising zero crossing of the tank
+voltage after 8 ns comes only at 13.2 ns and 12.5 ns, and the swing then
+builds, the parallel mode at 4.01 GHz.
 
 
 13 Drawn varactor
@@ -1265,8 +1334,10 @@ vtune and the bank code run to Metal4 columns at the left edge and are
 labelled at the bottom edge, and outp and outn drop straight from the buffer
 to the bottom edge. The switch gate pins stay where the core has them.
 
-The table below gives the checks of the macro, run on 2026-12-24 with the
-blocks as committed here.
+The table below gives the checks of the macro. DRC, LVS, area and
+capacitance are from ``make pex`` and run /tmp/wtb-macro, with the bias
+drawn with its common-mode taps. f_max_macro is from the run of
+2026-12-24, before them.
 
 .. list-table::
    :header-rows: 1
@@ -1279,15 +1350,15 @@ blocks as committed here.
    * - LVS
      - match
    * - Area
-     - 128,860 um2 (the trunks outside the 246 um wide varactor set the width)
-   * - Extracted tank capacitance to vss, macro against core alone
-     - tp 345 fF against 227 fF, tn 300 fF against 183 fF
+     - 126,008 um2 (the trunks outside the 246 um wide varactor set the width)
+   * - Extracted tank capacitance, macro against core alone
+     - tp 346 fF against 229 fF, tn 301 fF against 185 fF
    * - vbn
-     - 137 fF, of which the bias's own wiring is 112 fF
+     - 140 fF, of which the bias's own wiring is 114 fF
    * - f_max_macro at ss_hot (signoff sim signoff/auric_macro.toml coverage)
      - 5.194 GHz
 
-The extra 118 fF on each tank node holds the varactor plates (54 fF a side),
-the trunks and the buffer and bias pads. The plate and strap estimates that
+The extra 117 fF on tp and 115 fF on tn hold the varactor plates (54 fF a
+side), the trunks and the buffer and bias pads. The plate and strap estimates that
 the oscillator benches carry (benches/fixture.sp) come to about 98 fF a node
 with the 10 fF across the tank counted on both sides.

@@ -25,13 +25,14 @@ EXCESS    = dict(w=2.0,  l=1.0,  ng=1)        # xmex
 BOOST_N   = dict(w=5.0,  l=1.0,  ng=1)        # xmbo
 BOOST_PD  = dict(w=8.0,  l=0.5,  ng=2)        # xpbd
 BOOST_P   = dict(w=24.0, l=0.5,  ng=6)        # xpbo
-START     = dict(w=8.0,  l=0.13, ng=4)        # xpbst1, xpbst2
+START     = dict(w=32.0, l=0.13, ng=16)       # xpbst1, xpbst2
 VBN_OFF   = dict(w=2.0,  l=0.13, ng=1)        # xnoff
 REPLICA   = dict(w=6.0,  l=0.13, ng=3)        # xmrepp, xmrepn
 REP_CAP   = dict(w=4.2,  l=4.2)               # xcrepp, xcrepn
 REP_FEED  = dict(w=0.5,  l=15.0, b=0)         # xrrepp, xrrepn
-DELAY_R   = dict(w=0.5,  l=40.0, b=0)         # xrdel
-DELAY_C   = dict(w=7.0,  l=7.0)               # xcdel
+CM_TAP    = dict(w=0.5,  l=25.0, b=0)         # xrcmp, xrcmn
+CM_SENSE  = dict(w=8.0,  l=0.13, ng=4)        # xpcm
+CM_SINK   = dict(w=0.5,  l=8.0,  ng=1)        # xmcs
 VBN_CAP   = dict(w=4.2,  l=4.2)               # xcvbn
 
 # ----------------------------------------------------------------------------
@@ -107,30 +108,28 @@ assert {k: ref_order.count(k) for k in REF_COUNT} == REF_COUNT
 REF_NETS = {"ref": ("iref", "sref"), "copy": ("mcd", "scop")}
 
 ROWS = [
-    # delay, vbn filter
-    dict(name="delay", items=[
-        dict(type="hres", spec=DELAY_R, pins=("en", "end0")),
-        dict(type="cap", spec=DELAY_C, top="end0", bottom="vss"),
-        dict(type="cap", spec=VBN_CAP, top="vbn", bottom="vss")]),
-    # enable logic and the boost's NMOS
+    # enable and common-mode logic, the boost's NMOS and the vbn filter
     dict(name="nlogic", supply="vss", items=[
         group("nmos", LOGIC_N, [unit("enb", "vss", 1)], "en"),
-        group("nmos", LOGIC_N, [unit("endb", "vss", 1)], "end0"),
-        group("nmos", LOGIC_N, [unit("ende", "vss", 1)], "endb"),
+        group("nmos", CM_SINK, [unit("cmok", "vss", 1)], "iref"),
+        group("nmos", LOGIC_N, [unit("cmokb", "vss", 1)], "cmok"),
+        group("nmos", LOGIC_N, [unit("bstoff", "vss", 1)], "cmokb"),
         group("nmos", VBN_OFF, [unit("vbn", "vss", 1)], "enb"),
         group("nmos", COPY_EN, [unit("pg", "mcd", 2)], "en", pad="R"),
         group("nmos", SENSE_SW, [unit("thr", "sen", 1)], "en", pad="R"),
         group("nmos", SENSE, [unit("sen", "vss", 1)], "pg"),
         group("nmos", EXCESS, [unit("thr", "vss", 1)], "thr"),
-        group("nmos", BOOST_N, [unit("pb", "vss", 1)], "thr")]),
-    # enable logic, start-up boost and the boost's PMOS
+        group("nmos", BOOST_N, [unit("pb", "vss", 1)], "thr"),
+        dict(type="cap", spec=VBN_CAP, top="vbn", bottom="vss")]),
+    # enable and common-mode logic, start-up boost and the boost's PMOS
     dict(name="plogic", supply="vdd", items=[
         group("pmos", LOGIC_P, [unit("enb", "vdd", 1)], "en"),
-        group("pmos", LOGIC_P, [unit("endb", "vdd", 1)], "end0"),
-        group("pmos", LOGIC_P, [unit("ende", "vdd", 1)], "endb"),
+        group("pmos", CM_SENSE, [unit("cmok", "vdd", 4)], "tcm"),
+        group("pmos", LOGIC_P, [unit("cmokb", "vdd", 1)], "cmok"),
+        group("pmos", LOGIC_P, [unit("bstoff", "vdd", 1)], "cmokb"),
         group("pmos", MIR_OFF, [unit("pg", "vdd", 1)], "en"),
-        group("pmos", START, [unit("bst", "vdd", 4)], "enb"),
-        group("pmos", START, [unit("vbn", "bst", 4)], "ende", pad="R"),
+        group("pmos", START, [unit("bst", "vdd", 16)], "enb"),
+        group("pmos", START, [unit("vbn", "bst", 16)], "bstoff", pad="R"),
         group("pmos", BOOST_PD, [unit("pb", "vdd", 2)], "pb"),
         group("pmos", BOOST_P, [unit("vbn", "vdd", 6)], "pb")]),
     # reference and copy degeneration
@@ -250,7 +249,10 @@ def track_order(k, nets):
     if k == len(ROWS):
         # an empty track keeps the replica gates off vfb
         return sorted(nets - set(TOP_PINS)) + [None] + TOP_PINS
-    return sorted(nets)
+    # tcm takes the top track, beside vss, because vbn and pg coupled
+    # 13 fF into it from the neighbouring tracks
+    order = sorted(nets - {"tcm"})
+    return order + ["tcm"] if "tcm" in nets else order
 
 
 # nets in more than one channel, and the supplies, get a Metal4 vertical
@@ -499,12 +501,18 @@ for k, (row, (xs, widths)) in enumerate(zip(ROWS, plans)):
         box("psd", min(mos_span) - 0.18, y0 - 0.3, max(mos_span) + 0.18, y0 + above - 0.5)
 
 # ----------------------------------------------------------------------------
-# Replica caps and tank pads
+# Replica caps, tank pads and common-mode taps
 # ----------------------------------------------------------------------------
 # xcrepp sits outside the verticals on the tp side, xcrepn mirrors it, and
-# each tank pad covers its cap's plates on TopMetal2.
+# each tank pad covers its cap's plates on TopMetal2. The tap resistor hangs
+# from a TopMetal1 tab on the cap's outer side, so the tank net gains only
+# the tab and its via stack. tcm is only the average of the two, so it runs
+# on Metal4 down the block's edge to the sense gate's channel.
 k_rep = len(ROWS) - 1
+k_cm = [k for k, nets in enumerate(channel_nets) if "tcm" in nets]
+assert len(k_cm) == 1, "tcm must be in one channel"
 cap_y = row_base[k_rep] - 0.6
+plate_top = cap_y + REP_CAP["l"] - 0.21
 for sign, net, gate in ((-1, "tp", "grepp"), (1, "tn", "grepn")):
     inner = gutter_edge + 3.0
     mx = -inner - REP_CAP["w"] if sign < 0 else inner
@@ -514,7 +522,20 @@ for sign, net, gate in ((-1, "tp", "grepp"), (1, "tn", "grepn")):
     box("tm2", px1, py1, px2, py2)
     vias("tv2", mx + 0.21, cap_y + 0.21, mx + REP_CAP["w"] - 0.21, cap_y + REP_CAP["l"] - 0.21)
     label("tm2", net, (px1 + px2) / 2, (py1 + py2) / 2)
-X_EDGE = inner + REP_CAP["w"] + 0.6
+
+    # tap resistor under its top plate tab
+    if sign < 0:
+        tx = mx - 1.2 - TAB
+        box("tm1", tx, plate_top - TAB, mx + 0.71, plate_top)
+    else:
+        tx = mx + REP_CAP["w"] + 1.2
+        box("tm1", mx + REP_CAP["w"] - 0.71, plate_top - TAB, tx + TAB, plate_top)
+    top_tab(tx, plate_top - TAB)
+    ry = plate_top - TAB + 0.22 - CM_TAP["l"]
+    foot, head = sorted(resistor(CM_TAP, tx + TAB / 2 - CM_TAP["w"] / 2, ry), key=lambda p: p[1])
+    stack("m1", "m4", head[0] - 0.05, head[1], head[2] + 0.05, head[3])
+    m4_pin(k_cm[0], "tcm", foot)
+X_EDGE = inner + REP_CAP["w"] + 1.2 + TAB
 
 # ----------------------------------------------------------------------------
 # Risers, tracks and verticals
