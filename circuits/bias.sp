@@ -66,17 +66,19 @@ xrrepn  vfb  grepn vss       rppd          w=0.5u   l=15u    b=0    ; as xrrepp
 * draw the charge of the gate coupling caps from vbn, so without the boost
 * the core had no gain for 10 to 15 ns after en at ss_hot and a 1 mV
 * imbalance rang away first. A boost of fixed length was too short at the
-* slow corners and too long at the fast one; this one ends on the common
-* mode itself, which the sense compares with a PMOS threshold below vdd as
+* slow corners and too long at the fast one. This one ends on the common
+* mode itself, which the sense compares with a PMOS threshold below vdd, as
 * the core PMOS do.
 xrcmp   tp   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; about 13 kohm, 26 kohm across the tank, swing moved by under 0.1 %
 xrcmn   tn   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; as xrcmp, the two average the tank nodes
-xpcm    cmok tcm   vdd  vdd  sg13_lv_pmos  w=8u     l=0.13u  ng=4   ; sense, wide so that it outweighs xmcs a little above the running common mode
+xpcm    cmok tcm   vdd  vdd  sg13_lv_pmos  w=8u     l=0.26u  ng=4   ; sense, wide so that it outweighs xmcs a little above the running common mode, long for less leakage with en low
 xmcs    cmok iref  vss  vss  sg13_lv_nmos  w=0.5u   l=8u     ng=1   ; 3 to 4 uA from the reference diode's gate, holds cmok low until the sense conducts
 xmdi1   cmokb cmok vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
 xpdi1   cmokb cmok vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
-xmdi2   bstoff cmokb vss vss sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
+xmdi2   bstoff cmokb sdi vss sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
+xmdi3   sdi  en    vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
 xpdi2   bstoff cmokb vdd vdd sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
+xpdi3   bstoff en  vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; with en low both boost switches are off, so the wide pair leaks as a stack
 xpbst1  bst  enb   vdd  vdd  sg13_lv_pmos  w=32u    l=0.13u  ng=16  ; on while enabled
 xpbst2  vbn  bstoff bst vdd  sg13_lv_pmos  w=32u    l=0.13u  ng=16  ; on until the common mode arrives, vbn near 0.8 V 2 ns after en at ss_hot
 

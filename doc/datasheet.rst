@@ -27,7 +27,7 @@ loads for the straps that join them. Apart from f_max_macro, the rows are
 not yet signed off on the drawn macro. Two rows miss on the drawn blocks,
 and both stand in the pending list:
 
-- with the drawn bias, the power is 8.37 mW at tt against 8 mW
+- with the drawn bias, the power is 8.28 mW at tt against 8 mW
   (power_bias_drawn, section 9);
 - with the whole macro extracted, the buffer output at the band ends fell
   to 82.9 % of vdd at ss_hot (parallel mode, code 7, outp) against 90 %
@@ -50,10 +50,10 @@ them (see above).
   resonance and 31.6 MHz in oscillation.
 - Differential tank swing of at least 876 mVpp and buffered CMOS
   outputs into a 20 fF divider load a side.
-- Start-up from en in at most 21.8 ns.
+- Start-up from a 1 mV imbalance at the en edge in at most 25.1 ns.
 - 7.36 mW or less for core, bias and buffer at tt (1.2 V, 27 C), 7.53 mW
   over mismatch, and 6.5 uA at tt and 9.7 uA at ff_hot with en low, with
-  the bias as its schematic. With the drawn bias the power is 8.37 mW at
+  the bias as its schematic. With the drawn bias the power is 8.28 mW at
   tt, over the 8 mW limit.
 - Phase noise at 1 MHz of -105.3 dBc/Hz or lower at each mode's centre
   (model estimate with FM terms).
@@ -342,35 +342,73 @@ ss_hot. That miss stands in the pending list (macro_extracted).
 8 Start-up
 ==========
 
-Start-up is timed from en to 90 % of the settled swing, at code 7 with
-most varactor capacitance in every mode, where the tank loss is highest.
-The bench starts from the DC operating point with en low. A 1 mV
-differential imbalance set at the en edge would decay long before the
-core has gain, so a seeded random current across the tank keeps about
-1 mV rms present throughout.
+Start-up is timed from en until the swing stays at or above 90 % of its
+settled value, at code 7 with most varactor capacitance in every mode,
+where the tank loss is highest. The bench starts from the DC operating
+point with en low. At the en edge an 80 ps current pulse across the tank
+leaves a 1 mV differential imbalance, and nothing else seeds the tank. A
+short trial run in each mode scales the pulse to that 1 mV peak. The
+settled swing is the mean peak-to-peak of v(tp) - v(tn) over the last
+4 ns of a 70 ns run, and the start-up time ends with the last 1 ns window
+whose peak-to-peak is below 90 % of it. The peak that the pulse and the
+en edge leave together is 0.98 to 3.4 mV, more than 1 mV only in the
+primary mode at tt and ff_hot, where the en edge itself adds a
+differential step.
 
-Over the four corners the start-up time is 8.9 to 21.8 ns, longest at
-ss_hot in the secondary mode. The envelope over the last 10 ns of the
-run ripples by at most 2.7 % (ss_hot, secondary mode), so every mode
-settles at every corner. Over 10 fixed-seed mismatch samples at tt the
-start-up time is 11.7 to 13.6 ns, longest in sample 10 (row
-startup_mismatch), with at most 2.4 % of envelope ripple. In a control
-run without the random current, made on an earlier sizing, the
-oscillator still started from the solver's residue and the asymmetry of
-the unbalanced modes, so a start-up time from such a run depends on
-numerical noise (Auric-tank design notes, section 11).
+At the en edge the bias switches on and a boost switch charges vbn and
+the core gates. The tank common mode falls from near vdd to its running
+level through the core NMOS, and the boost stays on until a sense PMOS
+finds the common mode within a PMOS threshold of vdd, where the core PMOS
+conduct. The core then has gain within about 4 ns of en at every corner,
+and the replica loop holds its mean current.
 
-At the en edge the bias switches on, a boost charges vbn and the core
-gates for about 1.5 ns, the tank common mode falls from near vdd to its
-running level and the oscillation grows. The replica loop then holds the
-core's mean current. Its phase margin is read from the step response of
-the per-period core current to a 5 % step of iref in steady oscillation,
-at both band ends of every mode (row bias_stability). The least margin is
-55.9 deg, at tt in the secondary mode at code 7 (12.5 % overshoot). The
-slow corners give at least 56.7 deg (ss_hot, the same case) and 61.2 deg
-at ss_cold, where a boost adds current into vbn. The loop opened at vbn
-in small signal gives at least 114.5 deg at every corner (the sign-off
-run, which runs both parts of the loop bench).
+The table below gives the start-up times of the bias, varactor and
+buffer as schematics with the core extracted (``signoff sim
+signoff/auric_tank.toml startup --corner tt,ss_cold,ss_hot,ff_hot`` and
+``--corner tt --samples 10``, 2026-12-25). Typical process at 1.08 V and
+85 C is the project's own row startup_low_supply, since none of the four
+corners joins them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Case
+     - Start-up (ns)
+     - Longest in
+   * - tt
+     - 4.8 to 11.6
+     - parallel mode
+   * - ss_cold
+     - 6.7 to 7.4
+     - series mode
+   * - ss_hot
+     - 18.4 to 25.1
+     - parallel mode
+   * - ff_hot
+     - 2.2 to 2.8
+     - series mode
+   * - 10 mismatch samples at tt
+     - 4.0 to 17.3
+     - sample 10
+   * - tt, 1.08 V, 85 C
+     - 14.3 to 17.8
+     - parallel mode
+
+The longest case, ss_hot in the parallel mode, is set by the envelope.
+The swing first reaches 90 % about 18 ns after en, overshoots by about
+14 % and dips below 90 % once more as the replica loop settles (Auric-tank
+design notes, section 36). Over the last 10 ns of each run the envelope
+ripples by at most 0.82 %, so every mode settles in every case.
+
+The replica loop's phase margin is read from the step response of the
+per-period core current to a 5 % step of iref in steady oscillation, at
+both band ends of every mode (row bias_stability). The least margin is
+51.0 deg, at tt in the secondary mode at code 7 (17.1 % overshoot). The
+other corners give at least 58.8 deg (ss_hot), 61.0 deg (ss_cold) and
+69.6 deg (ff_hot) (``signoff sim signoff/auric_tank.toml loop --corner
+tt,ss_cold,ss_hot,ff_hot``, 2026-12-25). The loop opened at vbn in small
+signal gives at least 113.3 deg at every corner.
 
 9 Power
 =======
@@ -387,7 +425,7 @@ gives up to 6.77 mW at ss_cold, 6.32 mW at ss_hot and 9.99 mW at ff_hot
 design notes, section 25 (``signoff sim signoff/auric_tank.toml coverage --corner
 CORNER``, with ``--samples 10`` at tt, 2026-12-24). The buffer alone
 takes 0.86 mW at 5 GHz at tt in its block bench. With the drawn bias
-extracted and the other blocks as schematics, the power is 8.37 mW at tt,
+extracted and the other blocks as schematics, the power is 8.28 mW at tt,
 over the 8 mW limit (``signoff run signoff/auric_bias.toml``, row
 power_bias_drawn, pending). The drawn gate wiring of each replica half
 lowers the swing that the replica senses, so the loop raises the core
@@ -537,11 +575,11 @@ The macro auric_tank (layout/macro.py) places the drawn core on top, with
 its tank ports tp, t3, t2 and tn on the top edge, and hangs the bias, the
 varactor and the buffer under it on the tank's centre line. The tank nets
 run on two mirror-symmetric TopMetal2 trunks, and outp and outn reach the
-bottom edge, which faces the divider. It is 278.2 um wide and 463.2 um
-tall (128,860 um\ :sup:`2`), and passed DRC and LVS in the sign-off run
-of the macro's own configuration (``signoff run
-signoff/auric_macro.toml``, commit 27ab34c, 2026-12-24), which also gave
-f_max_macro 5.194 GHz at ss_hot with the whole macro extracted.
+bottom edge, which faces the divider. It covers 126,147 um\ :sup:`2`,
+and passed DRC and LVS in the sign-off run of the macro's own
+configuration (``signoff run signoff/auric_macro.toml``, 2026-12-25),
+which also gave f_max_macro 5.180 GHz at ss_hot with the whole macro
+extracted.
 
 .. figure:: macro_layout.png
    :width: 60 %
@@ -636,7 +674,7 @@ The following were not simulated, or stay open:
   core extracted with those three blocks as schematics, and with the
   tank wiring outside the core as 30 fF a node. Apart from f_max_macro,
   the rows are not yet signed off on the drawn macro (macro_extracted).
-  With the drawn bias the power is 8.37 mW at tt (power_bias_drawn). With
+  With the drawn bias the power is 8.28 mW at tt (power_bias_drawn). With
   the whole macro extracted, the buffer output at the band ends fell to
   82.9 % of vdd at ss_hot. Both misses stand in the pending list.
 - After each enable with vtune high, the varactor gate oxide is above

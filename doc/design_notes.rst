@@ -222,7 +222,8 @@ circuits. The oscillator still started, from the solver's residue and
 the asymmetry of the unbalanced modes, in 14.1 to 19.6 ns, against 10.4
 to 12.4 ns in the same deck with the source at 44 uA rms, an earlier
 sizing that gave 0.73 to 0.81 mV rms. A start-up time from such a
-run depends on numerical noise, which is why the bench keeps the source.
+run depends on numerical noise. The bench has since dropped the source
+for the specified imbalance at the en edge (section 36).
 
 12 Band top after the per-finger switches
 =========================================
@@ -1130,3 +1131,52 @@ senses, so the loop raises the core current. Growing the replica caps from
 squegging at code 7 (bias_stability 0 deg at tt and ss_cold). The caps are
 back at 4.2 um (48.3 deg at tt, 62.5 deg at ss_cold) and the power row is
 open in signoff/pending.
+
+
+36 Start-up from an imbalance at the en edge
+============================================
+
+The startup bench kept a seeded random current across the tank for the
+whole run, which held about 1 mV rms across it whenever the core had
+gain. It now applies the specified stimulus and nothing else: an 80 ps
+current pulse at the en edge, scaled in each mode by a short trial run so
+that it leaves a 1 mV peak across the tank. The start-up time now ends
+with the last 1 ns window whose peak-to-peak is under 90 % of the settled
+swing, so a dip of the envelope after its first overshoot counts. With
+the bias of section 35 the bench gave 36.5 to 43.6 ns at ss_hot and 20.2
+to 26.8 ns at tt, and 32.6 to 43.0 ns at tt with 1.08 V and 85 C
+(``signoff sim signoff/auric_tank.toml startup``, on the schematics of
+the bias, varactor and buffer).
+
+At ss_hot the core had no net gain for 10 to 15 ns after en. The start-up
+boost, a PMOS switch into vbn for about 2 ns set by an RC delay, ended
+while the tank common mode still sat near vdd (1.05 V with vbn at 0.49 V,
+4 ns after en). The common mode can only fall through the core NMOS, and
+as it falls their gates draw the charge of the 870 fF coupling caps from
+vbn, which the mirror alone fed at about 0.4 mA. The common mode reached
+its running 0.45 V about 14 ns after en, and by then the imbalance had
+rung down to a few microvolts.
+
+The boost now ends on the common mode itself. Two 13 kohm resistors
+average the tank nodes into tcm, a sense PMOS compares tcm with a PMOS
+threshold below vdd, as the core PMOS do, and a 3 to 4 uA pull-down from
+the reference gate holds the boost on until the sense conducts. The boost
+switches are four times wider (32 um), so vbn is near 0.8 V 2 ns after
+en at ss_hot, and the common mode arrives within 4 ns of en at every
+corner. A NAND of en and the sense holds both boost switches off with en
+low, because the wider pair had raised the current with en low from 9.69
+to 9.82 uA at ff_hot in scratch decks. With the NAND and a sense at
+l = 0.26 um the same deck gave 9.70 uA.
+
+A boost of fixed length was tried first in scratch decks of the
+secondary mode, with the delay cap 4 and 8 times larger. It gave 31.0 and
+25.2 ns at ss_hot, but at tt it stayed on for some 5 ns after the common
+mode had settled, and the swing dipped when it ended.
+
+With the common-mode boost the start-up time is 2.2 to 25.1 ns over the
+four corners and 14.3 to 17.8 ns at tt with 1.08 V and 85 C. It is 4.0
+to 17.3 ns over 10 mismatch samples at tt. The longest case, ss_hot in
+the parallel mode, is set by the envelope: in a scratch deck of that
+case the swing first reached 90 % about 18 ns after en, overshot by 14 %
+and dipped below 90 % once more as the replica loop settled.
+

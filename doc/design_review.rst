@@ -61,15 +61,12 @@ named, and its key stands in the pending list (signoff/pending).
        swing grows. Off bank plates sit at mid-supply.
      - coverage.p_mw, loop.pm_deg, ratings bench (ratings_bench)
    * - R6
-     - A 1 mV imbalance set at the en edge rings away long before the core
-       has gain, so growth starts from solver residue.
+     - A 1 mV imbalance at the en edge rings away before the core has
+       gain.
      - serious
-     - Seeded trrandom current across the tank sized for 1 mV rms with
-       the core off, and a control run without it. Gate and vbn time
-       constants cut and a start-up boost added (design notes,
-       section 3).
-     - startup.t_start_ns at every corner and over 10 samples, control
-       run (design notes, section 11)
+     - The boost holds vbn up until the tank common mode arrives. The
+       bench applies the imbalance alone.
+     - startup, startup_mismatch, startup_low_supply
    * - R7
      - The HV gate rating is exceeded with vdd off and vhv up, or in the
        setting 000.

@@ -805,7 +805,7 @@ buffer's lower bandwidth.
 layout/bias.py draws the replica bias (circuits/bias.sp) with the
 primitives of layout/draw.py, and ``make layout-bias`` writes
 build/bias.gds and doc/bias_layout.png. The cell is 85.7 um wide and
-83.8 um tall (7,185 um\ :sup:`2`), centred on x = 0. The drawing before
+84.3 um tall (7,228 um\ :sup:`2`), centred on x = 0. The drawing before
 the start-up boost ended on the tank common mode was 91.6 um by 94.1 um,
 with a row of its own for the delay resistor and capacitor.
 
@@ -834,7 +834,8 @@ bottom edge up.
      - vss, vdd, iref and en on Metal3 along the bottom edge.
    * - Logic NMOS
      - Enable inverter, the common-mode sink xmcs (l = 8 um), the
-       inverters from cmok to cmokb and bstoff, xnoff, xmcen, the NMOS of
+       inverter from cmok to cmokb and the NAND of cmokb and en that
+       drives bstoff, xnoff, xmcen, the NMOS of
        the slow-corner boost (xmsw, xmsen, xmex, xmbo) and xcvbn, whose
        top plate is brought down on a TopMetal1 tab.
    * - Logic PMOS
@@ -957,20 +958,21 @@ schematic.
      - Command
      - Result
    * - DRC
-     - ``signoff run signoff/auric_bias.toml --only drc,lvs -j 1 --out /tmp/wtb-bias``
+     - ``signoff run signoff/auric_bias.toml --only drc,lvs -j 2 --out /tmp/b2``
      - 0 errors in the kit's KLayout deck
    * - LVS
      - same run
-     - 38 devices and 8 ports match, bias.area_um2 = 7185.1
+     - 40 devices and 8 ports match, bias.area_um2 = 7227.9
    * - power_bias_drawn
-     - ``signoff run signoff/auric_bias.toml -j 2 --out /tmp/bias-final``,
-       drawing before the common-mode taps
-     - 8.37 mW at tt, against at most 8 mW (fails)
+     - ``signoff run signoff/auric_bias.toml -j 1 --out /tmp/bias-run``,
+       2026-12-25
+     - 8.28 mW at tt, against at most 8 mW (fails)
    * - Planted fault
      - same run
      - not judged, because the row fails without it
 
-The coverage cases of that run, in the bench's order (series, primary,
+The coverage cases of the run on the drawing before the common-mode taps
+(/tmp/bias-final, 8.37 mW), in the bench's order (series, primary,
 secondary, parallel, each at both ends of its band), are listed below
 against the same configuration with the bias as its schematic
 (``--schematic``, /tmp/bias-covsch).
@@ -1047,11 +1049,11 @@ at 4.2 um and the power row stands in signoff/pending.
 The planted fault copy_enable_inverted patches layout/bias.py and
 circuits/bias.sp alike. With the copy open, vbn has no source but the
 start-up boost, since the slow-corner boost is fed from the same mirror.
-Applied to a copy of the worktree with the boost that ends on the tank
+Applied to a copy of the project with the boost that ends on the tank
 common mode, the oscillator's coverage bench at tt (``signoff sim
 signoff/auric_tank.toml coverage --corner tt --samples 0``, bias as its
-schematic, /tmp/wtb-fault-run) gave no value, because t_last found
-nothing in five of the eight cases. The cases are listed below.
+schematic, /tmp/fp3run, 2026-12-25) gave no value, because t_last found
+nothing in six of the eight cases. The cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1063,41 +1065,40 @@ nothing in five of the eight cases. The cases are listed below.
      - p_mw
    * - Series
      - 7
-     - 0.7
-     - 2.40
+     - 1.2
+     - 2.85
    * - Series
      - 0
-     - under 0.01
-     - 0.77
+     - 0.11
+     - 0.94
    * - Primary
      - 7
-     - 8.4
-     - 2.83
+     - 12.2
+     - 2.96
    * - Primary
      - 0
-     - 1246
-     - 2.25
+     - 2168
+     - 3.63
    * - Secondary
      - 7
-     - 0.01
-     - 1.50
+     - under 0.01
+     - 1.03
    * - Secondary
      - 0
      - under 0.01
-     - 0.91
+     - 0.80
    * - Parallel
      - 7
      - under 0.01
-     - 1.32
+     - 0.86
    * - Parallel
      - 0
-     - 601
-     - 2.18
+     - 2172
+     - 3.72
 
-Six cases have not started by the end of the 15 ns run. In the primary
-and parallel modes at code 0 the first rising zero crossing of the tank
-voltage after 8 ns comes only at 13.2 ns and 12.5 ns, and the swing then
-builds, the parallel mode at 4.01 GHz.
+Six cases swing by at most 12 mVpp at the end of the 15 ns run. In the
+primary and parallel modes at code 0 the swing builds, but too late for
+the bench to count its periods after 8 ns.
 
 
 13 Drawn varactor
@@ -1334,10 +1335,12 @@ vtune and the bank code run to Metal4 columns at the left edge and are
 labelled at the bottom edge, and outp and outn drop straight from the buffer
 to the bottom edge. The switch gate pins stay where the core has them.
 
-The table below gives the checks of the macro. DRC, LVS, area and
-capacitance are from ``make pex`` and run /tmp/wtb-macro, with the bias
-drawn with its common-mode taps. f_max_macro is from the run of
-2026-12-24, before them.
+The table below gives the checks of the macro. DRC, LVS and
+area are from ``signoff run signoff/auric_macro.toml --only drc,lvs``
+(/tmp/m2), the capacitance from ``make pex`` of the drawing before the
+NAND of section 9 was added (/tmp/wtb-macro), whose tank nets it does not
+touch, and f_max_macro from the whole run of the macro's configuration.
+All were run on 2026-12-25 with the bias's common-mode taps drawn.
 
 .. list-table::
    :header-rows: 1
@@ -1350,13 +1353,13 @@ drawn with its common-mode taps. f_max_macro is from the run of
    * - LVS
      - match
    * - Area
-     - 126,008 um2 (the trunks outside the 246 um wide varactor set the width)
+     - 126,147 um2 (the trunks outside the 246 um wide varactor set the width)
    * - Extracted tank capacitance, macro against core alone
      - tp 346 fF against 229 fF, tn 301 fF against 185 fF
    * - vbn
      - 140 fF, of which the bias's own wiring is 114 fF
-   * - f_max_macro at ss_hot (signoff sim signoff/auric_macro.toml coverage)
-     - 5.194 GHz
+   * - f_max_macro at ss_hot (signoff run signoff/auric_macro.toml, /tmp/macro-run)
+     - 5.180 GHz
 
 The extra 117 fF on tp and 115 fF on tn hold the varactor plates (54 fF a
 side), the trunks and the buffer and bias pads. The plate and strap estimates that

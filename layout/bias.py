@@ -9,8 +9,8 @@ import sys
 # ----------------------------------------------------------------------------
 # w is the width of one drawn unit. Matched devices are drawn as units of
 # one size, and a device is as many units as listed in its count.
-LOGIC_N   = dict(w=0.5,  l=0.13, ng=1)        # xmie, xmdi1, xmdi2
-LOGIC_P   = dict(w=1.0,  l=0.13, ng=1)        # xpie, xpdi1, xpdi2
+LOGIC_N   = dict(w=0.5,  l=0.13, ng=1)        # xmie, xmdi1, xmdi2, xmdi3
+LOGIC_P   = dict(w=1.0,  l=0.13, ng=1)        # xpie, xpdi1, xpdi2, xpdi3
 REF_UNIT  = dict(w=4.0,  l=1.0,  ng=2)        # xmref 1, xmcopy 2
 REF_COUNT = dict(ref=1, copy=2)
 RS_UNIT   = dict(w=0.5,  l=8.0,  b=0)         # xrsref 1, xrscop 2 in parallel
@@ -31,7 +31,7 @@ REPLICA   = dict(w=6.0,  l=0.13, ng=3)        # xmrepp, xmrepn
 REP_CAP   = dict(w=4.2,  l=4.2)               # xcrepp, xcrepn
 REP_FEED  = dict(w=0.5,  l=15.0, b=0)         # xrrepp, xrrepn
 CM_TAP    = dict(w=0.5,  l=25.0, b=0)         # xrcmp, xrcmn
-CM_SENSE  = dict(w=8.0,  l=0.13, ng=4)        # xpcm
+CM_SENSE  = dict(w=8.0,  l=0.26, ng=4)        # xpcm
 CM_SINK   = dict(w=0.5,  l=8.0,  ng=1)        # xmcs
 VBN_CAP   = dict(w=4.2,  l=4.2)               # xcvbn
 
@@ -113,7 +113,8 @@ ROWS = [
         group("nmos", LOGIC_N, [unit("enb", "vss", 1)], "en"),
         group("nmos", CM_SINK, [unit("cmok", "vss", 1)], "iref"),
         group("nmos", LOGIC_N, [unit("cmokb", "vss", 1)], "cmok"),
-        group("nmos", LOGIC_N, [unit("bstoff", "vss", 1)], "cmokb"),
+        group("nmos", LOGIC_N, [unit("bstoff", "sdi", 1)], "cmokb", pad="R"),
+        group("nmos", LOGIC_N, [unit("sdi", "vss", 1)], "en"),
         group("nmos", VBN_OFF, [unit("vbn", "vss", 1)], "enb"),
         group("nmos", COPY_EN, [unit("pg", "mcd", 2)], "en", pad="R"),
         group("nmos", SENSE_SW, [unit("thr", "sen", 1)], "en", pad="R"),
@@ -127,6 +128,7 @@ ROWS = [
         group("pmos", CM_SENSE, [unit("cmok", "vdd", 4)], "tcm"),
         group("pmos", LOGIC_P, [unit("cmokb", "vdd", 1)], "cmok"),
         group("pmos", LOGIC_P, [unit("bstoff", "vdd", 1)], "cmokb"),
+        group("pmos", LOGIC_P, [unit("bstoff", "vdd", 1)], "en"),
         group("pmos", MIR_OFF, [unit("pg", "vdd", 1)], "en"),
         group("pmos", START, [unit("bst", "vdd", 16)], "enb"),
         group("pmos", START, [unit("vbn", "bst", 16)], "bstoff", pad="R"),

@@ -19,7 +19,7 @@ outside it. The oscillator's rows (section 2) come from the core extracted
 bias, varactor and buffer as schematics and estimated wire loads. Apart
 from f_max_macro, they are not yet signed off on the drawn macro. Two rows
 miss on the drawn blocks and stand in signoff/pending: with the drawn bias
-the power is 8.37 mW at tt against 8 mW (power_bias_drawn), and with the
+the power is 8.28 mW at tt against 8 mW (power_bias_drawn), and with the
 whole macro extracted the buffer output at the band ends fell to 82.9 % of
 vdd at ss_hot (parallel mode, code 7, outp) against 90 % (macro_extracted).
 
@@ -79,14 +79,15 @@ from the drawn core's own configuration.
 | mode_overlap (MHz) | at least 30 | 77.0 | 157 % | ff_hot | extracted core | met |
 | code_overlap (MHz) | at least 30 | 42.4 | 41 % | ss_hot | extracted core | met |
 | swing (mVpp) | at least 400 | 876 | 119 % | ss_hot | extracted core | met |
-| startup (ns) | at most 30 | 21.8 | 27 % | ss_hot | extracted core | met |
-| startup_mismatch (ns) | at most 30 | 13.6 | 55 % | tt, sample 10 | extracted core | met |
+| startup (ns) | at most 30 | 25.1 | 16 % | ss_hot | extracted core | met |
+| startup_mismatch (ns) | at most 30 | 17.3 | 42 % | tt, sample 10 | extracted core | met |
+| startup_low_supply (ns) | at most 30 | 17.8 | 41 % | tt, 1.08 V, 85 C | extracted core | met |
 | power (mW, tt) | at most 8 | 7.36 | 8.0 % | tt | extracted core | met |
 | power_mismatch (mW) | at most 8 | 7.53 | 5.9 % | tt, sample 7 | extracted core | met |
 | function_typical (% of vdd) | at least 90 | 106.3 | 18 % | tt | extracted core | met |
 | function (% of vdd) | at least 90 | 103.0 | 14 % | ff_hot | extracted core | met |
 | function_mismatch (% of vdd) | at least 90 | 105.8 | 18 % | tt, sample 10 | extracted core | met |
-| bias_stability (deg) | at least 45 | 55.9 | 24 % | tt | extracted core | met |
+| bias_stability (deg) | at least 45 | 51.0 | 13 % | tt | extracted core | met |
 | band_end_output (% of vdd) | at least 90 | 99.9 | 11 % | ss_hot | extracted core | met |
 | lv_rating (V) | at most 1.65 | 1.567 | 5.0 % | ff_hot | extracted core | met |
 | hv_gate_rating (V) | at most 3.3 | 2.918 | 12 % | ff_hot | extracted core | met |
@@ -102,20 +103,28 @@ from the drawn core's own configuration.
 | search_routed (violations) | at most 0 | 0 | | | OpenROAD flow | met |
 | search_slack (ns) | at least 0 | 0.189 | | fast corner, hold | OpenROAD flow | met |
 
+The start-up rows and bias_stability come from `signoff sim` runs of the
+startup and loop benches at the four corners and over 10 samples at tt
+(2026-12-25), after the start-up boost was made to end on the tank common
+mode. The startup bench applies a 1 mV differential imbalance at the en
+edge and nothing else, and times the start-up until the swing stays at or
+above 90 % of its settled value (datasheet, section 8).
+
 band_end_output, lv_rating, hv_gate_rating, code_overlap_oscillation,
-mode_restart and search_margin are the project's own rows: the buffer
-output at both band ends of every mode, the device voltages against the
-ratings of the SG13G2 Process Specification (sections 2.1, 2.2 and 2.4)
-in steady operation in every switch setting at both ends of vtune and
-through a power-up in the documented order (vdd, then en, then vhv) with
-vtune at 0.15 V, the overlap of every
-adjacent code pair in oscillation from the model bench's transistor runs
-at both tuning ends, the longest restart along the band search's switch
-path, and the band search's least distance from a target to the end of
-its band. The phase-noise estimate now carries the FM of the varactor
-gates and of vbn (design notes, section 19). It holds the -105 dBc/Hz
-row by 0.30 dB at ff_hot, and both stretch rows miss. Both stand in the
-pending list with the tank Q and the strap resistance.
+mode_restart, search_margin and startup_low_supply are the project's own
+rows: the buffer output at both band ends of every mode, the device
+voltages against the ratings of the SG13G2 Process Specification (sections
+2.1, 2.2 and 2.4) in steady operation in every switch setting at both ends
+of vtune and through a power-up in the documented order (vdd, then en,
+then vhv) with vtune at 0.15 V, the overlap of every adjacent code pair in
+oscillation from the model bench's transistor runs at both tuning ends,
+the longest restart along the band search's switch path, the band search's
+least distance from a target to the end of its band, and the start-up at
+typical process with 1.08 V and 85 C, which none of the four corners
+joins. The phase-noise estimate now carries the FM of the varactor gates
+and of vbn (design notes, section 19). It holds the -105 dBc/Hz row by
+0.30 dB at ff_hot, and both stretch rows miss. Both stand in the pending
+list with the tank Q and the strap resistance.
 
 After each enable with vtune high, the varactor gate oxide is above the
 1.65 V of lv_rating for a while. The tank common mode falls from near vdd
@@ -134,21 +143,23 @@ to the core. Each has its own configuration, which simulates that block
 extracted and the blocks around it as schematics (the macro's simulates all
 of it extracted). The oscillator's own rows above do not yet run on the
 extracted macro (signoff/pending, macro_extracted). The table below gives
-the rows of these configurations from whole runs of commit 27ab34c on
-2026-12-24 (`signoff run signoff/NAME.toml`). The varactor's was run on it
-with `--only spec`, and whole (DRC, LVS, pex and both faults) in a working
-copy with the same block files and the earlier top level. The bias's comes
-from a whole run of the same bias files in a working copy, which ended
-SIGNOFF FAIL on this row (it now stands in signoff/pending).
+the rows of these configurations from whole runs (`signoff run
+signoff/NAME.toml`). The varactor's and the buffer's are from commit
+27ab34c on 2026-12-24. The varactor's was run on it with `--only spec`,
+and whole (DRC, LVS, pex and both faults) in a working copy with the same
+block files and the earlier top level. The bias's and the macro's are
+from 2026-12-25, with the bias's start-up boost ending on the tank common
+mode. The bias's run ended SIGNOFF OPEN on its row, which stands in
+signoff/pending.
 
 | Configuration | Row | Limit | Worst | Margin | At | Verdict |
 |---|---|---|---|---|---|---|
 | auric_varactor | code_overlap_varactor_drawn (MHz) | at least 30 | 34.1 | 13.7 % | ss_hot | PASS |
-| auric_bias | power_bias_drawn (mW) | at most 8 | 8.37 | -4.6 % | tt | OPEN (pending) |
+| auric_bias | power_bias_drawn (mW) | at most 8 | 8.28 | -3.5 % | tt | OPEN (pending) |
 | auric_buffer | function_buffer_drawn (%) | at least 90 | 97.2 | 8.0 % | ss_hot | PASS |
-| auric_macro | f_max_macro (GHz) | at least 5.0 | 5.194 | 3.9 % | ss_hot | PASS |
+| auric_macro | f_max_macro (GHz) | at least 5.0 | 5.180 | 3.6 % | ss_hot | PASS |
 
-The macro is 128,860 um2, its layout is doc/macro_layout.png, and the
+The macro is 126,147 um2, its layout is doc/macro_layout.png, and the
 layout notes, sections 8 to 14, cover each block's matching, checks and
 drawn capacitance on the tank nets.
 
