@@ -225,14 +225,15 @@ tuning the switched tank to 4 GHz.
 The table below gives each row of the specification, the project's own
 rows and the block figures that other sections use. Min and max span
 every case of the row at the corners (or samples) named under Over, and
-typ is the row's worst case at tt. Limits are the specification's, except
-for the project's own rows band_end_output, lv_rating and hv_gate_rating,
-and a stretch row gates nothing. The source is extracted where the drawn
-core is simulated as extracted with the other blocks as schematics,
-schematic for a block bench, and model for the Python model. The corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot
-(1.32 V, 85 C), with worst-case passives and vhv at 3.0 V at the slow
-corners and best-case passives and 3.6 V at ff_hot.
+typ is the row's worst case at tt. Limits are the specification's,
+except for the project's own rows band_end_output, lv_rating,
+hv_gate_rating and startup_low_supply, and a stretch row gates nothing.
+The source is extracted where the drawn core is simulated as extracted
+with the other blocks as schematics, schematic for a block bench, and
+model for the Python model. The corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), with
+worst-case passives and vhv at 3.0 V at the slow corners and best-case
+passives and 3.6 V at ff_hot.
 
 .. csv-table::
    :file: data/characteristics.csv

@@ -31,7 +31,7 @@ DPI = 110
 # Specification and project rows in datasheet order
 SPEC_ROWS = (
     "f_min", "f_max", "f_max_drawn", "mode_overlap", "code_overlap",
-    "swing", "band_end_output", "startup", "startup_mismatch",
+    "swing", "band_end_output", "startup", "startup_mismatch", "startup_low_supply",
     "power", "power_mismatch", "function_typical", "function",
     "function_mismatch", "bias_stability", "lv_rating", "hv_gate_rating",
     "code_overlap_oscillation", "model_agreement", "phase_noise",
@@ -256,9 +256,12 @@ def spec_row(name, spec, runs):
         break
     if not values:
         return None
+    over = span(corners, samples)
+    if "at" in spec:
+        over += " at " + ", ".join(f"{key} {value}" for key, value in spec["at"].items())
     return {
         "row": name,
-        "over": span(corners, samples),
+        "over": over,
         "min": min(values),
         "typ": worst(spec, typical) if typical and not samples else None,
         "max": max(values),
