@@ -15,9 +15,10 @@ divider.
 
 Every figure below names the run that produced it and whether it comes
 from the extracted layout, a schematic or the Python model. The figures
-are from the circuit of commit 14d15dd (the sign-off run, ``make map``
-and ``make blocks`` of 2026-12-24), except the iref sweep of section 9,
-which was run on the circuit of 2026-12-23 and not repeated. The core
+are from the circuit of commit 9667a19 (the sign-off run, its model
+bench's tables and ``make blocks`` of 2026-12-25), except the iref sweep
+of section 9, which was run on the circuit of 2026-12-23 and not
+repeated. The core
 (cross-coupled pair, tank switches and bank), the bias, the varactor and
 the buffer are all drawn, and the macro auric_tank that a user places
 holds the four (section 12). The transformer is a lumped model outside
@@ -43,19 +44,19 @@ them (see above).
 
 - Continuous coverage of 2.8 to 5.0 GHz at every corner, in 32
   sub-bands (four transformer modes by eight bank codes).
-- Band ends of 1.93 GHz or lower and 5.15 GHz or higher at every corner,
-  with at least 77 MHz of overlap between adjacent modes.
+- Band ends of 1.91 GHz or lower and 5.10 GHz or higher at every corner,
+  with at least 90 MHz of overlap between adjacent modes.
 - Varactor tuning from 0.15 V to vdd - 0.15 V, with at least
-  42 MHz of overlap between adjacent bank codes at the tank's AC
-  resonance and 31.6 MHz in oscillation.
-- Differential tank swing of at least 876 mVpp and buffered CMOS
+  57 MHz of overlap between adjacent bank codes at the tank's AC
+  resonance and 47.2 MHz in oscillation.
+- Differential tank swing of at least 861 mVpp and buffered CMOS
   outputs into a 20 fF divider load a side.
 - Start-up from a 1 mV imbalance at the en edge in at most 25.1 ns.
-- 7.36 mW or less for core, bias and buffer at tt (1.2 V, 27 C), 7.53 mW
-  over mismatch, and 6.5 uA at tt and 9.7 uA at ff_hot with en low, with
+- 7.29 mW or less for core, bias and buffer at tt (1.2 V, 27 C), 7.44 mW
+  over mismatch, and 6.5 uA at tt and 9.68 uA at ff_hot with en low, with
   the bias as its schematic. With the drawn bias the power is 8.28 mW at
   tt, over the 8 mW limit.
-- Phase noise at 1 MHz of -105.3 dBc/Hz or lower at each mode's centre
+- Phase noise at 1 MHz of -105.5 dBc/Hz or lower at each mode's centre
   (model estimate with FM terms).
 - One 1.2 V supply, a 50 uA reference current and a static 3.3 V level
   for the transformer switch gates.
@@ -162,9 +163,9 @@ In steady operation the ratings bench holds every sg13_lv device on the
 tank to 1.65 V and every switch gate to 3.3 V in all eight settings and at
 every corner (rows lv_rating and hv_gate_rating), so no setting
 overstresses the core while it runs.
-At tt, code 0 and least varactor capacitance, it found 1.86 Vpp across
-the tank in the setting 010 and 1.89 Vpp in 100, and no oscillation in
-000 or 111 (/tmp/pw-misc, section 5).
+At tt, code 0 and least varactor capacitance, it found 1.82 Vpp across
+the tank in the setting 010 and 1.86 Vpp in 100, and no oscillation in
+000 or 111 (the sign-off run, section 5).
 
 Power must come up in the order vdd, en, vhv. The ratings bench runs that
 order in each mode with vtune at 0.15 V and holds the switch gates to
@@ -212,7 +213,7 @@ at t1 and t3. S1 joins t1 to t3, S2 joins t2 to t4 and S3 joins t2 to t3.
 The four modes are listed below in frequency order. The ideal inductance
 comes from the closed forms of the coupled windings with the switches
 ideal, and the loaded figures from the tswitch bench with the switches as
-drawn (build/blocks from ``make blocks``, tt, 2026-12-24). The tank Q is read with a lossless capacitor
+drawn (build/blocks from ``make blocks``, tt, 2026-12-25). The tank Q is read with a lossless capacitor
 tuning the switched tank to 4 GHz.
 
 .. csv-table::
@@ -240,7 +241,7 @@ passives and 3.6 V at ff_hot.
    :header-rows: 2
 
 The runs named in the table are listed below. Each was made on
-2026-12-24 from the circuits and benches of commit 14d15dd, with the core
+2026-12-25 from the circuits and benches of commit 9667a19, with the core
 drawn and extracted by ``make pex``.
 
 .. list-table::
@@ -250,28 +251,26 @@ drawn and extracted by ``make pex``.
    * - Run
      - Command
      - Rows
-   * - /tmp/cirun/main/build/signoff/auric_tank and auric_core
+   * - /tmp/clean/build/signoff/auric_tank and auric_core
      - ``bash .ci/run`` (``make test``) on a clean clone of main with an
        empty HOME, the sign-off run of both configurations, which ended
        SIGNOFF PASS for each
      - every row of the specification and the project's own rows,
        f_max_drawn, sections 6 to 11
-   * - /tmp/pw-misc
-     - ``signoff sim signoff/auric_tank.toml search tuning disabled
-       ratings function --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 5
-       --out /tmp/pw-misc``
+   * - build/disabled
+     - ``make disabled``, the disabled bench at tt and ff_hot
      - disabled_current
    * - build/blocks
      - ``make blocks``, the block benches at tt and ss_hot
      - block figures, section 4
    * - doc/data
-     - ``make map``, the model bench at the four corners
+     - the model bench of the sign-off run at the four corners, gathered
+       by ``python3 python/auric_tank/collect_map.py`` as ``make map``
+       gathers its own run
      - tuning_gain, the tuning map, the reference points and the noise
        table
 
-For every row that both /tmp/pw-misc and the sign-off run make, the
-worst figure and its corner are the same. The README's results table
-comes from the same sign-off run.
+The README's results table comes from the same sign-off run.
 
 6 Sub-band map and tuning
 =========================
@@ -281,7 +280,7 @@ varactor tunes within each. The map below shows every sub-band at each
 corner from the tank's AC resonance with the core at its operating point
 (tuning bench, the source of the code_overlap row). The ticks mark the
 band ends of each mode in oscillation (coverage bench). They lie between
-36 MHz above and 115 MHz below the matching AC resonance. The largest
+33 MHz above and 109 MHz below the matching AC resonance. The largest
 offsets are at the band tops at ff_hot, where the swing is largest and
 the large-signal capacitance of the varactor and the junctions rises
 with it.
@@ -300,7 +299,7 @@ code 0 with least.
    :header-rows: 2
 
 The frequency against vtune at tt for every mode and code is plotted
-below from the model (doc/data/tuning_map.csv, ``make map``), with the
+below from the model (doc/data/tuning_map.csv), with the
 transistor reference points of doc/data/reference.csv. The tuning gain
 over every mode, code and tuning voltage is the row tuning_gain of
 section 5, given as a magnitude because the frequency falls as vtune
@@ -310,7 +309,7 @@ rises.
    :width: 90 %
 
    Frequency against vtune at tt. Lines are the model and circles its
-   transistor reference points (``make map``), triangles the band ends in
+   transistor reference points (model bench of the sign-off run), triangles the band ends in
    oscillation (clean-clone sign-off run).
 
 7 Swing
@@ -321,8 +320,8 @@ band ends of every mode and corner (row swing). The swing grows with
 frequency inside each mode, because the tank's parallel resistance rises
 with the winding Q, and it is least at the bottom of each band where the
 bank switches are on. The least swing in the runs of
-section 5 is 876 mVpp, in the secondary mode at code 7 with most
-varactor capacitance at ss_hot, and the greatest 2169 mVpp, in the
+section 5 is 861 mVpp, in the secondary mode at code 7 with most
+varactor capacitance at ss_hot, and the greatest 2121 mVpp, in the
 series mode at code 0 with least varactor capacitance at ff_hot.
 
 .. figure:: img/swing.png
@@ -330,7 +329,7 @@ series mode at code 0 with least varactor capacitance at ff_hot.
 
    Differential tank swing over the band. Markers are the transistors at
    the band ends (clean-clone sign-off run), lines the model at tt and circles its
-   transistor reference points (``make map``).
+   transistor reference points (model bench of the sign-off run).
 
 With the buffer as its schematic, the buffer output stays above 90 % of
 vdd into the 20 fF divider load at both band ends (row band_end_output)
@@ -416,15 +415,13 @@ signal gives at least 113.3 deg at every corner.
 
 The power row covers core, bias and buffer at tt, 1.2 V and 27 C, at
 both band ends of every mode. With the bias as its schematic, at tt it is
-6.44 to 7.36 mW, highest in the
-parallel mode at code 7 with most varactor capacitance. Over 10
-fixed-seed mismatch samples at tt it is 6.29 to 7.53 mW, highest in
-sample 7 (row power_mismatch), 5.9 % under the row. The specification
-holds the power at typical only. At the other corners the coverage bench
-gives up to 6.77 mW at ss_cold, 6.32 mW at ss_hot and 9.99 mW at ff_hot
-(1.32 V, 85 C). These figures are from the circuit of the Auric-tank
-design notes, section 25 (``signoff sim signoff/auric_tank.toml coverage --corner
-CORNER``, with ``--samples 10`` at tt, 2026-12-24). The buffer alone
+6.39 to 7.29 mW, highest in the secondary mode at code 7 with most
+varactor capacitance. Over 10 fixed-seed mismatch samples at tt it is
+6.25 to 7.44 mW, highest in sample 7 (row power_mismatch), 7.1 % under
+the row. The specification holds the power at typical only. At the other
+corners the coverage bench gives up to 6.78 mW at ss_cold, 6.37 mW at
+ss_hot and 9.87 mW at ff_hot (1.32 V, 85 C). These figures are from the
+sign-off run of section 5. The buffer alone
 takes 0.86 mW at 5 GHz at tt in its block bench. With the drawn bias
 extracted and the other blocks as schematics, the power is 8.28 mW at tt,
 over the 8 mW limit (``signoff run signoff/auric_bias.toml``, row
@@ -470,9 +467,9 @@ figures below.
 
 The power rose by about 0.08 mW per uA of iref, and the 8 mW limit held
 on that circuit for iref from 45 to 51 uA (-10 % to +2 % of the nominal
-50 uA), missed by 1 uW at 52 uA. The present circuit draws 0.49 mW less
-at 50 uA (7.36 against 7.85 mW), so at the same slope the limit would
-hold to about 57 uA, but the iref runs were not repeated on it. Below
+50 uA), missed by 1 uW at 52 uA. The present circuit draws 0.56 mW less
+at 50 uA (7.29 against 7.85 mW), so at the same slope the limit would
+hold to about 58 uA, but the iref runs were not repeated on it. Below
 45 uA no run was made, so the swing, start-up and loop margin are not
 known there. Each iref run used a copy of the coverage deck and fixture with
 the current changed, run by ``signoff sim`` on a scratch configuration
@@ -481,10 +478,9 @@ that differs from signoff/auric_tank.toml only in that deck
 /tmp/ds-irefN``). The rows f_min, f_max, mode_overlap, swing and
 band_end_output were met at tt in every one of these runs.
 
-With en low the oscillator draws 4.9 to 9.7 uA over the corners (6.5 uA
-at tt), and both outputs stay below 7 uV (``signoff sim
-signoff/auric_tank.toml disabled --corner tt,ss_cold,ss_hot,ff_hot
---samples 0``, 2026-12-24).
+With en low the oscillator draws 6.5 uA at tt and 9.68 uA at ff_hot, and
+both outputs stay below 7 uV (``make disabled``, 2026-12-25). The slow
+corners were not run on this circuit.
 
 10 Phase noise
 ==============
@@ -502,7 +498,7 @@ frequency's sensitivity to such a current in oscillation (Auric-tank
 design notes, section 19). With the pair's small-signal noise at the
 operating point it is pessimistic for a core whose devices are off for
 part of each cycle. The table below gives the worst corner of each mode
-(doc/data/noise.csv, ``make map`` on the final circuit).
+(doc/data/noise.csv, from the model bench of the sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -516,44 +512,45 @@ part of each cycle. The table below gives the worst corner of each mode
      - FM share (%)
      - L(1 MHz) (dBc/Hz)
    * - series
-     - 2.001
-     - 1.13
-     - 3.29
-     - 1158
-     - 47
-     - -106.0 (ss_hot)
+     - 1.972
+     - 1.11
+     - 3.30
+     - 1150
+     - 52
+     - -105.5 (ss_hot)
    * - primary
-     - 2.647
-     - 1.91
-     - 3.23
-     - 1155
-     - 39
-     - -108.7 (ss_hot)
+     - 2.617
+     - 1.88
+     - 3.24
+     - 1146
+     - 47
+     - -108.1 (ss_hot)
    * - secondary
-     - 3.462
-     - 2.67
-     - 3.76
-     - 1551
-     - 81
-     - -105.9 (ff_hot)
+     - 3.422
+     - 2.63
+     - 3.74
+     - 1501
+     - 76
+     - -106.7 (ff_hot)
    * - parallel
-     - 4.453
-     - 3.68
-     - 3.84
-     - 1598
-     - 86
-     - -105.3 (ff_hot)
+     - 4.405
+     - 3.61
+     - 3.81
+     - 1539
+     - 83
+     - -105.8 (ff_hot)
 
-The worst estimate, -105.30 dBc/Hz in the parallel mode at ff_hot, meets
-the specification's -105 dBc/Hz by 0.30 dB and misses the -110 dBc/Hz
-stretch row. Most of it is vbn's noise, half of which is the flicker
-noise of the replica halves.
+The worst estimate, -105.54 dBc/Hz in the series mode at ss_hot, meets
+the specification's -105 dBc/Hz by 0.54 dB and misses the -110 dBc/Hz
+stretch row. The tank's own noise gives -108.7 dBc/Hz there and the FM
+of vbn -109.1 dBc/Hz. In the parallel mode at ff_hot the estimate is
+-105.76 dBc/Hz.
 
 .. figure:: img/phase_noise.png
    :width: 90 %
 
    Phase noise at 1 MHz offset, Leeson estimate with FM terms from the
-   model, each mode at each corner (``make map``).
+   model, each mode at each corner (model bench of the sign-off run).
 
 11 Tuning-range figure of merit
 ===============================
@@ -563,11 +560,11 @@ the tuning range TR in percent, so that a 10 % range adds nothing to the
 plain figure of merit. The model takes L and f0 at each mode's centre, TR
 over the whole tuning map of that corner (200 (f_max - f_min) / (f_max +
 f_min)) and P as the core, bias and buffer power of the transistor
-reference at that mode's centre. It lies between -184.22 dBc/Hz (series,
-ss_hot) and -197.28 dBc/Hz (parallel, ss_cold), and misses the
+reference at that mode's centre. It lies between -183.67 dBc/Hz (series,
+ss_hot) and -196.45 dBc/Hz (parallel, ss_cold), and misses the
 -190 dBc/Hz stretch figure, which gates nothing, at 8 of the 16 mode and
 corner points now that the phase noise carries its FM terms
-(doc/data/noise.csv, ``make map``).
+(doc/data/noise.csv, from the model bench of the sign-off run).
 
 12 Layout
 =========
@@ -591,7 +588,7 @@ extracted.
 The drawn core holds the cross-coupled pairs, the three transformer
 switches and the capacitor bank with its control. It is 151.2 um wide and
 222.8 um tall (33,690 um\ :sup:`2`, figure core.area_um2 of the sign-off
-run of the drawn core on a clean clone, 2026-12-24), and passed DRC and
+run of the drawn core on a clean clone, 2026-12-25), and passed DRC and
 LVS in that run. The tank ports sit on TopMetal2 on the top edge, and the
 transformer connects to them off the cell.
 
@@ -608,21 +605,20 @@ holds the target most centrally (Auric-tank start-up band search,
 section 3.1). The loop then holds the frequency with vtune while the
 temperature moves the band, and the frequency falls as the temperature
 rises. The table below gives each mode's drift from the model's tuning
-map at the ss_cold and ss_hot corners (doc/data/tuning_map.csv, ``make
-map``). The two corners share process (ss) and supply (1.08 V) and
+map at the ss_cold and ss_hot corners (doc/data/tuning_map.csv, from the
+model bench of the sign-off run). The two corners share process (ss) and supply (1.08 V) and
 differ only in temperature, -40 and 85 C. The drift is the change of
 frequency between them at the same code and vtune, over 125 K. The
 centre is code 4 at mid-tuning, and the steepest is the largest drift
 over every code and vtune of the mode. The covered change is the search's
-least margin of 17.2 MHz over the steepest drift. The margin is
+least margin of 23.7 MHz over the steepest drift. The margin is
 least_margin_mhz of ``signoff sim signoff/auric_tank.toml search --corner
-tt --samples 0``, whose testbench runs the search around the model's
-sub-band table of each of the four corners. It was not run around tables
+tt --samples 0`` (2026-12-25), whose testbench runs the search around
+the model's sub-band table of each of the four corners
+(tests/cases/band_table.txt, gathered from the same model bench). It was not run around tables
 of the drawn macro, whose bands differ, since the model is fitted to the
 core extracted with the other blocks as schematics. The table comes
-from ``python3
-python/auric_tank/drift.py --margin 17.2`` on the map of the final
-circuit.
+from ``python3 python/auric_tank/drift.py --margin 23.7`` on that map.
 
 .. list-table::
    :header-rows: 1
@@ -633,25 +629,25 @@ circuit.
      - Steepest drift (MHz/K)
      - Covered change (K)
    * - series
-     - -1.744
-     - -1.993
-     - 8.6
+     - -1.763
+     - -2.011
+     - 11.8
    * - primary
-     - -1.181
-     - -1.317
-     - 13.1
+     - -1.189
+     - -1.324
+     - 17.9
    * - secondary
-     - -0.938
-     - -1.069
-     - 16.1
+     - -0.942
+     - -1.075
+     - 22.0
    * - parallel
-     - -0.713
-     - -0.799
-     - 21.5
+     - -0.716
+     - -0.805
+     - 29.5
 
-Every target is held at least 17.2 MHz from the ends of its band, over
+Every target is held at least 23.7 MHz from the ends of its band, over
 the model's sub-band tables of the four corners (least at ss_cold), which
-covers 8.6 K of drift in the series mode and 21.5 K in the parallel mode,
+covers 11.8 K of drift in the series mode and 29.5 K in the parallel mode,
 a small part of the 125 K between the corners. The least margin is set by
 targets at the middle of an overlap of two bands. After a larger change
 of temperature the target can leave its band, and the search must be run
@@ -682,14 +678,14 @@ The following were not simulated, or stay open:
   1.65 V until the gate bias recovers through the feeds (section 2). The
   ratings bench covers steady operation and the power-up at vtune 0.15 V.
 - Phase noise and FoM_T are estimates from the model. The model's
-  frequency is within 1.01 % of the transistors at code 4 and mid-tuning
+  frequency is within 1.15 % of the transistors at code 4 and mid-tuning
   at every corner (ss_cold). The FM part of the estimate scatters by
   about 0.2 dB between neighbouring buffer sizes (Auric-tank design
-  notes, section 25), against 0.30 dB of margin at ff_hot
+  notes, section 25), against 0.54 dB of margin at ss_hot
   (phase_noise_margin).
 - Adjacent codes overlap from the tank's AC resonance (row code_overlap)
   and in oscillation on transistors, every pair at both tuning ends, by
-  at least 31.6 MHz (ss_cold, series codes 3 and 4; row
+  at least 47.2 MHz (ss_cold, series codes 6 and 7; row
   code_overlap_oscillation).
 - Mismatch was run at tt only, over 10 fixed-seed samples, for start-up,
   power and buffer output.
@@ -702,14 +698,14 @@ The following were not simulated, or stay open:
 - The start-up band search was run in Icarus around the model's table and
   through the stock OpenROAD flow, but not against the transistor-level
   oscillator (Auric-tank start-up band search, section 6). Its least
-  margin of 17.2 MHz, over the model's tables of the four corners, covers
-  8.6 to 21.5 K of drift (section 13). The search was not run around
+  margin of 23.7 MHz, over the model's tables of the four corners, covers
+  11.8 to 29.5 K of drift (section 13). The search was not run around
   tables of the drawn macro.
 - Frequency pushing by the supply, pulling by the load and the noise of
   vtune were not simulated.
 - The specification sets the power limit at typical only. At ff_hot the
-  oscillator takes up to 9.99 mW. At tt the margin is 0.64 mW, and 0.47 mW
-  (5.9 %) in the worst mismatch sample.
+  oscillator takes up to 9.87 mW. At tt the margin is 0.71 mW, and 0.56 mW
+  (7.1 %) in the worst mismatch sample.
 - The tswitch bench's differential Q at 4 GHz is 2.78 to 4.42 at tt.
   With the tank tuned to 4 GHz by a lossless capacitor it is 3.78 to 4.99
   against an aim of 5 (tank_q).

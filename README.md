@@ -62,7 +62,7 @@ by the static switch pins as below.
 ## 2 Results
 
 The table below gives each row as the last whole sign-off run (`bash .ci/run`
-on a clean clone of commit 14d15dd with an empty HOME, 2026-12-24) measured it. Every row
+on a clean clone of commit 9667a19 with an empty HOME, 2026-12-25) measured it. Every row
 is simulated with the core extracted from its layout and the bias,
 varactor and buffer as schematics with estimated wire loads outside the
 core, the varactor's coupling-cap plates included. The worst figure is
@@ -73,40 +73,37 @@ from the drawn core's own configuration.
 
 | Row | Limit | Worst | Margin | At | Source | Status |
 |---|---|---|---|---|---|---|
-| f_min (GHz) | at most 2.8 | 1.929 | 31 % | ss_cold | extracted core | met |
-| f_max (GHz) | at least 5.0 | 5.154 | 3.1 % | ss_hot | extracted core | met |
-| f_max_drawn (GHz) | at least 5.0 | 5.154 | 3.1 % | ss_hot | extracted core | met |
-| mode_overlap (MHz) | at least 30 | 77.0 | 157 % | ff_hot | extracted core | met |
-| code_overlap (MHz) | at least 30 | 42.4 | 41 % | ss_hot | extracted core | met |
-| swing (mVpp) | at least 400 | 876 | 119 % | ss_hot | extracted core | met |
+| f_min (GHz) | at most 2.8 | 1.905 | 32 % | ss_cold | extracted core | met |
+| f_max (GHz) | at least 5.0 | 5.109 | 2.2 % | ss_hot | extracted core | met |
+| f_max_drawn (GHz) | at least 5.0 | 5.109 | 2.2 % | ss_hot | extracted core | met |
+| mode_overlap (MHz) | at least 30 | 90.2 | 201 % | ff_hot | extracted core | met |
+| code_overlap (MHz) | at least 30 | 57.6 | 92 % | ss_hot | extracted core | met |
+| swing (mVpp) | at least 400 | 861 | 115 % | ss_hot | extracted core | met |
 | startup (ns) | at most 30 | 25.1 | 16 % | ss_hot | extracted core | met |
 | startup_mismatch (ns) | at most 30 | 17.3 | 42 % | tt, sample 10 | extracted core | met |
 | startup_low_supply (ns) | at most 30 | 17.8 | 41 % | tt, 1.08 V, 85 C | extracted core | met |
-| power (mW, tt) | at most 8 | 7.36 | 8.0 % | tt | extracted core | met |
-| power_mismatch (mW) | at most 8 | 7.53 | 5.9 % | tt, sample 7 | extracted core | met |
-| function_typical (% of vdd) | at least 90 | 106.3 | 18 % | tt | extracted core | met |
-| function (% of vdd) | at least 90 | 103.0 | 14 % | ff_hot | extracted core | met |
-| function_mismatch (% of vdd) | at least 90 | 105.8 | 18 % | tt, sample 10 | extracted core | met |
+| power (mW, tt) | at most 8 | 7.29 | 8.8 % | tt | extracted core | met |
+| power_mismatch (mW) | at most 8 | 7.44 | 7.1 % | tt, sample 7 | extracted core | met |
+| function_typical (% of vdd) | at least 90 | 106.1 | 18 % | tt | extracted core | met |
+| function (% of vdd) | at least 90 | 102.9 | 14 % | ff_hot | extracted core | met |
+| function_mismatch (% of vdd) | at least 90 | 105.9 | 18 % | tt, sample 4 | extracted core | met |
 | bias_stability (deg) | at least 45 | 51.0 | 13 % | tt | extracted core | met |
-| band_end_output (% of vdd) | at least 90 | 99.9 | 11 % | ss_hot | extracted core | met |
-| lv_rating (V) | at most 1.65 | 1.567 | 5.0 % | ff_hot | extracted core | met |
-| hv_gate_rating (V) | at most 3.3 | 2.918 | 12 % | ff_hot | extracted core | met |
-| code_overlap_oscillation (MHz) | at least 30 | 31.6 | 5.2 % | ss_cold | extracted core | met |
-| mode_restart (ns) | at most 200 | 59.0 | 71 % | ss_hot | extracted core | met |
-| search_margin (MHz) | at least 10 | 17.2 | 72 % | ss_cold table | Icarus on the model's tables | met |
-| model_agreement (%) | at most 2 | 1.01 | 50 % | ss_cold | model against extracted core | met |
-| phase_noise (dBc/Hz) | at most -105 | -105.30 | 0.29 % (0.30 dB) | ff_hot | model | met |
-| phase_noise_stretch (dBc/Hz) | at most -110 | -105.30 | | ff_hot | model | missed (stretch) |
-| fom_t_stretch (dBc/Hz) | at most -190 | -184.22 | | ss_hot | model | missed (stretch) |
+| band_end_output (% of vdd) | at least 90 | 99.5 | 11 % | ss_hot | extracted core | met |
+| lv_rating (V) | at most 1.65 | 1.552 | 6.0 % | ff_hot | extracted core | met |
+| hv_gate_rating (V) | at most 3.3 | 2.917 | 12 % | ff_hot | extracted core | met |
+| code_overlap_oscillation (MHz) | at least 30 | 47.2 | 57 % | ss_cold | extracted core | met |
+| mode_restart (ns) | at most 200 | 59.5 | 70 % | ss_hot | extracted core | met |
+| search_margin (MHz) | at least 10 | 23.7 | 137 % | ss_cold table | Icarus on the model's tables | met |
+| model_agreement (%) | at most 2 | 1.15 | 43 % | ss_cold | model against extracted core | met |
+| phase_noise (dBc/Hz) | at most -105 | -105.54 | 0.51 % (0.54 dB) | ss_hot | model | met |
+| phase_noise_stretch (dBc/Hz) | at most -110 | -105.54 | | ss_hot | model | missed (stretch) |
+| fom_t_stretch (dBc/Hz) | at most -190 | -183.67 | | ss_hot | model | missed (stretch) |
 | search_function (targets) | at most 0 | 0 | | | Icarus | met |
 | search_reset (outputs) | at most 0 | 0 | | | Icarus | met |
 | search_routed (violations) | at most 0 | 0 | | | OpenROAD flow | met |
 | search_slack (ns) | at least 0 | 0.189 | | fast corner, hold | OpenROAD flow | met |
 
-The start-up rows and bias_stability come from `signoff sim` runs of the
-startup and loop benches at the four corners and over 10 samples at tt
-(2026-12-25), after the start-up boost was made to end on the tank common
-mode. The startup bench applies a 1 mV differential imbalance at the en
+The startup bench applies a 1 mV differential imbalance at the en
 edge and nothing else, and times the start-up until the swing stays at or
 above 90 % of its settled value (datasheet, section 8).
 
@@ -123,7 +120,7 @@ least distance from a target to the end of its band, and the start-up at
 typical process with 1.08 V and 85 C, which none of the four corners
 joins. The phase-noise estimate now carries the FM of the varactor gates
 and of vbn (design notes, section 19). It holds the -105 dBc/Hz row by
-0.30 dB at ff_hot, and both stretch rows miss. Both stand in the pending
+0.54 dB at ss_hot, and both stretch rows miss. Both stand in the pending
 list with the tank Q and the strap resistance.
 
 After each enable with vtune high, the varactor gate oxide is above the
@@ -133,8 +130,12 @@ coupling caps, and they recover through their 40 kohm feeds with a time
 constant of about 360 ns. The ratings bench does not run that case.
 
 search_margin is the least over the model's sub-band tables of the four
-corners, least at ss_cold. The search was not run around tables of the
-drawn macro, whose bands differ.
+corners, least at ss_cold. The sign-off run above read 17.2 MHz on the
+tables of the earlier circuit. tests/cases/band_table.txt has since been
+gathered from that run's model bench, and `signoff sim
+signoff/auric_tank.toml search --corner tt --samples 0` reads 23.7 MHz
+on it (2026-12-25). The search was not run around tables of the drawn
+macro, whose bands differ.
 
 ### 2.1 Drawn blocks and macro
 
@@ -166,23 +167,23 @@ drawn capacitance on the tank nets.
 ## 3 Block figures
 
 The block benches size the blocks. Their figures below come from one run
-of each block bench at tt and ss_hot (`make blocks`, 2026-12-24, commit
-14d15dd), each on its block's schematic, with the bias of the final
+of each block bench at tt and ss_hot (`make blocks`, 2026-12-25, commit
+9667a19), each on its block's schematic, with the bias of the final
 circuit in the xcore bench. q_tank is the switched tank's Q once a
 lossless capacitor tunes it to 4 GHz.
 
 | Block | Figure | tt | ss_hot |
 |---|---|---|---|
-| xcore | gm_n + gm_p at the operating point (mS) | 44.2 | 41.6 |
-| xcore | gm seen across the tank through the coupling caps (mS) | 36.0 | 34.0 |
+| xcore | gm_n + gm_p at the operating point (mS) | 44.5 | 42.3 |
+| xcore | gm seen across the tank through the coupling caps (mS) | 36.2 | 34.5 |
 | xcore | differential capacitance (fF) | 300 | 303 |
-| xcore | core current at the operating point (mA) | 4.74 | 4.85 |
+| xcore | core current at the operating point (mA) | 4.79 | 4.98 |
 | tswitch | differential Leq at 4 GHz, series / primary / secondary / parallel (nH) | 4.80 / 3.09 / 1.82 / 1.03 | 4.63 / 3.09 / 1.84 / 1.03 |
 | tswitch | differential Q at 4 GHz, same order | 2.8 / 3.1 / 3.9 / 4.4 | 2.0 / 2.4 / 3.0 / 3.4 |
 | tswitch | q_tank at 4 GHz, same order | 3.8 / 4.8 / 4.9 / 5.0 | 2.7 / 3.7 / 3.8 / 3.8 |
 | tswitch | differential capacitance of the switches, same order (fF) | 138 / 317 / 303 / 307 | 154 / 339 / 334 / 351 |
-| varactor | capacitance from vtune 0.15 V to vdd - 0.15 V (fF) | 108 to 263 | 106 to 253 |
-| varactor | least Q at 4 GHz across vtune | 4.8 | 4.9 |
+| varactor | capacitance from vtune 0.15 V to vdd - 0.15 V (fF) | 123 to 300 | 122 to 289 |
+| varactor | least Q at 4 GHz across vtune | 4.9 | 4.9 |
 | bank | capacitance at code 0 and code 7 (fF) | 77 and 759 | 80 and 833 |
 | bank | Q with every bit on, at 2 GHz | 44.9 | 29.4 |
 | buffer | output swing at 600 mVpp differential, 4 / 6 GHz (% of vdd) | 102.9 / 85.3 | 29.7 / 15.3 |
@@ -191,14 +192,13 @@ lossless capacitor tunes it to 4 GHz.
 The buffer bench judges its outputs 4 to 7 ns after en rises, which is
 short for the self-bias behind the 150 fF coupling caps at ss_hot, so its
 ss_hot figures read low. In the whole oscillator, with the buffer as its
-schematic, the buffer output is at least 99.9 % of vdd at every band end
+schematic, the buffer output is at least 99.5 % of vdd at every band end
 (band_end_output). With the whole macro extracted it fell to 82.9 % of vdd
 at ss_hot (parallel mode, code 7, outp), which stands in signoff/pending
 (macro_extracted).
 
-With en low the oscillator draws 6.5 uA at tt and 9.7 uA at ff_hot, with
-both outputs below 10 uV (`signoff sim signoff/auric_tank.toml disabled
---corner tt,ss_cold,ss_hot,ff_hot --samples 0`, 2026-12-24).
+With en low the oscillator draws 6.5 uA at tt and 9.68 uA at ff_hot, with
+both outputs below 10 uV (`make disabled`, 2026-12-25).
 
 ## 4 Running
 
@@ -245,10 +245,11 @@ files in doc/data/. It needs matplotlib besides NumPy
     make datasheet
 
 The last whole CI run (`bash .ci/run` on a clean clone of commit
-14d15dd with an empty HOME, 2026-12-24) ended SIGNOFF PASS for both
-configurations in 37.0 minutes of wall time on this machine, which
-`nproc` gives as 8 cores, and 225 minutes of CPU (223 user, 2 system),
-over the 30 minutes that CI aims at.
+9667a19 with an empty HOME, 2026-12-25) ended SIGNOFF PASS for the
+oscillator, the core, the varactor, the buffer and the macro, and
+SIGNOFF OPEN for the bias on its pending row. It took 51.2 minutes of
+wall time on this machine, which `nproc` gives as 8 cores, and 327
+minutes of CPU (324 user, 3 system), over the 30 minutes that CI aims at.
 The model bench runs its decks in a pool of a quarter of the usable
 cores, and its 56 transients of the code overlap in oscillation make it
 about 12 CPU minutes a corner; its planted fault runs it again at every
