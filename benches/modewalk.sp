@@ -7,8 +7,8 @@
 * written waveform.
 *
 * A setting that stops decays to the noise floor during the search's settle
-* wait, so a noise current keeps that floor, with the startup bench's
-* density (1 mV rms across the tank with the core disabled) on a 40 ps grid.
+* wait, so a noise current keeps that floor, sized for 1 mV rms across the
+* tank with the core disabled, on a 40 ps grid.
 
 .include $ROOT/benches/fixture.sp
 

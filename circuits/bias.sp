@@ -62,13 +62,10 @@ xrrepn  vfb  grepn vss       rppd          w=0.5u   l=15u    b=0    ; as xrrepp
 * start-up boost
 * From en until the tank common mode has come down to where the core PMOS
 * conduct, a PMOS switch charges vbn and the core gates. The common mode
-* starts near vdd and falls by about 0.6 V through the core NMOS, which also
-* draw the charge of the gate coupling caps from vbn, so without the boost
-* the core had no gain for 10 to 15 ns after en at ss_hot and a 1 mV
-* imbalance rang away first. A boost of fixed length was too short at the
-* slow corners and too long at the fast one. This one ends on the common
-* mode itself, which the sense compares with a PMOS threshold below vdd, as
-* the core PMOS do.
+* starts near vdd and falls by about 0.6 V through the core NMOS, whose gate
+* coupling caps draw their charge from vbn as it falls. The sense compares
+* the common mode with a PMOS threshold below vdd, as the core PMOS do, so
+* the boost ends on the common mode at every corner rather than on a delay.
 xrcmp   tp   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; about 13 kohm, 26 kohm across the tank, swing moved by under 0.1 %
 xrcmn   tn   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; as xrcmp, the two average the tank nodes
 xpcm    cmok tcm   vdd  vdd  sg13_lv_pmos  w=8u     l=0.26u  ng=4   ; sense, wide so that it outweighs xmcs a little above the running common mode, long for less leakage with en low
