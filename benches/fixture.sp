@@ -39,9 +39,14 @@ vb2      b2src    0        {vdd*floor(code/4)}
 rvtune   vtunesrc vtune    10k
 vvtune   vtunesrc 0        {vtune_v}
 
-* enable, 100 ps edge through 1 kohm; en_ns = 0 starts enabled
+* enable, 100 ps edges through 1 kohm; en_ns = 0 starts enabled. en_off_ns
+* > 0 takes en low at that time and en_back_ns raises it again.
+.param en_off_ns  = 0
+.param en_back_ns = 0
 ren      ensrc    en       1k
-ven      ensrc    0        pwl(0 {en_ns > 0 ? 0 : vdd} {max(en_ns,0.1)*1n} {en_ns > 0 ? 0 : vdd} {max(en_ns,0.1)*1n+100p} {vdd})
+ven      ensrc    0        pwl(0 {en_ns > 0 ? 0 : vdd} {max(en_ns,0.1)*1n} {en_ns > 0 ? 0 : vdd} {max(en_ns,0.1)*1n+100p} {vdd}
++                              {en_off_ns > 0 ? en_off_ns*1n : 1} {vdd} {en_off_ns > 0 ? en_off_ns*1n+100p : 1.1} {en_off_ns > 0 ? 0 : vdd}
++                              {en_off_ns > 0 ? en_back_ns*1n : 1.2} {en_off_ns > 0 ? 0 : vdd} {en_off_ns > 0 ? en_back_ns*1n+100p : 1.3} {vdd})
 
 * reference current, 1 Mohm output resistance
 virefsup irefsup  0        {vdd}

@@ -60,16 +60,23 @@ xrrepp  vfb  grepp vss       rppd          w=0.5u   l=15u    b=0    ; about 8 ko
 xrrepn  vfb  grepn vss       rppd          w=0.5u   l=15u    b=0    ; as xrrepp
 
 * start-up boost
-* From en until the tank common mode has come down to where the core PMOS
-* conduct, a PMOS switch charges vbn and the core gates. The common mode
-* starts near vdd and falls by about 0.6 V through the core NMOS, whose gate
-* coupling caps draw their charge from vbn as it falls. The sense compares
-* the common mode with a PMOS threshold below vdd, as the core PMOS do, so
-* the boost ends on the common mode at every corner rather than on a delay.
+* From en until the core has gain, a PMOS switch charges vbn and the core
+* gates. The core has gain once vbn is up and the tank common mode has come
+* down to where the core PMOS conduct. The common mode falls through the
+* core NMOS, whose gate coupling caps draw their charge from vbn as it
+* falls. Two senses hold the boost on. One compares the common mode with a
+* PMOS threshold below vdd, as the core PMOS do. The other compares vbn with
+* an NMOS threshold at the core's length. A short disable leaves the common
+* mode part-way down while vbn and the core gates have been pulled low, so
+* the first sense alone would read that state as arrived.
 xrcmp   tp   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; about 13 kohm, 26 kohm across the tank, swing moved by under 0.1 %
 xrcmn   tn   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; as xrcmp, the two average the tank nodes
 xpcm    cmok tcm   vdd  vdd  sg13_lv_pmos  w=8u     l=0.26u  ng=4   ; sense, wide so that it outweighs xmcs a little above the running common mode, long for less leakage with en low
 xmcs    cmok iref  vss  vss  sg13_lv_nmos  w=0.5u   l=8u     ng=1   ; 3 to 4 uA from the reference diode's gate, holds cmok low until the sense conducts
+xpvs    vlow vss   vdd  vdd  sg13_lv_pmos  w=0.5u   l=8u     ng=1   ; 1.2 to 2.6 uA load of the sense, always on
+xmvs    vlow vbn   vss  vss  sg13_lv_nmos  w=2u     l=0.13u  ng=1   ; the core's finger and length; outweighs xpvs above 0.30 V at ff_hot to 0.50 V at ss_cold, 0.09 to 0.21 V under the running vbn
+xmvk    cmok vlow  vss  vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   ; outweighs xpcm, so the boost stays on while vbn is low whatever the common mode
+xpvr    vlow en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only, sets vlow high with en low, so every en edge starts the boost
 xmdi1   cmokb cmok vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
 xpdi1   cmokb cmok vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
 xmdi2   bstoff cmokb sdi vss sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only

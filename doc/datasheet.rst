@@ -18,7 +18,10 @@ from the extracted layout, a schematic or the Python model. The figures
 are from the circuit of commit 9667a19 (the sign-off run, its model
 bench's tables and ``make blocks`` of 2026-12-25), except the iref sweep
 of section 9, which was run on the circuit of 2026-12-23 and not
-repeated. The core
+repeated, and the start-up figures of the feature list and of section 8,
+which come from ``signoff sim`` runs of the start-up benches on the bias
+with the vbn sense of its boost (2026-12-25). That sense is off in
+steady operation. The core
 (cross-coupled pair, tank switches and bank), the bias, the varactor and
 the buffer are all drawn, and the macro auric_tank that a user places
 holds the four (section 12). The transformer is a lumped model outside
@@ -39,8 +42,8 @@ and both stand in the pending list:
 
 The figures in the list below are the worst over the four corners, from
 the runs of section 5, with the core extracted and the bias, varactor and
-buffer as schematics. The drawn macro has not been run through all of
-them (see above).
+buffer as schematics, and the start-up line from those of section 8. The
+drawn macro has not been run through all of them (see above).
 
 - Continuous coverage of 2.8 to 5.0 GHz at every corner, in 32
   sub-bands (four transformer modes by eight bank codes).
@@ -51,7 +54,9 @@ them (see above).
   resonance and 47.2 MHz in oscillation.
 - Differential tank swing of at least 861 mVpp and buffered CMOS
   outputs into a 20 fF divider load a side.
-- Start-up from a 1 mV imbalance at the en edge in at most 25.1 ns.
+- Start-up from a 1 mV imbalance at the en edge in at most 24.9 ns from
+  the disabled state, and in at most 14.4 ns when en returns after 5 or
+  10 ns low.
 - 7.29 mW or less for core, bias and buffer at tt (1.2 V, 27 C), 7.44 mW
   over mismatch, and 6.5 uA at tt and 9.68 uA at ff_hot with en low, with
   the bias as its schematic. With the drawn bias the power is 8.28 mW at
@@ -228,7 +233,8 @@ rows and the block figures that other sections use. Min and max span
 every case of the row at the corners (or samples) named under Over, and
 typ is the row's worst case at tt. Limits are the specification's,
 except for the project's own rows band_end_output, lv_rating,
-hv_gate_rating and startup_low_supply, and a stretch row gates nothing.
+hv_gate_rating, startup_low_supply, startup_reenable and
+startup_reenable_low_supply, and a stretch row gates nothing.
 The source is extracted where the drawn core is simulated as extracted
 with the other blocks as schematics, schematic for a block bench, and
 model for the Python model. The corners are tt (1.2 V, 27 C), ss_cold
@@ -356,50 +362,92 @@ primary mode at tt and ff_hot, where the en edge itself adds a
 differential step.
 
 At the en edge the bias switches on and a boost switch charges vbn and
-the core gates. The tank common mode falls from near vdd to its running
-level through the core NMOS, and the boost stays on until a sense PMOS
-finds the common mode within a PMOS threshold of vdd, where the core PMOS
-conduct. The core then has gain within about 4 ns of en at every corner,
-and the replica loop holds its mean current.
+the core gates. The tank common mode falls to its running level through
+the core NMOS. The boost stays on while either of two senses finds the
+core without gain: vbn below an NMOS threshold at the core's length
+(0.30 V at ff_hot to 0.50 V at ss_cold, 0.09 to 0.21 V under the running
+vbn), or the common mode above a PMOS threshold below vdd, where the core
+PMOS conduct. With en low the vbn sense is set, so every en edge starts
+the boost, whatever state the time with en low has left. With the bias
+as its schematic, vbn at ss_hot is at 0.63 to 0.64 V 4 ns after en in
+every mode, from the disabled state and after a short disable alike
+(startup and reenable benches), and the replica loop then holds the
+core's mean current. In the parallel mode at
+ss_hot after 10 ns of disable, on the extracted macro, the boost is on
+from 0.9 to 4.75 ns after the edge (Auric-tank design notes, section 37).
+
+A second bench (reenable) runs the oscillator from the disabled state,
+takes en low at 30 ns for 5 or 10 ns, and raises it again with the same
+1 mV imbalance at that edge and nothing else. Its start-up time runs from
+the second edge, with the settled swing over the last 4 ns of a run that
+ends 50 ns after it. The pins table sets no least time for en low; runs
+after 1, 2, 20 and 50 ns of disable on the extracted macro, in the
+parallel mode at ss_hot, gave 10.8 to 12.4 ns in scratch decks of that
+bench. It runs at every
+corner with the bias, varactor and buffer as schematics (rows
+startup_reenable and startup_reenable_low_supply), and at ss_hot and at
+typical process with 1.08 V and 85 C on the extracted macro (rows
+startup_reenable_macro and startup_reenable_macro_low_supply of the
+macro's configuration).
 
 The table below gives the start-up times of the bias, varactor and
 buffer as schematics with the core extracted (``signoff sim
-signoff/auric_tank.toml startup --corner tt,ss_cold,ss_hot,ff_hot`` and
-``--corner tt --samples 10``, 2026-12-25). Typical process at 1.08 V and
-85 C is the project's own row startup_low_supply, since none of the four
-corners joins them.
+signoff/auric_tank.toml startup --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0``, ``--corner tt --samples 10``, and ``reenable --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0``, 2026-12-25), and those of the
+extracted macro (``signoff sim signoff/auric_macro.toml reenable
+--corner ss_hot`` and ``--corner tt``, 2026-12-25). Typical process at
+1.08 V and 85 C is the project's own rows startup_low_supply,
+startup_reenable_low_supply and startup_reenable_macro_low_supply, since
+none of the four corners joins them. The reenable cases span both times
+with en low.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 34 22 22 22
 
    * - Case
-     - Start-up (ns)
+     - From the disabled state (ns)
+     - After 5 or 10 ns with en low (ns)
      - Longest in
    * - tt
-     - 4.8 to 11.6
-     - parallel mode
+     - 4.6 to 11.6
+     - 3.2 to 9.9
+     - parallel; secondary after 10 ns low
    * - ss_cold
      - 6.7 to 7.4
-     - series mode
+     - 5.4 to 6.3
+     - series; parallel after 10 ns low
    * - ss_hot
-     - 18.4 to 25.1
-     - parallel mode
+     - 17.8 to 24.9
+     - 10.9 to 14.4
+     - parallel; parallel after 5 ns low
    * - ff_hot
-     - 2.2 to 2.8
-     - series mode
+     - 2.2 to 2.6
+     - 1.9 to 2.4
+     - series and parallel; parallel after 10 ns low
    * - 10 mismatch samples at tt
-     - 4.0 to 17.3
+     - 3.8 to 17.3
+     - not run
      - sample 10
    * - tt, 1.08 V, 85 C
-     - 14.3 to 17.8
-     - parallel mode
+     - 14.0 to 17.5
+     - 5.9 to 13.3
+     - parallel; secondary after 5 ns low
+   * - extracted macro, ss_hot
+     - not run
+     - 7.2 to 11.1
+     - parallel
+   * - extracted macro, tt, 1.08 V, 85 C
+     - not run
+     - 4.5 to 5.7
+     - parallel
 
 The longest case, ss_hot in the parallel mode, is set by the envelope.
 The swing first reaches 90 % about 18 ns after en, overshoots by about
 14 % and dips below 90 % once more as the replica loop settles (Auric-tank
-design notes, section 36). Over the last 10 ns of each run the envelope
-ripples by at most 0.82 %, so every mode settles in every case.
+design notes, section 36). Over the last 10 ns of each startup run the
+envelope ripples by at most 0.81 %, so every mode settles in every case.
 
 The replica loop's phase margin is read from the step response of the
 per-period core current to a 5 % step of iref in steady oscillation, at
@@ -573,7 +621,7 @@ The macro auric_tank (layout/macro.py) places the drawn core on top, with
 its tank ports tp, t3, t2 and tn on the top edge, and hangs the bias, the
 varactor and the buffer under it on the tank's centre line. The tank nets
 run on two mirror-symmetric TopMetal2 trunks, and outp and outn reach the
-bottom edge, which faces the divider. It covers 126,147 um\ :sup:`2`,
+bottom edge, which faces the divider. It covers 126,425 um\ :sup:`2`,
 and passed DRC and LVS in the sign-off run of the macro's own
 configuration (``signoff run signoff/auric_macro.toml``, 2026-12-25),
 which also gave f_max_macro 5.180 GHz at ss_hot with the whole macro

@@ -1180,3 +1180,64 @@ the parallel mode, is set by the envelope: in a scratch deck of that
 case the swing first reached 90 % about 18 ns after en, overshot by 14 %
 and dipped below 90 % once more as the replica loop settled.
 
+
+37 Start-up after a short disable
+=================================
+
+The startup bench starts only from the DC operating point with en low,
+where the tank common mode sits near vdd. The reenable bench runs the
+oscillator from that state, takes en low at 30 ns for 5 or 10 ns, and
+raises it again with a 1 mV imbalance at the second edge and nothing
+else. On the extracted macro at ss_hot it gave 29.6 to 35.6 ns from the
+second edge against 30 (``signoff sim signoff/auric_macro.toml reenable
+--corner ss_hot``), and 30.6 to 31.8 ns at tt with 1.08 V and 85 C in
+the parallel mode (scratch deck of the same bench). With the bias as
+its schematic the oscillator configuration gave 13.2 to 17.4 ns at
+ss_hot: there the boost fired after the 10 ns disable and not after the
+5 ns one, which still started in 17.4 ns. Why the schematic and the
+extracted bias part so far was not traced.
+
+A short disable pulls vbn and the core gates to ground through xnoff,
+but the tank common mode only climbs from 0.46 V to 0.63 to 0.69 V
+before en returns, against about 1.05 V in the disabled steady state.
+The common-mode sense reads that as arrived, so the boost does not fire.
+vbn then rises through the mirror alone (0.32 V 4 ns after the edge,
+0.60 V at 10 ns), the common mode climbs to 0.80 V as the gates charge
+through their coupling caps and falls to its running level only about
+14 ns after the edge. The imbalance rings down to about 1 uV before the
+core has gain.
+
+The boost now also stays on while vbn is below an NMOS threshold at the
+core's length. xmvs, one 2 um finger at l = 0.13 um, pulls vlow down
+against a 1.2 to 2.6 uA load (xpvs); with vlow high xmvk pulls cmok low
+and holds the boost on whatever the common mode. The sense trips at
+0.30 V at ff_hot, 0.40 V at tt and ss_hot and 0.50 V at ss_cold, 0.09
+to 0.21 V under the running vbn (0.44 to 0.62 V), from a DC sweep of
+the pair at each corner. A 1 um sense, 0.05 V under the running vbn at
+tt, gave the same start-up times in scratch decks and was not taken.
+
+Three tries, each on the parallel mode of the extracted macro in
+scratch decks unless named:
+
+1. The sense's load gated by enb. With en low vlow floated, to 1.66 V
+   at ff_hot and -0.48 V at ss_hot, and at ss_hot it took about 4 ns to
+   come up after the edge: 34.3 ns after 5 ns of disable.
+2. The load always on, with the devices added to the extracted netlist
+   as lines: 12.8 to 13.1 ns at ss_hot. Drawn, vlow runs beside vbn
+   (12.9 fF of its 32.6 fF), and vbn falling with en low pulled vlow
+   down, so at the edge vlow sat at 0.1 V and the boost again waited:
+   29.8 to 36.0 ns on the extracted macro (``signoff sim
+   signoff/auric_macro.toml reenable --corner ss_hot``).
+3. A logic-sized PMOS (xpvr) sets vlow high while en is low, so every en
+   edge starts the boost, whatever the time with en low has left. On the
+   extracted macro, 10.8 to 11.1 ns at ss_hot after 2, 5 and 10 ns of
+   disable, and 3.4 to 5.7 ns at tt with 1.08 V and 85 C.
+
+With the fix, in the parallel mode at ss_hot after 10 ns of disable,
+the boost is on from 0.9 to 4.75 ns after the second edge and vbn is at
+0.82 V 4 ns after it (scratch deck of the extracted macro). From the disabled steady state the start-up times barely moved:
+17.8 to 24.9 ns at ss_hot against 18.4 to 25.1 before (``signoff sim
+signoff/auric_tank.toml startup --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0``). The current with en low is 9.69 uA at ff_hot against
+9.68 (``disabled``, same form). The sense's load draws 1.2 to 2.6 uA
+while enabled.

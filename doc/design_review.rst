@@ -419,3 +419,10 @@ currents.
      - Not fixed. The power at tt is 7.80 mW with the new circuit, and
        the aim of 5 % over mismatch stays listed (power_margin).
      - coverage.p_mw (power, power_mismatch)
+   * - W10
+     - Enabled again after 5 or 10 ns low, start-up took 35.6 ns at
+       ss_hot on the extracted macro.
+     - serious
+     - Fixed: a vbn sense also holds the boost on (design notes, section
+       37).
+     - reenable.t_start_ns, every corner and extracted macro

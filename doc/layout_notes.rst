@@ -805,9 +805,10 @@ buffer's lower bandwidth.
 layout/bias.py draws the replica bias (circuits/bias.sp) with the
 primitives of layout/draw.py, and ``make layout-bias`` writes
 build/bias.gds and doc/bias_layout.png. The cell is 85.7 um wide and
-84.3 um tall (7,228 um\ :sup:`2`), centred on x = 0. The drawing before
+85.3 um tall (7,314 um\ :sup:`2`), centred on x = 0. The drawing before
 the start-up boost ended on the tank common mode was 91.6 um by 94.1 um,
-with a row of its own for the delay resistor and capacitor.
+with a row of its own for the delay resistor and capacitor, and before
+the boost gained its vbn sense 85.7 um by 84.3 um.
 
 .. figure:: bias_layout.png
    :width: 50 %
@@ -833,13 +834,15 @@ bottom edge up.
    * - Edge tracks
      - vss, vdd, iref and en on Metal3 along the bottom edge.
    * - Logic NMOS
-     - Enable inverter, the common-mode sink xmcs (l = 8 um), the
+     - Enable inverter, the common-mode sink xmcs (l = 8 um), the vbn
+       sense xmvs and xmvk, the
        inverter from cmok to cmokb and the NAND of cmokb and en that
        drives bstoff, xnoff, xmcen, the NMOS of
        the slow-corner boost (xmsw, xmsen, xmex, xmbo) and xcvbn, whose
        top plate is brought down on a TopMetal1 tab.
    * - Logic PMOS
-     - Their PMOS, the common-mode sense xpcm, the start-up pair xpbst1
+     - Their PMOS, the common-mode sense xpcm, the vbn sense's load xpvs
+       (l = 8 um) and xpvr, the start-up pair xpbst1
        and xpbst2 (16 fingers each), xpoff, xpbd and xpbo, in one NWell.
    * - Reference resistors
      - Five rppd units of 0.5 um by 8 um: poly dummy, xrscop, xrsref,
@@ -871,7 +874,10 @@ resistor head. tcm runs from the two resistor feet on Metal4 down the
 block's outer edges to the top track of the channel above the PMOS logic
 row, next to vss and away from the vbn and pg tracks, which had put
 13 fF on it. The logic and both boosts take the two lowest device rows,
-away from the mirrors.
+away from the mirrors. vlow runs in the same two channels beside vbn,
+which puts 13.2 fF of its 34.8 fF on vbn; with en low xpvr holds it at
+vdd, so vbn falling cannot pull it down (Auric-tank design notes,
+section 37).
 
 10 Replica bias matching
 ========================
@@ -898,8 +904,8 @@ x = 0.
 ==========================
 
 The extracted netlist (``signoff extract signoff/auric_bias.toml bias``,
-parasitics = "c", build/extracted/bias.spice of the layout checked in
-run /tmp/wtb-bias) holds 39 NMOS and 83 PMOS fingers, each written as its
+parasitics = "c", build/extracted/bias.spice, 2026-12-25, with the vbn
+sense drawn) holds 42 NMOS and 86 PMOS fingers, each written as its
 own ng = 1 device, 40 rppd units and 3 MIM capacitors. The wiring
 capacitance that bears on the tank, the replica and the common-mode tap
 is listed below.
@@ -918,14 +924,15 @@ is listed below.
      - under 0.01 fF
      -
    * - tcm
-     - 13.5 fF
-     - 17.6 fF (1.6 fF to vbn, 1.4 fF to cmok)
+     - 16.3 fF
+     - 19.3 fF (1.1 fF to cmok, 0.5 fF to vbn)
    * - grepp, grepn
      - 2.44 fF, 2.79 fF
      - 4.43 fF, 4.31 fF
    * - vbn
-     - 21.8 fF
-     - 114 fF (22.3 fF to pg, 19.6 fF to ssrc, 18.0 fF to bst)
+     - 17.4 fF
+     - 123 fF (23.3 fF to pg, 19.6 fF to ssrc, 17.9 fF to bst, 13.2 fF
+       to vlow)
 
 The tank sees the pads, the caps' top plates and the tap tabs. The tabs
 add 1.1 fF a side to the 1.53 fF of the drawing without taps, of which
@@ -958,11 +965,12 @@ schematic.
      - Command
      - Result
    * - DRC
-     - ``signoff run signoff/auric_bias.toml --only drc,lvs -j 2 --out /tmp/b2``
+     - ``signoff run signoff/auric_bias.toml --only drc,lvs``, 2026-12-25,
+       with the vbn sense drawn
      - 0 errors in the kit's KLayout deck
    * - LVS
      - same run
-     - 40 devices and 8 ports match, bias.area_um2 = 7227.9
+     - 44 devices and 8 ports match, bias.area_um2 = 7313.6
    * - power_bias_drawn
      - ``signoff run signoff/auric_bias.toml -j 1 --out /tmp/bias-run``,
        2026-12-25
@@ -1336,11 +1344,11 @@ labelled at the bottom edge, and outp and outn drop straight from the buffer
 to the bottom edge. The switch gate pins stay where the core has them.
 
 The table below gives the checks of the macro. DRC, LVS and
-area are from ``signoff run signoff/auric_macro.toml --only drc,lvs``
-(/tmp/m2), the capacitance from ``make pex`` of the drawing before the
-NAND of section 9 was added (/tmp/wtb-macro), whose tank nets it does not
-touch, and f_max_macro from the whole run of the macro's configuration.
-All were run on 2026-12-25 with the bias's common-mode taps drawn.
+area are from ``signoff run signoff/auric_macro.toml --only drc,lvs``,
+and the capacitance from ``make pex``, both on 2026-12-25 with the vbn
+sense of the start-up boost drawn. f_max_macro is from the whole run of
+the macro's configuration before the vbn sense (/tmp/macro-run), which
+does not touch the tank nets.
 
 .. list-table::
    :header-rows: 1
@@ -1353,11 +1361,11 @@ All were run on 2026-12-25 with the bias's common-mode taps drawn.
    * - LVS
      - match
    * - Area
-     - 126,147 um2 (the trunks outside the 246 um wide varactor set the width)
+     - 126,425 um2 (the trunks outside the 246 um wide varactor set the width)
    * - Extracted tank capacitance, macro against core alone
      - tp 346 fF against 229 fF, tn 301 fF against 185 fF
    * - vbn
-     - 140 fF, of which the bias's own wiring is 114 fF
+     - 148 fF, of which the bias's own wiring is 123 fF
    * - f_max_macro at ss_hot (signoff run signoff/auric_macro.toml, /tmp/macro-run)
      - 5.180 GHz
 

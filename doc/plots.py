@@ -32,6 +32,7 @@ DPI = 110
 SPEC_ROWS = (
     "f_min", "f_max", "f_max_drawn", "mode_overlap", "code_overlap",
     "swing", "band_end_output", "startup", "startup_mismatch", "startup_low_supply",
+    "startup_reenable", "startup_reenable_low_supply",
     "power", "power_mismatch", "function_typical", "function",
     "function_mismatch", "bias_stability", "lv_rating", "hv_gate_rating",
     "code_overlap_oscillation", "model_agreement", "phase_noise",

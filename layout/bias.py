@@ -10,7 +10,7 @@ import sys
 # w is the width of one drawn unit. Matched devices are drawn as units of
 # one size, and a device is as many units as listed in its count.
 LOGIC_N   = dict(w=0.5,  l=0.13, ng=1)        # xmie, xmdi1, xmdi2, xmdi3
-LOGIC_P   = dict(w=1.0,  l=0.13, ng=1)        # xpie, xpdi1, xpdi2, xpdi3
+LOGIC_P   = dict(w=1.0,  l=0.13, ng=1)        # xpie, xpdi1, xpdi2, xpdi3, xpvr
 REF_UNIT  = dict(w=4.0,  l=1.0,  ng=2)        # xmref 1, xmcopy 2
 REF_COUNT = dict(ref=1, copy=2)
 RS_UNIT   = dict(w=0.5,  l=8.0,  b=0)         # xrsref 1, xrscop 2 in parallel
@@ -33,6 +33,9 @@ REP_FEED  = dict(w=0.5,  l=15.0, b=0)         # xrrepp, xrrepn
 CM_TAP    = dict(w=0.5,  l=25.0, b=0)         # xrcmp, xrcmn
 CM_SENSE  = dict(w=8.0,  l=0.26, ng=4)        # xpcm
 CM_SINK   = dict(w=0.5,  l=8.0,  ng=1)        # xmcs
+VBN_PULL  = dict(w=0.5,  l=8.0,  ng=1)        # xpvs
+VBN_SENSE = dict(w=2.0,  l=0.13, ng=1)        # xmvs
+VBN_HOLD  = dict(w=1.0,  l=0.13, ng=1)        # xmvk
 VBN_CAP   = dict(w=4.2,  l=4.2)               # xcvbn
 
 # ----------------------------------------------------------------------------
@@ -112,6 +115,8 @@ ROWS = [
     dict(name="nlogic", supply="vss", items=[
         group("nmos", LOGIC_N, [unit("enb", "vss", 1)], "en"),
         group("nmos", CM_SINK, [unit("cmok", "vss", 1)], "iref"),
+        group("nmos", VBN_HOLD, [unit("cmok", "vss", 1)], "vlow"),
+        group("nmos", VBN_SENSE, [unit("vlow", "vss", 1)], "vbn"),
         group("nmos", LOGIC_N, [unit("cmokb", "vss", 1)], "cmok"),
         group("nmos", LOGIC_N, [unit("bstoff", "sdi", 1)], "cmokb", pad="R"),
         group("nmos", LOGIC_N, [unit("sdi", "vss", 1)], "en"),
@@ -126,6 +131,8 @@ ROWS = [
     dict(name="plogic", supply="vdd", items=[
         group("pmos", LOGIC_P, [unit("enb", "vdd", 1)], "en"),
         group("pmos", CM_SENSE, [unit("cmok", "vdd", 4)], "tcm"),
+        group("pmos", VBN_PULL, [unit("vlow", "vdd", 1)], "vss"),
+        group("pmos", LOGIC_P, [unit("vlow", "vdd", 1)], "en"),
         group("pmos", LOGIC_P, [unit("cmokb", "vdd", 1)], "cmok"),
         group("pmos", LOGIC_P, [unit("bstoff", "vdd", 1)], "cmokb"),
         group("pmos", LOGIC_P, [unit("bstoff", "vdd", 1)], "en"),

@@ -62,7 +62,11 @@ by the static switch pins as below.
 ## 2 Results
 
 The table below gives each row as the last whole sign-off run (`bash .ci/run`
-on a clean clone of commit 9667a19 with an empty HOME, 2026-12-25) measured it. Every row
+on a clean clone of commit 9667a19 with an empty HOME, 2026-12-25) measured it,
+except the start-up rows. Those come from `signoff sim signoff/auric_tank.toml
+startup` and `reenable` (`--corner tt,ss_cold,ss_hot,ff_hot --samples 0`, and
+`--corner tt --samples 10` for the mismatch row, 2026-12-25) on the bias with
+the vbn sense of its start-up boost, which came after that run. Every row
 is simulated with the core extracted from its layout and the bias,
 varactor and buffer as schematics with estimated wire loads outside the
 core, the varactor's coupling-cap plates included. The worst figure is
@@ -79,9 +83,11 @@ from the drawn core's own configuration.
 | mode_overlap (MHz) | at least 30 | 90.2 | 201 % | ff_hot | extracted core | met |
 | code_overlap (MHz) | at least 30 | 57.6 | 92 % | ss_hot | extracted core | met |
 | swing (mVpp) | at least 400 | 861 | 115 % | ss_hot | extracted core | met |
-| startup (ns) | at most 30 | 25.1 | 16 % | ss_hot | extracted core | met |
+| startup (ns) | at most 30 | 24.9 | 17 % | ss_hot | extracted core | met |
 | startup_mismatch (ns) | at most 30 | 17.3 | 42 % | tt, sample 10 | extracted core | met |
-| startup_low_supply (ns) | at most 30 | 17.8 | 41 % | tt, 1.08 V, 85 C | extracted core | met |
+| startup_low_supply (ns) | at most 30 | 17.5 | 42 % | tt, 1.08 V, 85 C | extracted core | met |
+| startup_reenable (ns) | at most 30 | 14.4 | 52 % | ss_hot | extracted core | met |
+| startup_reenable_low_supply (ns) | at most 30 | 13.3 | 56 % | tt, 1.08 V, 85 C | extracted core | met |
 | power (mW, tt) | at most 8 | 7.29 | 8.8 % | tt | extracted core | met |
 | power_mismatch (mW) | at most 8 | 7.44 | 7.1 % | tt, sample 7 | extracted core | met |
 | function_typical (% of vdd) | at least 90 | 106.1 | 18 % | tt | extracted core | met |
@@ -105,20 +111,22 @@ from the drawn core's own configuration.
 
 The startup bench applies a 1 mV differential imbalance at the en
 edge and nothing else, and times the start-up until the swing stays at or
-above 90 % of its settled value (datasheet, section 8).
+above 90 % of its settled value (datasheet, section 8). The reenable bench
+runs the oscillator, takes en low for 5 or 10 ns and times the start-up
+from the second edge, with the same imbalance there and nothing else.
 
 band_end_output, lv_rating, hv_gate_rating, code_overlap_oscillation,
-mode_restart, search_margin and startup_low_supply are the project's own
-rows: the buffer output at both band ends of every mode, the device
+mode_restart, search_margin, startup_low_supply and the two startup_reenable
+rows are the project's own rows: the buffer output at both band ends of every mode, the device
 voltages against the ratings of the SG13G2 Process Specification (sections
 2.1, 2.2 and 2.4) in steady operation in every switch setting at both ends
 of vtune and through a power-up in the documented order (vdd, then en,
 then vhv) with vtune at 0.15 V, the overlap of every adjacent code pair in
 oscillation from the model bench's transistor runs at both tuning ends,
 the longest restart along the band search's switch path, the band search's
-least distance from a target to the end of its band, and the start-up at
+least distance from a target to the end of its band, the start-up at
 typical process with 1.08 V and 85 C, which none of the four corners
-joins. The phase-noise estimate now carries the FM of the varactor gates
+joins, and the start-up when en returns after a short disable. The phase-noise estimate now carries the FM of the varactor gates
 and of vbn (design notes, section 19). It holds the -105 dBc/Hz row by
 0.54 dB at ss_hot, and both stretch rows miss. Both stand in the pending
 list with the tank Q and the strap resistance.
@@ -151,7 +159,11 @@ and whole (DRC, LVS, pex and both faults) in a working copy with the same
 block files and the earlier top level. The bias's and the macro's are
 from 2026-12-25, with the bias's start-up boost ending on the tank common
 mode. The bias's run ended SIGNOFF OPEN on its row, which stands in
-signoff/pending.
+signoff/pending. With the vbn sense added to the boost, `signoff sim
+signoff/auric_bias.toml coverage --corner tt` gives the same 8.28 mW, and
+the macro's two start-up rows come from `signoff sim signoff/auric_macro.toml
+reenable --corner ss_hot` and `--corner tt` (2026-12-25), not yet from a
+whole run.
 
 | Configuration | Row | Limit | Worst | Margin | At | Verdict |
 |---|---|---|---|---|---|---|
@@ -159,8 +171,10 @@ signoff/pending.
 | auric_bias | power_bias_drawn (mW) | at most 8 | 8.28 | -3.5 % | tt | OPEN (pending) |
 | auric_buffer | function_buffer_drawn (%) | at least 90 | 97.2 | 8.0 % | ss_hot | PASS |
 | auric_macro | f_max_macro (GHz) | at least 5.0 | 5.180 | 3.6 % | ss_hot | PASS |
+| auric_macro | startup_reenable_macro (ns) | at most 30 | 11.1 | 63 % | ss_hot | met (sim) |
+| auric_macro | startup_reenable_macro_low_supply (ns) | at most 30 | 5.7 | 81 % | tt, 1.08 V, 85 C | met (sim) |
 
-The macro is 126,147 um2, its layout is doc/macro_layout.png, and the
+The macro is 126,425 um2, its layout is doc/macro_layout.png, and the
 layout notes, sections 8 to 14, cover each block's matching, checks and
 drawn capacitance on the tank nets.
 
