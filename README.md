@@ -62,11 +62,8 @@ by the static switch pins as below.
 ## 2 Results
 
 The table below gives each row as the last whole sign-off run (`bash .ci/run`
-on a clean clone of commit 9667a19 with an empty HOME, 2026-12-25) measured it,
-except the start-up rows. Those come from `signoff sim signoff/auric_tank.toml
-startup` and `reenable` (`--corner tt,ss_cold,ss_hot,ff_hot --samples 0`, and
-`--corner tt --samples 10` for the mismatch row, 2026-12-25) on the bias with
-the vbn sense of its start-up boost, which came after that run. Every row
+on a clean clone of commit d61a924 with an empty HOME, 2026-12-25) measured it.
+Every row
 is simulated with the core extracted from its layout and the bias,
 varactor and buffer as schematics with estimated wire loads outside the
 core, the varactor's coupling-cap plates included. The worst figure is
@@ -92,7 +89,7 @@ from the drawn core's own configuration.
 | power_mismatch (mW) | at most 8 | 7.44 | 7.1 % | tt, sample 7 | extracted core | met |
 | function_typical (% of vdd) | at least 90 | 106.1 | 18 % | tt | extracted core | met |
 | function (% of vdd) | at least 90 | 102.9 | 14 % | ff_hot | extracted core | met |
-| function_mismatch (% of vdd) | at least 90 | 105.9 | 18 % | tt, sample 4 | extracted core | met |
+| function_mismatch (% of vdd) | at least 90 | 105.7 | 17 % | tt, sample 8 | extracted core | met |
 | bias_stability (deg) | at least 45 | 51.0 | 13 % | tt | extracted core | met |
 | band_end_output (% of vdd) | at least 90 | 99.5 | 11 % | ss_hot | extracted core | met |
 | lv_rating (V) | at most 1.65 | 1.552 | 6.0 % | ff_hot | extracted core | met |
@@ -138,12 +135,10 @@ coupling caps, and they recover through their 40 kohm feeds with a time
 constant of about 360 ns. The ratings bench does not run that case.
 
 search_margin is the least over the model's sub-band tables of the four
-corners, least at ss_cold. The sign-off run above read 17.2 MHz on the
-tables of the earlier circuit. tests/cases/band_table.txt has since been
-gathered from that run's model bench, and `signoff sim
-signoff/auric_tank.toml search --corner tt --samples 0` reads 23.7 MHz
-on it (2026-12-25). The search was not run around tables of the drawn
-macro, whose bands differ.
+corners, least at ss_cold. The sign-off run above read 23.7 MHz on
+tests/cases/band_table.txt, which was gathered from the model bench of
+the whole run of 9667a19. The search was not run around tables of the
+drawn macro, whose bands differ.
 
 ### 2.1 Drawn blocks and macro
 
@@ -152,27 +147,19 @@ to the core. Each has its own configuration, which simulates that block
 extracted and the blocks around it as schematics (the macro's simulates all
 of it extracted). The oscillator's own rows above do not yet run on the
 extracted macro (signoff/pending, macro_extracted). The table below gives
-the rows of these configurations from whole runs (`signoff run
-signoff/NAME.toml`). The varactor's and the buffer's are from commit
-27ab34c on 2026-12-24. The varactor's was run on it with `--only spec`,
-and whole (DRC, LVS, pex and both faults) in a working copy with the same
-block files and the earlier top level. The bias's and the macro's are
-from 2026-12-25, with the bias's start-up boost ending on the tank common
-mode. The bias's run ended SIGNOFF OPEN on its row, which stands in
-signoff/pending. With the vbn sense added to the boost, `signoff sim
-signoff/auric_bias.toml coverage --corner tt` gives the same 8.28 mW, and
-the macro's two start-up rows come from `signoff sim signoff/auric_macro.toml
-reenable --corner ss_hot` and `--corner tt` (2026-12-25), not yet from a
-whole run.
+the rows of these configurations from the same whole CI run of d61a924
+(`signoff run signoff/NAME.toml`, each whole: DRC, LVS, pex, the rows and
+the planted faults where a block has them). The bias's run ended SIGNOFF
+OPEN on its row, which stands in signoff/pending.
 
 | Configuration | Row | Limit | Worst | Margin | At | Verdict |
 |---|---|---|---|---|---|---|
-| auric_varactor | code_overlap_varactor_drawn (MHz) | at least 30 | 34.1 | 13.7 % | ss_hot | PASS |
+| auric_varactor | code_overlap_varactor_drawn (MHz) | at least 30 | 34.1 | 13.6 % | ss_hot | PASS |
 | auric_bias | power_bias_drawn (mW) | at most 8 | 8.28 | -3.5 % | tt | OPEN (pending) |
-| auric_buffer | function_buffer_drawn (%) | at least 90 | 97.2 | 8.0 % | ss_hot | PASS |
+| auric_buffer | function_buffer_drawn (%) | at least 90 | 100.6 | 11.8 % | ss_hot | PASS |
 | auric_macro | f_max_macro (GHz) | at least 5.0 | 5.180 | 3.6 % | ss_hot | PASS |
-| auric_macro | startup_reenable_macro (ns) | at most 30 | 11.1 | 63 % | ss_hot | met (sim) |
-| auric_macro | startup_reenable_macro_low_supply (ns) | at most 30 | 5.7 | 81 % | tt, 1.08 V, 85 C | met (sim) |
+| auric_macro | startup_reenable_macro (ns) | at most 30 | 11.1 | 63 % | ss_hot | PASS |
+| auric_macro | startup_reenable_macro_low_supply (ns) | at most 30 | 5.7 | 81 % | tt, 1.08 V, 85 C | PASS |
 
 The macro is 126,425 um2, its layout is doc/macro_layout.png, and the
 layout notes, sections 8 to 14, cover each block's matching, checks and
@@ -182,8 +169,8 @@ drawn capacitance on the tank nets.
 
 The block benches size the blocks. Their figures below come from one run
 of each block bench at tt and ss_hot (`make blocks`, 2026-12-25, commit
-9667a19), each on its block's schematic, with the bias of the final
-circuit in the xcore bench. q_tank is the switched tank's Q once a
+9667a19), each on its block's schematic, with the bias of that commit in
+the xcore bench. q_tank is the switched tank's Q once a
 lossless capacitor tunes it to 4 GHz.
 
 | Block | Figure | tt | ss_hot |
@@ -259,11 +246,14 @@ files in doc/data/. It needs matplotlib besides NumPy
     make datasheet
 
 The last whole CI run (`bash .ci/run` on a clean clone of commit
-9667a19 with an empty HOME, 2026-12-25) ended SIGNOFF PASS for the
+d61a924 with an empty HOME, 2026-12-25) ended SIGNOFF PASS for the
 oscillator, the core, the varactor, the buffer and the macro, and
-SIGNOFF OPEN for the bias on its pending row. It took 51.2 minutes of
-wall time on this machine, which `nproc` gives as 8 cores, and 327
-minutes of CPU (324 user, 3 system), over the 30 minutes that CI aims at.
+SIGNOFF OPEN for the bias on its pending row. It took 56.5 minutes of
+wall time on this machine, which `nproc` gives as 8 cores, and 365
+minutes of CPU (361 user, 3 system), over the 30 minutes that CI aims at.
+The oscillator's configuration set the wall time: its rows took 37
+minutes and its planted faults 17 after them. The run of 9667a19, before
+the reenable bench, took 51.2 minutes.
 The model bench runs its decks in a pool of a quarter of the usable
 cores, and its 56 transients of the code overlap in oscillation make it
 about 12 CPU minutes a corner; its planted fault runs it again at every
