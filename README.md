@@ -251,8 +251,9 @@ oscillator, the core, the varactor, the buffer and the macro, and
 SIGNOFF OPEN for the bias on its pending row. It took 56.5 minutes of
 wall time on this machine, which `nproc` gives as 8 cores, and 365
 minutes of CPU (361 user, 3 system), over the 30 minutes that CI aims at.
-The oscillator's configuration set the wall time: its rows took 37
-minutes and its planted faults 17 after them. The run of 9667a19, before
+In it the oscillator's configuration reported 37 minutes for its rows
+and 17 for its planted faults, while the drawn blocks' configurations ran
+beside it. The run of 9667a19, before
 the reenable bench, took 51.2 minutes.
 The model bench runs its decks in a pool of a quarter of the usable
 cores, and its 56 transients of the code overlap in oscillation make it
