@@ -86,7 +86,7 @@ from the drawn core's own configuration.
 | startup_reenable (ns) | at most 30 | 14.4 | 52 % | ss_hot | extracted core | met |
 | startup_reenable_low_supply (ns) | at most 30 | 13.3 | 56 % | tt, 1.08 V, 85 C | extracted core | met |
 | power (mW, tt) | at most 8 | 7.29 | 8.8 % | tt | extracted core | met |
-| power_mismatch (mW) | at most 8 | 7.44 | 7.1 % | tt, sample 7 | extracted core | met |
+| power_mismatch (mW) | at most 8 | 7.44 | 6.9 % | tt, sample 7 | extracted core | met |
 | function_typical (% of vdd) | at least 90 | 106.1 | 18 % | tt | extracted core | met |
 | function (% of vdd) | at least 90 | 102.9 | 14 % | ff_hot | extracted core | met |
 | function_mismatch (% of vdd) | at least 90 | 105.7 | 17 % | tt, sample 8 | extracted core | met |
