@@ -9,7 +9,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RUN     ?= build/signoff/auric_tank
 EXTRA   ?= $(wildcard build/signoff/auric_core build/blocks build/disabled)
 
-.PHONY: typical blocks disabled crossings map map-time datasheet layout pex test pytest signoff pending clean
+.PHONY: typical blocks disabled crossings steady map map-time datasheet layout pex test pytest signoff pending clean
 
 # whole oscillator at typical, every mode's frequency and swing
 typical: pex
@@ -26,6 +26,14 @@ disabled: pex
 # block benches and coverage at the crossings of the ranges, outside CI
 crossings: pex
 	$(SIGNOFF) sim benches/crossings.toml xcore tswitch varactor bank buffer coverage --samples 0 -j 4 --out build/crossings
+
+# steady oscillation with every pin static at each crossing of the supply
+# and temperature ranges, typical, slow and fast process, with vhv at the
+# supply's end of its range, outside CI (the sign-off rows run 1.32 V and
+# -40 C)
+steady: pex
+	$(SIGNOFF) sim $(CONFIG) steady --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.32 --at vhv=3.6 --at temp=-40,85 --at steady_mode=0,1,2,3 -j 4 --out build/steady/high
+	$(SIGNOFF) sim $(CONFIG) steady --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.08 --at vhv=3.0 --at temp=-40,85 --at steady_mode=0,1,2,3 -j 4 --out build/steady/low
 
 # model at every corner, gathered into doc/data and tests/cases
 map: pex

@@ -68,15 +68,23 @@ xrrepn  vfb  grepn vss       rppd          w=0.5u   l=15u    b=0    ; as xrrepp
 * PMOS threshold below vdd, as the core PMOS do. The other compares vbn with
 * an NMOS threshold at the core's length. A short disable leaves the common
 * mode part-way down while vbn and the core gates have been pulled low, so
-* the first sense alone would read that state as arrived.
+* the first sense alone would read that state as arrived. The vbn sense acts
+* once an enable: en low sets it, and once vbn has crossed its threshold it
+* holds itself off until en falls again. The loop may run vbn below that
+* threshold, at 1.32 V and -40 C, so in steady oscillation the sense is
+* latched off and only the common-mode sense can turn the boost on.
 xrcmp   tp   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; about 13 kohm, 26 kohm across the tank, swing moved by under 0.1 %
 xrcmn   tn   tcm   vss       rppd          w=0.5u   l=25u    b=0    ; as xrcmp, the two average the tank nodes
 xpcm    cmok tcm   vdd  vdd  sg13_lv_pmos  w=8u     l=0.26u  ng=4   ; sense, wide so that it outweighs xmcs a little above the running common mode, long for less leakage with en low
 xmcs    cmok iref  vss  vss  sg13_lv_nmos  w=0.5u   l=8u     ng=1   ; 3 to 4 uA from the reference diode's gate, holds cmok low until the sense conducts
 xpvs    vlow vss   vdd  vdd  sg13_lv_pmos  w=0.5u   l=8u     ng=1   ; 1.2 to 2.6 uA load of the sense, always on
-xmvs    vlow vbn   vss  vss  sg13_lv_nmos  w=2u     l=0.13u  ng=1   ; the core's finger and length; outweighs xpvs above 0.30 V at ff_hot to 0.50 V at ss_cold, 0.09 to 0.21 V under the running vbn
+xmvs    vlow vbn   vss  vss  sg13_lv_nmos  w=2u     l=0.13u  ng=1   ; the core's finger and length; outweighs xpvs above 0.30 V at ff_hot to 0.50 V at ss_cold, which the boost drives vbn past after each en edge
 xmvk    cmok vlow  vss  vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   ; outweighs xpcm, so the boost stays on while vbn is low whatever the common mode
 xpvr    vlow en    vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only, sets vlow high with en low, so every en edge starts the boost
+xmil    vlowb vlow vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
+xpil    vlowb vlow vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
+xmvl    vlow vlowb svl  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; holds vlow low once it has fallen, many times xpvs's 2.6 uA, so vbn below xmvs's threshold does not restart the boost
+xmve    svl  en    vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only, lets go of the hold with en low so that xpvr sets vlow
 xmdi1   cmokb cmok vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only
 xpdi1   cmokb cmok vdd  vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   ; logic only
 xmdi2   bstoff cmokb sdi vss sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   ; logic only

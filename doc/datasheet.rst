@@ -18,10 +18,12 @@ from the extracted layout, a schematic or the Python model. The figures
 are from the circuit of commit 9667a19 (the sign-off run, its model
 bench's tables and ``make blocks`` of 2026-12-25), except the iref sweep
 of section 9, which was run on the circuit of 2026-12-23 and not
-repeated, and the start-up figures of the feature list and of section 8,
-which come from ``signoff sim`` runs of the start-up benches on the bias
-with the vbn sense of its boost (2026-12-25). That sense is off in
-steady operation. The core
+repeated, and the start-up and steady-oscillation figures of the feature
+list and of section 8, which come from ``signoff sim`` runs of the
+start-up and steady benches on the bias with the vbn sense of its boost
+(2026-12-25). That sense acts once an enable: it latches off once vbn
+has passed it, and in steady oscillation only the common-mode sense can
+turn the boost on (section 8). The core
 (cross-coupled pair, tank switches and bank), the bias, the varactor and
 the buffer are all drawn, and the macro auric_tank that a user places
 holds the four (section 12). The transformer is a lumped model outside
@@ -57,6 +59,9 @@ drawn macro has not been run through all of them (see above).
 - Start-up from a 1 mV imbalance at the en edge in at most 24.9 ns from
   the disabled state, and in at most 14.4 ns when en returns after 5 or
   10 ns low.
+- In steady oscillation with every pin static, at typical, slow and fast
+  process over 1.08 to 1.32 V and -40 to 85 C, the start-up boost stays
+  off and the frequency steps by at most 1.6 MHz between 2 ns windows.
 - 7.29 mW or less for core, bias and buffer at tt (1.2 V, 27 C), 7.44 mW
   over mismatch, and 6.5 uA at tt and 9.68 uA at ff_hot with en low, with
   the bias as its schematic. With the drawn bias the power is 8.28 mW at
@@ -365,10 +370,14 @@ At the en edge the bias switches on and a boost switch charges vbn and
 the core gates. The tank common mode falls to its running level through
 the core NMOS. The boost stays on while either of two senses finds the
 core without gain: vbn below an NMOS threshold at the core's length
-(0.30 V at ff_hot to 0.50 V at ss_cold, 0.09 to 0.21 V under the running
-vbn), or the common mode above a PMOS threshold below vdd, where the core
-PMOS conduct. With en low the vbn sense is set, so every en edge starts
-the boost, whatever state the time with en low has left. With the bias
+(0.30 V at ff_hot to 0.50 V at ss_cold at the four corners), or the
+common mode above a PMOS threshold below vdd, where the core PMOS
+conduct. With en low the vbn sense is set, so every en edge starts the
+boost, whatever state the time with en low has left. Once vbn has passed
+its threshold the vbn sense holds itself off until en falls again. At
+1.32 V and -40 C the replica loop runs vbn at 0.36 to 0.54 V, under that
+threshold in some modes, so a sense that followed vbn while the
+oscillator runs would turn the boost on again and again. With the bias
 as its schematic, vbn at ss_hot is at 0.63 to 0.64 V 4 ns after en in
 every mode, from the disabled state and after a short disable alike
 (startup and reenable benches), and the replica loop then holds the
@@ -399,7 +408,12 @@ extracted macro (``signoff sim signoff/auric_macro.toml reenable
 --corner ss_hot`` and ``--corner tt``, 2026-12-25). Typical process at
 1.08 V and 85 C is the project's own rows startup_low_supply,
 startup_reenable_low_supply and startup_reenable_macro_low_supply, since
-none of the four corners joins them. The reenable cases span both times
+none of the four corners joins them. The ss_hot row and the two rows of
+the extracted macro were run again after the vbn sense was made to latch
+(``signoff sim signoff/auric_tank.toml startup reenable --corner
+ss_hot`` and ``signoff run signoff/auric_macro.toml``, 2026-12-25); the
+ss_hot figures did not move, and the other rows were not run again by
+hand. The reenable cases span both times
 with en low.
 
 .. list-table::
@@ -436,12 +450,31 @@ with en low.
      - parallel; secondary after 5 ns low
    * - extracted macro, ss_hot
      - not run
-     - 7.2 to 11.1
+     - 7.4 to 11.3
      - parallel
    * - extracted macro, tt, 1.08 V, 85 C
      - not run
-     - 4.5 to 5.7
+     - 4.6 to 5.6
      - parallel
+
+The bench steady holds every pin static after the en edge and watches
+the oscillator over the 100 ns from 30 ns after it, at both band ends of
+every mode. It counts the falls of bstoff, the start-up boost turning
+on, and takes the frequency in 2 ns windows. At typical, slow and fast
+process, at 1.08 and 1.32 V, -40 and 85 C, with vhv 3.0 V at 1.08 V and
+3.6 V at 1.32 V, the boost did not turn on in any case and the
+frequency stepped by at most 1.52 MHz between neighbouring windows (rows
+steady_boost_off and steady_frequency_jump at 1.32 V and -40 C, and
+``make steady`` at every crossing, 2026-12-25, with the bias as its
+schematic), and in three fixed-seed mismatch samples at tt, 1.32 V and
+-40 C in the series and parallel modes. On the extracted macro at tt and
+ss, 1.32 V and -40 C, in the series and parallel modes, it gave the same,
+with steps of at most 1.04 MHz (scratch bench of the macro's
+configuration). The sense node vlow stayed at 25 mV or less. Over the
+same 100 ns the frequency drifts by up to 43.9 MHz (ss, 1.08 V, 85 C,
+secondary mode): the en edge moves
+the varactor gates through their coupling caps, and the gate feeds bring
+them back over about 360 ns (Auric-tank design notes, section 38).
 
 The longest case, ss_hot in the parallel mode, is set by the envelope.
 The swing first reaches 90 % about 18 ns after en, overshoots by about
@@ -621,7 +654,7 @@ The macro auric_tank (layout/macro.py) places the drawn core on top, with
 its tank ports tp, t3, t2 and tn on the top edge, and hangs the bias, the
 varactor and the buffer under it on the tank's centre line. The tank nets
 run on two mirror-symmetric TopMetal2 trunks, and outp and outn reach the
-bottom edge, which faces the divider. It covers 126,425 um\ :sup:`2`,
+bottom edge, which faces the divider. It covers 126,703 um\ :sup:`2`,
 and passed DRC and LVS in the sign-off run of the macro's own
 configuration (``signoff run signoff/auric_macro.toml``, 2026-12-25),
 which also gave f_max_macro 5.180 GHz at ss_hot with the whole macro

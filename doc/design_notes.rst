@@ -1213,7 +1213,8 @@ against a 1.2 to 2.6 uA load (xpvs); with vlow high xmvk pulls cmok low
 and holds the boost on whatever the common mode. The sense trips at
 0.30 V at ff_hot, 0.40 V at tt and ss_hot and 0.50 V at ss_cold, 0.09
 to 0.21 V under the running vbn (0.44 to 0.62 V), from a DC sweep of
-the pair at each corner. A 1 um sense, 0.05 V under the running vbn at
+the pair at each of the four corners. At 1.32 V and -40 C the running
+vbn lies under it in some modes, which section 38 mends. A 1 um sense, 0.05 V under the running vbn at
 tt, gave the same start-up times in scratch decks and was not taken.
 
 Three tries, each on the parallel mode of the extracted macro in
@@ -1241,3 +1242,86 @@ signoff/auric_tank.toml startup --corner tt,ss_cold,ss_hot,ff_hot
 --samples 0``). The current with en low is 9.69 uA at ff_hot against
 9.68 (``disabled``, same form). The sense's load draws 1.2 to 2.6 uA
 while enabled.
+
+38 Boost firing in steady oscillation at 1.32 V and -40 C
+=========================================================
+
+The vbn sense of section 37 compared vbn with a fixed NMOS threshold the
+whole time en was high. At -40 C that threshold rises, while at 1.32 V
+the replica loop runs vbn lower, so in steady oscillation the sense read
+the running core as a core without gain. vlow charged through xpvs, xmvk
+pulled cmok low, bstoff fell and the boost drove vbn up; once vbn was
+above the threshold vlow fell again, the loop pulled vbn back and the
+cycle began again. The four sign-off corners join -40 C only with
+1.08 V, where the running vbn lies above the threshold, and no bench ran
+steady oscillation at the cold, high-supply crossing.
+
+The steady bench (benches/steady.sp) starts each mode at both ends of
+its band from the disabled state with a 0.5 mA, 60 ps pulse at the en
+edge, holds every pin static, and over the 100 ns from 30 ns after the
+edge counts the falls of bstoff through vdd/2 and takes the frequency in
+2 ns windows. The rows steady_boost_off (no fall) and
+steady_frequency_jump (at most 10 MHz between neighbouring windows, the
+search's least margin) run it at typical, slow and fast process at
+1.32 V, -40 C and vhv 3.6 V. Before the change both missed (``signoff sim
+signoff/auric_tank.toml steady --corner tt,ss_cold,ff_hot --samples 0
+--at vdd=1.32 --at temp=-40 --at vhv=3.6 --at steady_mode=0,1,2,3``,
+on the circuit of c848631): every case at code 0 with vtune 0.15 V, 12
+of the 24, gave 16 to 28 falls, where vbn ran at 0.38 to 0.54 V, with
+steps of up to 64.1 MHz (ss, secondary mode). The cases at code 7 with
+vtune high, where vbn runs higher, gave none. The count includes the
+chatter of bstoff within one firing.
+
+The fix makes the vbn sense act once an enable. An inverter (xmil, xpil)
+drives vlowb from vlow, and xmvl, in series with xmve on en, holds vlow
+at vss once it has fallen. With en low xmve lets go and xpvr sets vlow
+high, so every en edge starts the boost as before. In steady oscillation
+only the common-mode sense can turn the boost on, as before section 37.
+One attempt, this one, was made. A lower threshold (a wider xmvs or a
+weaker xpvs) was weighed and not tried: it would have to lie under the
+running vbn at 1.32 V and -40 C at ff (0.36 V in these runs) with room
+for mismatch, while the threshold and the running vbn move apart in
+opposite directions with temperature and supply.
+
+With the fix (``signoff sim`` as above with ``--at temp=-40,85``, and
+with ``--at vdd=1.08 --at vhv=3.0 --at temp=-40,85``, the two commands
+of ``make steady``):
+
+- 1.32 V, -40 and 85 C, tt, ss and ff, 48 cases: no fall, steps of at
+  most 1.51 MHz (ss, 85 C, secondary mode), vlow at most 18.5 mV over
+  the 100 ns.
+- 1.08 V, -40 and 85 C, tt, ss and ff, 48 cases: no fall, steps of at
+  most 1.52 MHz (ss, 85 C, series mode), vlow at most 15.9 mV.
+- three fixed-seed mismatch samples at tt, 1.32 V, -40 C, in the series
+  and parallel modes at both band ends (``--samples 3``): no fall, steps
+  of at most 1.01 MHz, vlow at most 14.9 mV.
+- the extracted macro at tt and ss, 1.32 V, -40 C, series and parallel
+  modes at both band ends (scratch bench of the macro's configuration
+  with the steady deck and the macro's net names): no fall, steps of at
+  most 1.04 MHz, vlow at most 25.4 mV.
+
+vlow stays far under the NMOS threshold of xmil, which it would have to
+pass before the hold lets go, and the hold (xmvl and xmve, each 0.5 um at
+l = 0.13 um) sinks many times the 2.6 uA of xpvs, so a shift of the
+threshold by mismatch does not reach it.
+
+The frequency still drifts by up to 43.9 MHz over the 100 ns (ss, 1.08 V,
+85 C, secondary mode), with steps under 1.6 MHz. The en edge moves the
+varactor gates through their 9 pF coupling caps and the 40 kohm feeds
+bring them back over about 360 ns: in the parallel mode at code 0, tt,
+1.32 V and -40 C, the gate gp rose from -0.35 to -0.29 V between 30 and
+108 ns after the edge, and the frequency from 5000.3 MHz at 36 ns to
+5018.6 MHz at 108 ns (scratch run of the steady deck printing each
+window).
+
+Start-up did not move at ss_hot with the schematic bias: 17.8 to 24.9 ns
+from the disabled state and 10.9 to 14.4 ns after a short disable
+(``signoff sim signoff/auric_tank.toml startup reenable --corner
+ss_hot``). On the extracted macro, after a short disable, 7.4 to 11.3 ns
+at ss_hot and 4.6 to 5.6 ns at tt with 1.08 V and 85 C (``signoff run
+signoff/auric_macro.toml``), against 7.2 to 11.1 and at most 5.7 before.
+With en low the oscillator draws 9.69 uA at ff_hot, as before
+(``disabled``). With the bias drawn the power at tt is 8.2823 mW against
+8.2816 before. A first drawing that took vlowb up into a second channel
+needed one more Metal4 vertical and gave 8.291 mW through longer replica
+gate tracks (Auric-tank core layout, section 9).

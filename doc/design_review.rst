@@ -426,3 +426,10 @@ currents.
      - Fixed: a vbn sense also holds the boost on (design notes, section
        37).
      - reenable.t_start_ns, every corner and extracted macro
+   * - W11
+     - At 1.32 V and -40 C the boost fired every 17 to 24 ns in steady
+       oscillation, and the frequency stepped by up to 64 MHz.
+     - serious
+     - Fixed: the vbn sense latches off until en falls (design notes,
+       section 38).
+     - steady rows, make steady

@@ -805,10 +805,11 @@ buffer's lower bandwidth.
 layout/bias.py draws the replica bias (circuits/bias.sp) with the
 primitives of layout/draw.py, and ``make layout-bias`` writes
 build/bias.gds and doc/bias_layout.png. The cell is 85.7 um wide and
-85.3 um tall (7,314 um\ :sup:`2`), centred on x = 0. The drawing before
+86.3 um tall (7,399 um\ :sup:`2`), centred on x = 0. The drawing before
 the start-up boost ended on the tank common mode was 91.6 um by 94.1 um,
-with a row of its own for the delay resistor and capacitor, and before
-the boost gained its vbn sense 85.7 um by 84.3 um.
+with a row of its own for the delay resistor and capacitor, before the
+boost gained its vbn sense 85.7 um by 84.3 um, and before that sense
+latched 85.7 um by 85.3 um.
 
 .. figure:: bias_layout.png
    :width: 50 %
@@ -835,14 +836,16 @@ bottom edge up.
      - vss, vdd, iref and en on Metal3 along the bottom edge.
    * - Logic NMOS
      - Enable inverter, the common-mode sink xmcs (l = 8 um), the vbn
-       sense xmvs and xmvk, the
+       sense xmvs and xmvk, its hold xmvl and xmve and the NMOS of its
+       inverter xmil, the
        inverter from cmok to cmokb and the NAND of cmokb and en that
        drives bstoff, xnoff, xmcen, the NMOS of
        the slow-corner boost (xmsw, xmsen, xmex, xmbo) and xcvbn, whose
        top plate is brought down on a TopMetal1 tab.
    * - Logic PMOS
      - Their PMOS, the common-mode sense xpcm, the vbn sense's load xpvs
-       (l = 8 um) and xpvr, the start-up pair xpbst1
+       (l = 8 um), xpvr and xpil, whose drain vlowb drops into the
+       channel below so that it needs no Metal4 vertical, the start-up pair xpbst1
        and xpbst2 (16 fingers each), xpoff, xpbd and xpbo, in one NWell.
    * - Reference resistors
      - Five rppd units of 0.5 um by 8 um: poly dummy, xrscop, xrsref,
@@ -875,9 +878,14 @@ block's outer edges to the top track of the channel above the PMOS logic
 row, next to vss and away from the vbn and pg tracks, which had put
 13 fF on it. The logic and both boosts take the two lowest device rows,
 away from the mirrors. vlow runs in the same two channels beside vbn,
-which puts 13.2 fF of its 34.8 fF on vbn; with en low xpvr holds it at
-vdd, so vbn falling cannot pull it down (Auric-tank design notes,
-section 37).
+which puts 14.4 fF of its 42.3 fF on vbn; with en low xpvr holds it at
+vdd, so vbn falling cannot pull it down, and once it has fallen xmvl
+holds it at vss (Auric-tank design notes, sections 37 and 38). vlowb
+stays in the channel between the two logic rows. A first drawing that
+took vlowb up to the channel above the PMOS row as well needed one more
+Metal4 vertical; the verticals moved out by 0.6 um a side, the replica
+gate tracks grew with them by 0.03 and 0.04 fF, and the power with the
+drawn bias rose from 8.282 to 8.291 mW at tt.
 
 10 Replica bias matching
 ========================
@@ -905,7 +913,7 @@ x = 0.
 
 The extracted netlist (``signoff extract signoff/auric_bias.toml bias``,
 parasitics = "c", build/extracted/bias.spice, 2026-12-25, with the vbn
-sense drawn) holds 42 NMOS and 86 PMOS fingers, each written as its
+sense latched) holds 45 NMOS and 87 PMOS fingers, each written as its
 own ng = 1 device, 40 rppd units and 3 MIM capacitors. The wiring
 capacitance that bears on the tank, the replica and the common-mode tap
 is listed below.
@@ -924,14 +932,14 @@ is listed below.
      - under 0.01 fF
      -
    * - tcm
-     - 16.3 fF
-     - 19.3 fF (1.1 fF to cmok, 0.5 fF to vbn)
+     - 16.5 fF
+     - 19.4 fF (1.1 fF to cmok, 0.5 fF to vbn)
    * - grepp, grepn
      - 2.44 fF, 2.79 fF
      - 4.43 fF, 4.31 fF
    * - vbn
      - 17.4 fF
-     - 123 fF (23.3 fF to pg, 19.6 fF to ssrc, 17.9 fF to bst, 13.2 fF
+     - 125 fF (23.3 fF to pg, 19.6 fF to ssrc, 17.9 fF to bst, 14.4 fF
        to vlow)
 
 The tank sees the pads, the caps' top plates and the tap tabs. The tabs
@@ -949,8 +957,8 @@ raises the core current (section 12).
 ============================
 
 The checks below were run from the worktree root after ``make layout-bias``
-and ``make pex``. The power row and the coverage cases below were not
-run again on the present drawing. The sign-off configuration
+and ``make pex``. The coverage cases below were not run again on the
+present drawing. The sign-off configuration
 signoff/auric_bias.toml lists the bias as its one cell and includes the schematics of the core (core.sp,
 xcore.sp, tswitch.sp, bank.sp), the varactor and the buffer through
 [spice] include, so the coverage deck of the run (run folder
@@ -966,17 +974,20 @@ schematic.
      - Result
    * - DRC
      - ``signoff run signoff/auric_bias.toml --only drc,lvs``, 2026-12-25,
-       with the vbn sense drawn
+       with the vbn sense latched
      - 0 errors in the kit's KLayout deck
    * - LVS
      - same run
-     - 44 devices and 8 ports match, bias.area_um2 = 7313.6
+     - 48 devices and 8 ports match, bias.area_um2 = 7399.3
    * - power_bias_drawn
-     - ``signoff run signoff/auric_bias.toml -j 1 --out /tmp/bias-run``,
-       2026-12-25
-     - 8.28 mW at tt, against at most 8 mW (fails)
+     - ``signoff sim signoff/auric_bias.toml coverage --corner tt
+       --samples 0``, 2026-12-25, with the vbn sense latched
+     - 8.2823 mW at tt, against at most 8 mW (fails); 8.2816 mW on the
+       drawing before the latch (same command on a clone of c848631),
+       and the other seven cases 0 to 1.0 uW lower than there
    * - Planted fault
-     - same run
+     - ``signoff run signoff/auric_bias.toml -j 1 --out /tmp/bias-run``,
+       2026-12-25, on the drawing before the latch
      - not judged, because the row fails without it
 
 The coverage cases of the run on the drawing before the common-mode taps

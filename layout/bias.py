@@ -9,8 +9,8 @@ import sys
 # ----------------------------------------------------------------------------
 # w is the width of one drawn unit. Matched devices are drawn as units of
 # one size, and a device is as many units as listed in its count.
-LOGIC_N   = dict(w=0.5,  l=0.13, ng=1)        # xmie, xmdi1, xmdi2, xmdi3
-LOGIC_P   = dict(w=1.0,  l=0.13, ng=1)        # xpie, xpdi1, xpdi2, xpdi3, xpvr
+LOGIC_N   = dict(w=0.5,  l=0.13, ng=1)        # xmie, xmdi1, xmdi2, xmdi3, xmil, xmvl, xmve
+LOGIC_P   = dict(w=1.0,  l=0.13, ng=1)        # xpie, xpdi1, xpdi2, xpdi3, xpvr, xpil
 REF_UNIT  = dict(w=4.0,  l=1.0,  ng=2)        # xmref 1, xmcopy 2
 REF_COUNT = dict(ref=1, copy=2)
 RS_UNIT   = dict(w=0.5,  l=8.0,  b=0)         # xrsref 1, xrscop 2 in parallel
@@ -117,6 +117,9 @@ ROWS = [
         group("nmos", CM_SINK, [unit("cmok", "vss", 1)], "iref"),
         group("nmos", VBN_HOLD, [unit("cmok", "vss", 1)], "vlow"),
         group("nmos", VBN_SENSE, [unit("vlow", "vss", 1)], "vbn"),
+        group("nmos", LOGIC_N, [unit("vlow", "svl", 1)], "vlowb", pad="R"),
+        group("nmos", LOGIC_N, [unit("svl", "vss", 1)], "en"),
+        group("nmos", LOGIC_N, [unit("vlowb", "vss", 1)], "vlow"),
         group("nmos", LOGIC_N, [unit("cmokb", "vss", 1)], "cmok"),
         group("nmos", LOGIC_N, [unit("bstoff", "sdi", 1)], "cmokb", pad="R"),
         group("nmos", LOGIC_N, [unit("sdi", "vss", 1)], "en"),
@@ -128,11 +131,12 @@ ROWS = [
         group("nmos", BOOST_N, [unit("pb", "vss", 1)], "thr"),
         dict(type="cap", spec=VBN_CAP, top="vbn", bottom="vss")]),
     # enable and common-mode logic, start-up boost and the boost's PMOS
-    dict(name="plogic", supply="vdd", items=[
+    dict(name="plogic", supply="vdd", down={"vlowb"}, items=[
         group("pmos", LOGIC_P, [unit("enb", "vdd", 1)], "en"),
         group("pmos", CM_SENSE, [unit("cmok", "vdd", 4)], "tcm"),
         group("pmos", VBN_PULL, [unit("vlow", "vdd", 1)], "vss"),
         group("pmos", LOGIC_P, [unit("vlow", "vdd", 1)], "en"),
+        group("pmos", LOGIC_P, [unit("vlowb", "vdd", 1)], "vlow"),
         group("pmos", LOGIC_P, [unit("cmokb", "vdd", 1)], "cmok"),
         group("pmos", LOGIC_P, [unit("bstoff", "vdd", 1)], "cmokb"),
         group("pmos", LOGIC_P, [unit("bstoff", "vdd", 1)], "en"),

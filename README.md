@@ -85,6 +85,8 @@ from the drawn core's own configuration.
 | startup_low_supply (ns) | at most 30 | 17.5 | 42 % | tt, 1.08 V, 85 C | extracted core | met |
 | startup_reenable (ns) | at most 30 | 14.4 | 52 % | ss_hot | extracted core | met |
 | startup_reenable_low_supply (ns) | at most 30 | 13.3 | 56 % | tt, 1.08 V, 85 C | extracted core | met |
+| steady_boost_off (falls) | at most 0 | 0 | | tt, ss, ff at 1.32 V, -40 C | extracted core | met |
+| steady_frequency_jump (MHz) | at most 10 | 1.03 | 90 % | ss, 1.32 V, -40 C | extracted core | met |
 | power (mW, tt) | at most 8 | 7.29 | 8.8 % | tt | extracted core | met |
 | power_mismatch (mW) | at most 8 | 7.44 | 6.9 % | tt, sample 7 | extracted core | met |
 | function_typical (% of vdd) | at least 90 | 106.1 | 18 % | tt | extracted core | met |
@@ -111,10 +113,18 @@ edge and nothing else, and times the start-up until the swing stays at or
 above 90 % of its settled value (datasheet, section 8). The reenable bench
 runs the oscillator, takes en low for 5 or 10 ns and times the start-up
 from the second edge, with the same imbalance there and nothing else.
+The steady bench holds every pin static after en and, over 100 ns of
+steady oscillation, counts the falls of the start-up boost's bstoff and
+the largest step of the frequency between 2 ns windows. Its two rows are
+newer than the run above: their figures come from `signoff sim
+signoff/auric_tank.toml steady --corner tt,ss_cold,ff_hot --samples 0
+--at vdd=1.32 --at vhv=3.6 --at temp=-40,85 --at steady_mode=0,1,2,3`
+(2026-12-25), whose -40 C runs are the rows' own; `make steady` adds
+1.08 V, where no case turned the boost on either (datasheet, section 8).
 
 band_end_output, lv_rating, hv_gate_rating, code_overlap_oscillation,
-mode_restart, search_margin, startup_low_supply and the two startup_reenable
-rows are the project's own rows: the buffer output at both band ends of every mode, the device
+mode_restart, search_margin, startup_low_supply, the two startup_reenable
+rows and the two steady rows are the project's own rows: the buffer output at both band ends of every mode, the device
 voltages against the ratings of the SG13G2 Process Specification (sections
 2.1, 2.2 and 2.4) in steady operation in every switch setting at both ends
 of vtune and through a power-up in the documented order (vdd, then en,
@@ -123,7 +133,10 @@ oscillation from the model bench's transistor runs at both tuning ends,
 the longest restart along the band search's switch path, the band search's
 least distance from a target to the end of its band, the start-up at
 typical process with 1.08 V and 85 C, which none of the four corners
-joins, and the start-up when en returns after a short disable. The phase-noise estimate now carries the FM of the varactor gates
+joins, the start-up when en returns after a short disable, and steady
+oscillation at typical, slow and fast process at 1.32 V and -40 C,
+where the replica loop runs vbn lowest against the start-up boost's
+sense. The phase-noise estimate now carries the FM of the varactor gates
 and of vbn (design notes, section 19). It holds the -105 dBc/Hz row by
 0.54 dB at ss_hot, and both stretch rows miss. Both stand in the pending
 list with the tank Q and the strap resistance.
@@ -161,7 +174,8 @@ OPEN on its row, which stands in signoff/pending.
 | auric_macro | startup_reenable_macro (ns) | at most 30 | 11.1 | 63 % | ss_hot | PASS |
 | auric_macro | startup_reenable_macro_low_supply (ns) | at most 30 | 5.7 | 81 % | tt, 1.08 V, 85 C | PASS |
 
-The macro is 126,425 um2, its layout is doc/macro_layout.png, and the
+The macro is 126,703 um2 with the vbn sense latched (`signoff run
+signoff/auric_macro.toml`, 2026-12-25), its layout is doc/macro_layout.png, and the
 layout notes, sections 8 to 14, cover each block's matching, checks and
 drawn capacitance on the tank nets.
 
