@@ -383,7 +383,8 @@ every mode, from the disabled state and after a short disable alike
 (startup and reenable benches), and the replica loop then holds the
 core's mean current. In the parallel mode at
 ss_hot after 10 ns of disable, on the extracted macro, the boost is on
-from 0.9 to 4.75 ns after the edge (Auric-tank design notes, section 37).
+from 0.9 to 4.75 ns after the edge (Auric-tank design notes, section 37,
+before the sense latched).
 
 A second bench (reenable) runs the oscillator from the disabled state,
 takes en low at 30 ns for 5 or 10 ns, and raises it again with the same

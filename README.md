@@ -62,7 +62,7 @@ by the static switch pins as below.
 ## 2 Results
 
 The table below gives each row as the last whole sign-off run (`bash .ci/run`
-on a clean clone of commit d61a924 with an empty HOME, 2026-12-25) measured it.
+on a clean clone of commit c17c9be with an empty HOME, 2026-12-25) measured it.
 Every row
 is simulated with the core extracted from its layout and the bias,
 varactor and buffer as schematics with estimated wire loads outside the
@@ -91,7 +91,7 @@ from the drawn core's own configuration.
 | power_mismatch (mW) | at most 8 | 7.44 | 6.9 % | tt, sample 7 | extracted core | met |
 | function_typical (% of vdd) | at least 90 | 106.1 | 18 % | tt | extracted core | met |
 | function (% of vdd) | at least 90 | 102.9 | 14 % | ff_hot | extracted core | met |
-| function_mismatch (% of vdd) | at least 90 | 105.7 | 17 % | tt, sample 8 | extracted core | met |
+| function_mismatch (% of vdd) | at least 90 | 105.9 | 18 % | tt, sample 10 | extracted core | met |
 | bias_stability (deg) | at least 45 | 51.0 | 13 % | tt | extracted core | met |
 | band_end_output (% of vdd) | at least 90 | 99.5 | 11 % | ss_hot | extracted core | met |
 | lv_rating (V) | at most 1.65 | 1.552 | 6.0 % | ff_hot | extracted core | met |
@@ -115,12 +115,10 @@ runs the oscillator, takes en low for 5 or 10 ns and times the start-up
 from the second edge, with the same imbalance there and nothing else.
 The steady bench holds every pin static after en and, over 100 ns of
 steady oscillation, counts the falls of the start-up boost's bstoff and
-the largest step of the frequency between 2 ns windows. Its two rows are
-newer than the run above: their figures come from `signoff sim
-signoff/auric_tank.toml steady --corner tt,ss_cold,ff_hot --samples 0
---at vdd=1.32 --at vhv=3.6 --at temp=-40,85 --at steady_mode=0,1,2,3`
-(2026-12-25), whose -40 C runs are the rows' own; `make steady` adds
-1.08 V, where no case turned the boost on either (datasheet, section 8).
+the largest step of the frequency between 2 ns windows. Its two rows run
+at 1.32 V and -40 C; `make steady` runs it at 1.08 and 1.32 V, -40 and
+85 C, where no case turned the boost on either (2026-12-25, datasheet,
+section 8).
 
 band_end_output, lv_rating, hv_gate_rating, code_overlap_oscillation,
 mode_restart, search_margin, startup_low_supply, the two startup_reenable
@@ -160,7 +158,7 @@ to the core. Each has its own configuration, which simulates that block
 extracted and the blocks around it as schematics (the macro's simulates all
 of it extracted). The oscillator's own rows above do not yet run on the
 extracted macro (signoff/pending, macro_extracted). The table below gives
-the rows of these configurations from the same whole CI run of d61a924
+the rows of these configurations from the same whole CI run of c17c9be
 (`signoff run signoff/NAME.toml`, each whole: DRC, LVS, pex, the rows and
 the planted faults where a block has them). The bias's run ended SIGNOFF
 OPEN on its row, which stands in signoff/pending.
@@ -169,13 +167,12 @@ OPEN on its row, which stands in signoff/pending.
 |---|---|---|---|---|---|---|
 | auric_varactor | code_overlap_varactor_drawn (MHz) | at least 30 | 34.1 | 13.6 % | ss_hot | PASS |
 | auric_bias | power_bias_drawn (mW) | at most 8 | 8.28 | -3.5 % | tt | OPEN (pending) |
-| auric_buffer | function_buffer_drawn (%) | at least 90 | 100.6 | 11.8 % | ss_hot | PASS |
+| auric_buffer | function_buffer_drawn (%) | at least 90 | 100.7 | 11.9 % | ss_hot | PASS |
 | auric_macro | f_max_macro (GHz) | at least 5.0 | 5.180 | 3.6 % | ss_hot | PASS |
-| auric_macro | startup_reenable_macro (ns) | at most 30 | 11.1 | 63 % | ss_hot | PASS |
-| auric_macro | startup_reenable_macro_low_supply (ns) | at most 30 | 5.7 | 81 % | tt, 1.08 V, 85 C | PASS |
+| auric_macro | startup_reenable_macro (ns) | at most 30 | 11.3 | 62 % | ss_hot | PASS |
+| auric_macro | startup_reenable_macro_low_supply (ns) | at most 30 | 5.6 | 81 % | tt, 1.08 V, 85 C | PASS |
 
-The macro is 126,703 um2 with the vbn sense latched (`signoff run
-signoff/auric_macro.toml`, 2026-12-25), its layout is doc/macro_layout.png, and the
+The macro is 126,703 um2 (the same run), its layout is doc/macro_layout.png, and the
 layout notes, sections 8 to 14, cover each block's matching, checks and
 drawn capacitance on the tank nets.
 
@@ -260,15 +257,15 @@ files in doc/data/. It needs matplotlib besides NumPy
     make datasheet
 
 The last whole CI run (`bash .ci/run` on a clean clone of commit
-d61a924 with an empty HOME, 2026-12-25) ended SIGNOFF PASS for the
+c17c9be with an empty HOME, 2026-12-25) ended SIGNOFF PASS for the
 oscillator, the core, the varactor, the buffer and the macro, and
-SIGNOFF OPEN for the bias on its pending row. It took 56.5 minutes of
-wall time on this machine, which `nproc` gives as 8 cores, and 365
-minutes of CPU (361 user, 3 system), over the 30 minutes that CI aims at.
-In it the oscillator's configuration reported 37 minutes for its rows
-and 17 for its planted faults, while the drawn blocks' configurations ran
-beside it. The run of 9667a19, before
-the reenable bench, took 51.2 minutes.
+SIGNOFF OPEN for the bias on its pending row. It took 83.3 minutes of
+wall time on this machine, which `nproc` gives as 8 cores, and 549
+minutes of CPU (545 user, 5 system), over the 30 minutes that CI aims at.
+In it the oscillator's configuration reported 59 minutes for its rows
+and 21 for its planted faults, while the drawn blocks' configurations ran
+beside it. The runs of d61a924, before the steady bench, and of 9667a19,
+before the reenable bench, took 56.5 and 51.2 minutes.
 The model bench runs its decks in a pool of a quarter of the usable
 cores, and its 56 transients of the code overlap in oscillation make it
 about 12 CPU minutes a corner; its planted fault runs it again at every
